@@ -1,0 +1,86 @@
+* Amplify configuration of channel a for the loop and noise benches: the stage's own cells, with the
+* loop opened at the OTA inputs by zero-valued sources, and DC paths that hold each capacitive node at the
+* level it has in operation. Every hold path is 1 Mohm: the kit's gate tunnelling (up to 0.4 nA an OTA
+* input) would move a node held through 1 Tohm by volts, and 1 Mohm puts the holds' poles near 600 kHz, far
+* below the loop's crossing. The hold resistors are noiseless, so that only the circuit's own devices make noise.
+
+* the stage with its loop opened at the OTA inputs
+.subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
++ sum_p sum_n ota_inp ota_inn
+xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
+xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
++ f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
+xota vdd vss ota_inp ota_inn outp outn vcm iota f1 f1b f2 f2b ota
+.ends opened_stage
+
+.include harness.spice
+xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture sum_p sum_n ota_inp ota_inn
++ opened_stage
+
+* hold_r is 1e15 during the transient that finds the levels, 1 Mohm for .op, .ac and .noise
+.param hold_r=1e15 cf_level=0.35 input_cm=0 vdiff=0
+
+* Levels of the OTA and the bias network, which the clocked transient measures. They are Newton's starting guess
+* and the initial state of ngspice's transient fallback; without them both can settle with the OTA off. They are 0 V
+* during the clocked transient itself, which starts from a supply at 0 V.
+.param output_level=0 control_level=0 tail_level=0 gate_level=0 first_level=0 reference_level=0
+.param cascode_level=0 load_level=0 iota_level=0 ibias_level=0 vcmi_level=0
+.nodeset v(outp)={output_level+vdiff/2} v(outn)={output_level-vdiff/2} v(ota_inp)={input_cm} v(ota_inn)={input_cm}
++ v(sum_p)={input_cm} v(sum_n)={input_cm} v(xdut.xota.cm_control)={control_level} v(xdut.xota.tail)={tail_level}
++ v(xdut.xota.cm_gate)={gate_level} v(xdut.xota.first_outp)={first_level} v(xdut.xota.first_outn)={first_level}
++ v(xdut.xota.cm_reference)={reference_level} v(xdut.xota.cascode_bias)={cascode_level}
++ v(xdut.xota.load_bias)={load_level} v(xdut.iota)={iota_level} v(ibias)={ibias_level} v(xdut.vcmi)={vcmi_level}
+.ic v(outp)={output_level+vdiff/2} v(outn)={output_level-vdiff/2} v(ota_inp)={input_cm} v(ota_inn)={input_cm}
++ v(sum_p)={input_cm} v(sum_n)={input_cm} v(xdut.xota.cm_control)={control_level} v(xdut.xota.tail)={tail_level}
++ v(xdut.xota.cm_gate)={gate_level} v(xdut.xota.first_outp)={first_level} v(xdut.xota.first_outn)={first_level}
++ v(xdut.xota.cm_reference)={reference_level} v(xdut.xota.cascode_bias)={cascode_level}
++ v(xdut.xota.load_bias)={load_level} v(xdut.iota)={iota_level} v(ibias)={ibias_level} v(xdut.vcmi)={vcmi_level}
+
+
+* loop break at the OTA inputs: the p side's summing node feeds the inverting input
+vbreakp ota_inn sum_p dc 0 ac 0
+ibreakp 0 ota_inn dc 0 ac 0
+vbreakn ota_inp sum_n dc 0 ac 0
+ibreakn 0 ota_inp dc 0 ac 0
+
+* Cf of channel a holds the output level less the summing-node level
+vholdfp hold_fp xdut.xfront.xmdac.top_ap {cf_level+vdiff/2}
+rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r} noisy=0
+vholdfn hold_fn xdut.xfront.xmdac.top_an {cf_level-vdiff/2}
+rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r} noisy=0
+
+* the sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference
+bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)
+rhold1p hold_1p xdut.xota.cm1_top_p {hold_r} noisy=0
+bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
+rhold1n hold_1n xdut.xota.cm1_top_n {hold_r} noisy=0
+
+* weak anchors remove a second solution with the outputs at vdd and the inputs pulled up by leakage
+vanchor anchor 0 {input_cm}
+ranchorp ota_inn anchor {hold_r} noisy=0
+ranchorn ota_inp anchor {hold_r} noisy=0
+
+* channel a's decision latches hold code 3; their storage nodes float in a DC solution
+rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} noisy=0
+rcode4 xdut.xfront.xmdac.x_a[4] vdd {hold_r} noisy=0
+rcode3 xdut.xfront.xmdac.x_a[3] vdd {hold_r} noisy=0
+rcode2 xdut.xfront.xmdac.x_a[2] 0 {hold_r} noisy=0
+rcode1 xdut.xfront.xmdac.x_a[1] 0 {hold_r} noisy=0
+rcode0 xdut.xfront.xmdac.x_a[0] 0 {hold_r} noisy=0
+
+* the switches that sample (channel b and the load copy's channel a) keep their boost capacitors at vdd
+vboostbp boost_bp xdut.xfront.xswbp.boost_bottom dc {vdd}
+rboostbp boost_bp xdut.xfront.xswbp.boost_top {hold_r} noisy=0
+vboostbn boost_bn xdut.xfront.xswbn.boost_bottom dc {vdd}
+rboostbn boost_bn xdut.xfront.xswbn.boost_top {hold_r} noisy=0
+vboostlp boost_lp xload.xswap.boost_bottom dc {vdd}
+rboostlp boost_lp xload.xswap.boost_top {hold_r} noisy=0
+vboostln boost_ln xload.xswan.boost_bottom dc {vdd}
+rboostln boost_ln xload.xswan.boost_top {hold_r} noisy=0
+
+* zero differential input at vcm; the clock rests low, so that f2 is high and channel a amplifies
+vinp inp_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
+rinp inp_source inp 50
+vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
+rinn inn_source inn 50
+vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period})

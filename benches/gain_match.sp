@@ -1,0 +1,33 @@
+* gain_match: two inputs in one code segment through each channel, 4 start-up cycles then 8 samples
+
+.include harness.spice
+xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture stage
+vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period})
+
+* -40 mV for samples 8 and 9, +40 mV for 10 and 11, then the same again; code 3 throughout
+.param low=-0.04 high=0.04 t0={tclock+period/2+0.3n+50n} step=100n
+vinp inp_source 0 pwl(0 {vcm_level+low/2}
++ {t0+9*step} {vcm_level+low/2} {t0+9*step+1n} {vcm_level+high/2}
++ {t0+11*step} {vcm_level+high/2} {t0+11*step+1n} {vcm_level+low/2}
++ {t0+13*step} {vcm_level+low/2} {t0+13*step+1n} {vcm_level+high/2})
+rinp inp_source inp 50
+vinn inn_source 0 pwl(0 {vcm_level-low/2}
++ {t0+9*step} {vcm_level-low/2} {t0+9*step+1n} {vcm_level-high/2}
++ {t0+11*step} {vcm_level-high/2} {t0+11*step+1n} {vcm_level-low/2}
++ {t0+13*step} {vcm_level-low/2} {t0+13*step+1n} {vcm_level-high/2})
+rinn inn_source inn 50
+
+.option method=gear reltol=1e-4 itl4=40
+.tran 10n {t0+16*step-40n}
+
+.control
+save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
+save v(xdut.f1e) v(xdut.f2e)
+run
+set wr_vecnames
+set wr_singlescale
+wrdata gain_match.txt v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
++ v(xdut.f1e) v(xdut.f2e)
+quit
+.endc
+.end

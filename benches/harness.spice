@@ -1,0 +1,41 @@
+* Bench surroundings of the stage: supplies, references, bias, clock and the residue load.
+* Each deck adds the stage as xdut, its clock source and its input.
+* Supplies and references ramp together from zero, so that no junction is forward biased at start-up.
+
+.include ../spice/stage.spice
+
+.param tramp=100n period=200n tclock=200n
+.param vrefp_level=0.7875 vrefn_level=0.4125 vcm_level=0.6
+
+* Supplies, references and vcm come from stiff bench sources at the pins. A reference behind a few ohms and
+* only device charges is so stiff that ngspice's step control fails on it ('timestep too small').
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vrefp vrefp 0 dc {vrefp_level} pwl(0 0 {tramp} {vrefp_level})
+vrefn vrefn 0 dc {vrefn_level} pwl(0 0 {tramp} {vrefn_level})
+vcm vcm 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
+* 10 uA sink with a compliance: an ideal sink drives the pin far negative while the supply ramps
+bibias ibias 0 i=10u*tanh(v(ibias)/0.05)
+
+* each deck drives clock_source: 5 MHz, 100 ps edges, high is f1
+rclock clock_source clk 50
+
+* logic inputs on the decision and tag lines
+cd5 d5 0 5f
+cd4 d4 0 5f
+cd3 d3 0 5f
+cd2 d2 0 5f
+cd1 d1 0 5f
+cd0 d0 0 5f
+cphase phase 0 5f
+ccapture capture 0 5f
+
+* Residue load: the next stage's input network, on supplies of its own so that its power is not counted. As in
+* a pipeline, it takes the stage's phases in antiphase: it samples channel a's residue while a amplifies.
+* Its summing and feedback nodes rest at its own VCMI, because no OTA follows it.
+vddl vddl 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vrefpl vrefpl 0 dc {vrefp_level} pwl(0 0 {tramp} {vrefp_level})
+vrefnl vrefnl 0 dc {vrefn_level} pwl(0 0 {tramp} {vrefn_level})
+bibiasl ibiasl 0 i=10u*tanh(v(ibiasl)/0.05)
+xload vddl 0 outp outn vrefpl vrefnl ibiasl vdd load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
++ xdut.f2 xdut.f2b xdut.f1 xdut.f1b xdut.f2e xdut.f1e xdut.strobe xdut.eq
++ load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 front_end

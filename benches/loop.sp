@@ -1,0 +1,173 @@
+* loop: differential and common-mode loop gain of the OTA in channel a's amplify configuration
+
+.include amplify.spice
+
+* 0 V: normal force; 1 F: the node is held by its test source
+vcmtest cm_test 0 dc 0 ac 0
+cforcectl cm_test xdut.xota.cm_control 1e-21
+vouttest out_test 0 dc 0 ac 0
+cforcep out_test outp 1e-21
+cforcen out_test outn 1e-21
+
+.option method=gear reltol=1e-4 itl4=40
+
+.control
+save outp outn sum_p sum_n ota_inp ota_inn vcm vdd ibias xdut.vcmi xdut.iota xdut.xota.tail xdut.xota.cm_control
++ xdut.xota.cm_gate xdut.xota.first_outp xdut.xota.first_outn xdut.xota.cm_reference xdut.xota.cascode_bias
++ xdut.xota.load_bias vbreakp#branch vbreakn#branch
+
+* levels of the stage in operation, late in channel a's fourth amplify phase
+tran 10n 1u
+let input_common = (v(sum_p) + v(sum_n))/2
+let output_common = (v(outp) + v(outn))/2
+let first_common = (v(xdut.xota.first_outp) + v(xdut.xota.first_outn))/2
+meas tran input_cm_tran avg input_common from=950n to=995n
+meas tran output_cm_tran avg output_common from=950n to=995n
+meas tran first_tran avg first_common from=950n to=995n
+meas tran control_tran avg v(xdut.xota.cm_control) from=950n to=995n
+meas tran tail_tran avg v(xdut.xota.tail) from=950n to=995n
+meas tran gate_tran avg v(xdut.xota.cm_gate) from=950n to=995n
+meas tran reference_tran avg v(xdut.xota.cm_reference) from=950n to=995n
+meas tran cascode_tran avg v(xdut.xota.cascode_bias) from=950n to=995n
+meas tran load_tran avg v(xdut.xota.load_bias) from=950n to=995n
+meas tran iota_tran avg v(xdut.iota) from=950n to=995n
+meas tran ibias_tran avg v(ibias) from=950n to=995n
+meas tran vcmi_tran avg v(xdut.vcmi) from=950n to=995n
+let held = output_cm_tran - input_cm_tran
+set input_level = "$&input_cm_tran"
+set held_level = "$&held"
+alterparam cf_level = $&held
+alterparam input_cm = $&input_cm_tran
+alterparam output_level = $&output_cm_tran
+alterparam first_level = $&first_tran
+alterparam control_level = $&control_tran
+alterparam tail_level = $&tail_tran
+alterparam gate_level = $&gate_tran
+alterparam reference_level = $&reference_tran
+alterparam cascode_level = $&cascode_tran
+alterparam load_level = $&load_tran
+alterparam iota_level = $&iota_tran
+alterparam ibias_level = $&ibias_tran
+alterparam vcmi_level = $&vcmi_tran
+alterparam hold_r = 1meg
+reset
+
+* mid-swing: operating point, loop gain by voltage and current injection, common-mode loop
+op
+let out_cm = (v(outp) + v(outn))/2
+let out_diff_mv = (v(outp) - v(outn))*1e3
+let in_cm = (v(ota_inp) + v(ota_inn))/2
+let tail = v(vdd) - v(xdut.xota.tail)
+let ok = (abs(out_cm - v(vcm)) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
+set op_ok = "$&ok"
+echo "output_cm_v = $&out_cm"
+echo "output_diff_mv = $&out_diff_mv"
+echo "input_cm_v = $&in_cm"
+echo "input_cm_tran_v = $input_level"
+echo "tail_headroom_v = $&tail"
+
+alter @vbreakp[acmag] = 1
+alter @vbreakn[acmag] = -1
+ac dec 40 10 2e9
+let tv = -(v(sum_p) - v(sum_n))/(v(ota_inn) - v(ota_inp))
+let gain = (v(outp) - v(outn))/(v(ota_inp) - v(ota_inn))
+set vplot = $curplot
+alter @vbreakp[acmag] = 0
+alter @vbreakn[acmag] = 0
+
+alter @ibreakp[acmag] = 1
+alter @ibreakn[acmag] = -1
+ac dec 40 10 2e9
+let ir = i(vbreakp) - i(vbreakn)
+let ti = ir/(2 - ir)
+set iplot = $curplot
+alter @ibreakp[acmag] = 0
+alter @ibreakn[acmag] = 0
+
+alter @vcmtest[acmag] = 1
+alter cforcectl = 1
+ac dec 40 10 2e9
+let h1 = (v(outp) + v(outn))/2
+set cplot = $curplot
+alter @vcmtest[acmag] = 0
+alter cforcectl = 1e-21
+
+alter @vouttest[acmag] = 1
+alter cforcep = 1
+alter cforcen = 1
+ac dec 40 10 2e9
+alter @vouttest[acmag] = 0
+alter cforcep = 1e-21
+alter cforcen = 1e-21
+let h2 = v(xdut.xota.cm_control)
+
+let tloop = ({$vplot}.tv*{$iplot}.ti - 1)/({$vplot}.tv + {$iplot}.ti + 2)
+let tdb = db(tloop)
+let tph = 180/pi*cph(tloop)
+let tcm = -{$cplot}.h1*h2
+let tcmdb = db(tcm)
+let tcmph = 180/pi*cph(tcm)
+let fr = real(frequency)
+let n = length(fr)
+let k = 0
+let fc = 0
+let pm = 0
+let fccm = 0
+let pmcm = 0
+while k < n - 1
+  if tdb[k] >= 0 & tdb[k+1] < 0
+    let fc = fr[k] + (fr[k+1] - fr[k])*tdb[k]/(tdb[k] - tdb[k+1])
+    let pm = 180 + tph[k] + (tph[k+1] - tph[k])*tdb[k]/(tdb[k] - tdb[k+1])
+  end
+  if tcmdb[k] >= 0 & tcmdb[k+1] < 0
+    let fccm = fr[k] + (fr[k+1] - fr[k])*tcmdb[k]/(tcmdb[k] - tcmdb[k+1])
+    let pmcm = 180 + tcmph[k] + (tcmph[k+1] - tcmph[k])*tcmdb[k]/(tcmdb[k] - tcmdb[k+1])
+  end
+  let k = k + 1
+end
+let gain_db = db({$vplot}.gain[0])
+let fc_mhz = fc/1e6
+let fccm_mhz = fccm/1e6
+if $op_ok
+  echo "dc_gain_db = $&gain_db"
+  echo "loop_crossing_mhz = $&fc_mhz"
+  echo "phase_margin_deg = $&pm"
+  echo "cm_crossing_mhz = $&fccm_mhz"
+  echo "cm_phase_margin_deg = $&pmcm"
+else
+  echo "operating point more than 5 mV off: no margin printed"
+end
+
+* Swing edges, each output 0.25 V from the common mode. Newton does not converge there from the mid-swing
+* guesses, so the Cf holds are stepped from mid-swing and each operating point starts from the one before.
+* The ac sweep in between starts from the same point, so the stepping goes on from there.
+foreach target 0.1 0.2 0.3 0.4 0.5 0.3 0.1 -0.1 -0.3 -0.4 -0.5
+  let hold_p = $held_level + $target/2
+  let hold_n = $held_level - $target/2
+  alter vholdfp = $&hold_p
+  alter vholdfn = $&hold_n
+  op
+  if abs($target) > 0.45
+    let edge_off = abs(v(outp) - v(outn) - $target)
+    set edge_level = "$&edge_off"
+    alter @vbreakp[acmag] = 1
+    alter @vbreakn[acmag] = -1
+    ac dec 10 10 1k
+    let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
+    set edge_gain = "$&edge_db[0]"
+    alter @vbreakp[acmag] = 0
+    alter @vbreakn[acmag] = 0
+    if $edge_level < 5e-3
+      if $target > 0
+        echo "dc_gain_edge_high_db = $edge_gain"
+      else
+        echo "dc_gain_edge_low_db = $edge_gain"
+      end
+    else
+      echo "output more than 5 mV from $target V differential: no edge gain printed"
+    end
+  end
+end
+quit
+.endc
+.end

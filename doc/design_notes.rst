@@ -1,0 +1,82 @@
+Design notes
+============
+
+Short notes on what failed on the way to the first cut, why, and what changed. The newest note comes last.
+
+Clock generator phases never toggled
+------------------------------------
+The first ``clock_gen`` had three inverters in each RC delay line, so the "delayed" copy of each phase came back
+inverted and the non-overlap pair sat in a stable state with f1 and f2 both low. Each delay line now has two
+inversions around its RC. The cell then gave, at typical, f1e falling 0.27 ns after the clock edge, f1 falling at
+1.2 ns and f2 rising at 3.8 ns, with 8 ps between the two channels' sampling instants (scratch deck of the cell
+with lumped loads, not a project bench).
+
+Bench time step set the simulator's largest step
+------------------------------------------------
+A transient written as ``.tran 5p 650n`` made ngspice keep every step under 5 ps, and the clock generator alone
+took 26 s for 650 ns. The stage's benches give a 10 ns step, which leaves the step size to the error control.
+
+Transient ran twice
+-------------------
+ngspice in batch mode runs the deck's analyses again after a ``.control`` block whenever the deck also holds
+``.meas`` lines. Every bench's control block now ends with ``quit``.
+
+Isolated p-well of the bootstrapped switch
+------------------------------------------
+The first bootstrapped switch put its boosted NMOS devices in an isolated p-well tied to the boost capacitor's
+bottom plate, which removed body effect. The well's junction model (``isolbox``) stopped a stage transient with
+"timestep too small" at typical. The boosted devices now have their bulk at vss. Body effect then raised the
+segment switches' worst on-resistance to 172 ohm at slow, so each device went from 1.8 to 2.2 um, which gives
+140 ohm at slow and slow_cold (cell bench ``bootstrap_switch_ron``). The gate-to-bulk voltage now reaches vin plus
+vdd while the switch conducts; the oxide still sees only vdd, because the channel sits at vin.
+
+1 Tohm hold resistors in the ac and noise benches
+-------------------------------------------------
+The kit's MOS models carry gate tunnelling, up to 0.4 nA out of each OTA input at fast. Through the planned 1 Tohm
+that moves a summing node by volts, so the operating point described another circuit. The loop and noise benches
+hold each node through 1 Mohm in series with a source at its level in operation, and the resistors are noiseless.
+With these holds alone ngspice also found a second solution with both outputs at vdd; weak anchors of the OTA
+inputs at their measured level remove it.
+
+Operating point of the whole stage
+----------------------------------
+With the load copy clocked by its own clock generator from a behavioural inverse of the bench clock, Newton's
+method did not converge on the held amplify configuration, and ngspice's transient fallback (``optran``) settled
+into a state with both outputs near 0.07 V and the OTA's tail off. With the copy driven by the stage's own phases
+(below) and the dynamic latch of channel a held at a known code, Newton converges in about 25 s at typical, to
+outputs at 0.601 V and OTA inputs at the level that the clocked transient measured.
+
+Four-input StrongARM kickback
+-----------------------------
+A plain four-input StrongARM drew channel charge from all four gates at each strobe. With taps decoupled by 0.5 pF
+behind 2 kohm this shifted the +-312.5 mV thresholds by 23.5 mV at typical, and dummy devices that cancel the
+charge left +8.3 mV at fast and -4.9 mV at slow_cold. A first cut therefore put a static four-input preamplifier in
+front of a small latch, which met every target but added about 1.4 ns of delay and 10 uA a comparator.
+
+The comparator is now a four-input StrongARM again, with a weak tail and no static current. Its kickback is
+cancelled rather than removed: the ladder's tap capacitors are sized per tap (1.2, 1.7 and 2.0 pF from the ends
+inward) so that the dip on the taps matches the dip on the inputs through their 50 ohm sources. The systematic
+threshold error is then at most 2.5 mV at every corner (cell bench ``comparator_offset``), but it depends on that
+source: with 0 ohm or 100 ohm inputs the +312.5 mV threshold moves by about 15 mV. The tap capacitors must be
+sized again if the stage's input impedance changes.
+
+Step-size collapse in the whole-stage transients
+------------------------------------------------
+With ngspice's default tolerances (reltol 1e-3), whole-stage transients stopped with "timestep too small" at clock
+edges or during the supply ramp, at a different node each time (vrefp, vcm, ibias, d5) and at three corners of
+four. Neither more Newton iterations per step (itl4), a larger gmin, an rshunt, pad capacitance at the reference
+pins nor ideal ladder resistors removed it, and reltol 3e-4 or a looser truncation tolerance (trtol 20) still
+failed at some corner. Gear integration with reltol 1e-4, as the kit's notes advise, completed the convert bench at
+all four corners, at about three times the iterations of the default. Every stage bench now uses it.
+
+Two bench-side causes were removed on the way. The references and vcm come straight from bench sources, since a
+pin behind a few ohms and only device charge is a very stiff node. The 10 uA bias sink has a compliance
+(10 uA times tanh of the pin voltage over 50 mV): an ideal sink drove the ibias pin far negative while the supply
+ramped.
+
+Residue load driven by the stage's phases
+-----------------------------------------
+The load copy first had its own clock generator, fed by a behavioural inverse of the bench clock. It now takes the
+stage's phases in antiphase, as the next stage of a pipeline would: it samples channel a's residue on f2 and opens
+its top plates as f2e falls. This removes 119 transistors from every stage bench. The stage's clock drivers then
+also charge the copy's switch gates, which adds a few microwatts to the stage's power figure.
