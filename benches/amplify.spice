@@ -20,21 +20,11 @@ xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase c
 * hold_r is 1e15 during the transient that finds the levels, 1 Mohm for .op, .ac and .noise
 .param hold_r=1e15 cf_level=0.35 input_cm=0 vdiff=0
 
-* Levels of the OTA and the bias network, which the clocked transient measures. They are Newton's starting guess
-* and the initial state of ngspice's transient fallback; without them both can settle with the OTA off. They are 0 V
-* during the clocked transient itself, which starts from a supply at 0 V.
-.param output_level=0 control_level=0 tail_level=0 gate_level=0 first_level=0 reference_level=0
-.param cascode_level=0 load_level=0 iota_level=0 ibias_level=0 vcmi_level=0
-.nodeset v(outp)={output_level+vdiff/2} v(outn)={output_level-vdiff/2} v(ota_inp)={input_cm} v(ota_inn)={input_cm}
-+ v(sum_p)={input_cm} v(sum_n)={input_cm} v(xdut.xota.cm_control)={control_level} v(xdut.xota.tail)={tail_level}
-+ v(xdut.xota.cm_gate)={gate_level} v(xdut.xota.first_outp)={first_level} v(xdut.xota.first_outn)={first_level}
-+ v(xdut.xota.cm_reference)={reference_level} v(xdut.xota.cascode_bias)={cascode_level}
-+ v(xdut.xota.load_bias)={load_level} v(xdut.iota)={iota_level} v(ibias)={ibias_level} v(xdut.vcmi)={vcmi_level}
-.ic v(outp)={output_level+vdiff/2} v(outn)={output_level-vdiff/2} v(ota_inp)={input_cm} v(ota_inn)={input_cm}
-+ v(sum_p)={input_cm} v(sum_n)={input_cm} v(xdut.xota.cm_control)={control_level} v(xdut.xota.tail)={tail_level}
-+ v(xdut.xota.cm_gate)={gate_level} v(xdut.xota.first_outp)={first_level} v(xdut.xota.first_outn)={first_level}
-+ v(xdut.xota.cm_reference)={reference_level} v(xdut.xota.cascode_bias)={cascode_level}
-+ v(xdut.xota.load_bias)={load_level} v(xdut.iota)={iota_level} v(ibias)={ibias_level} v(xdut.vcmi)={vcmi_level}
+* The whole stage's operating point comes from ngspice's transient method (optran), since Newton with gmin and
+* source stepping does not converge on it. That method runs the sources' time functions from the supply ramp. With
+* the clock held from the start, the held circuit can settle into a second state with the OTA's outputs near 0 V;
+* so the clock runs clock_pulses cycles, as at power-up, and then rests low with channel a amplifying.
+.param clock_pulses=100000
 
 
 * loop break at the OTA inputs: the p side's summing node feeds the inverting input
@@ -79,8 +69,8 @@ vboostln boost_ln xload.xswan.boost_bottom dc {vdd}
 rboostln boost_ln xload.xswan.boost_top {hold_r} noisy=0
 
 * zero differential input at vcm; the clock rests low, so that f2 is high and channel a amplifies
-vinp inp_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
+vinp inp_source 0 dc {vcm_level} ac 0 pwl(0 0 {tramp} {vcm_level})
 rinp inp_source inp 50
 vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
 rinn inn_source inn 50
-vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period})
+vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period} {clock_pulses})

@@ -9,47 +9,26 @@ vouttest out_test 0 dc 0 ac 0
 cforcep out_test outp 1e-21
 cforcen out_test outn 1e-21
 
-.option method=gear reltol=1e-4 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
-save outp outn sum_p sum_n ota_inp ota_inn vcm vdd ibias xdut.vcmi xdut.iota xdut.xota.tail xdut.xota.cm_control
-+ xdut.xota.cm_gate xdut.xota.first_outp xdut.xota.first_outn xdut.xota.cm_reference xdut.xota.cascode_bias
-+ xdut.xota.load_bias vbreakp#branch vbreakn#branch
+save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control vbreakp#branch vbreakn#branch
 
 * levels of the stage in operation, late in channel a's fourth amplify phase
 tran 10n 1u
 let input_common = (v(sum_p) + v(sum_n))/2
 let output_common = (v(outp) + v(outn))/2
-let first_common = (v(xdut.xota.first_outp) + v(xdut.xota.first_outn))/2
 meas tran input_cm_tran avg input_common from=950n to=995n
 meas tran output_cm_tran avg output_common from=950n to=995n
-meas tran first_tran avg first_common from=950n to=995n
-meas tran control_tran avg v(xdut.xota.cm_control) from=950n to=995n
-meas tran tail_tran avg v(xdut.xota.tail) from=950n to=995n
-meas tran gate_tran avg v(xdut.xota.cm_gate) from=950n to=995n
-meas tran reference_tran avg v(xdut.xota.cm_reference) from=950n to=995n
-meas tran cascode_tran avg v(xdut.xota.cascode_bias) from=950n to=995n
-meas tran load_tran avg v(xdut.xota.load_bias) from=950n to=995n
-meas tran iota_tran avg v(xdut.iota) from=950n to=995n
-meas tran ibias_tran avg v(ibias) from=950n to=995n
-meas tran vcmi_tran avg v(xdut.vcmi) from=950n to=995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
 set held_level = "$&held"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
-alterparam output_level = $&output_cm_tran
-alterparam first_level = $&first_tran
-alterparam control_level = $&control_tran
-alterparam tail_level = $&tail_tran
-alterparam gate_level = $&gate_tran
-alterparam reference_level = $&reference_tran
-alterparam cascode_level = $&cascode_tran
-alterparam load_level = $&load_tran
-alterparam iota_level = $&iota_tran
-alterparam ibias_level = $&ibias_tran
-alterparam vcmi_level = $&vcmi_tran
 alterparam hold_r = 1meg
+alterparam clock_pulses = 4
+* straight to the transient method: four clock cycles, then 2 us held
+optran 0 0 0 10n 3u 0
 reset
 
 * mid-swing: operating point, loop gain by voltage and current injection, common-mode loop
@@ -138,34 +117,30 @@ else
   echo "operating point more than 5 mV off: no margin printed"
 end
 
-* Swing edges, each output 0.25 V from the common mode. Newton does not converge there from the mid-swing
-* guesses, so the Cf holds are stepped from mid-swing and each operating point starts from the one before.
-* The ac sweep in between starts from the same point, so the stepping goes on from there.
-foreach target 0.1 0.2 0.3 0.4 0.5 0.3 0.1 -0.1 -0.3 -0.4 -0.5
+* swing edges, each output 0.25 V from the common mode
+foreach target 0.5 -0.5
   let hold_p = $held_level + $target/2
   let hold_n = $held_level - $target/2
   alter vholdfp = $&hold_p
   alter vholdfn = $&hold_n
   op
-  if abs($target) > 0.45
-    let edge_off = abs(v(outp) - v(outn) - $target)
-    set edge_level = "$&edge_off"
-    alter @vbreakp[acmag] = 1
-    alter @vbreakn[acmag] = -1
-    ac dec 10 10 1k
-    let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
-    set edge_gain = "$&edge_db[0]"
-    alter @vbreakp[acmag] = 0
-    alter @vbreakn[acmag] = 0
-    if $edge_level < 5e-3
-      if $target > 0
-        echo "dc_gain_edge_high_db = $edge_gain"
-      else
-        echo "dc_gain_edge_low_db = $edge_gain"
-      end
+  let edge_off = abs(v(outp) - v(outn) - $target)
+  set edge_level = "$&edge_off"
+  alter @vbreakp[acmag] = 1
+  alter @vbreakn[acmag] = -1
+  ac dec 10 10 1k
+  let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
+  set edge_gain = "$&edge_db[0]"
+  alter @vbreakp[acmag] = 0
+  alter @vbreakn[acmag] = 0
+  if $edge_level < 5e-3
+    if $target > 0
+      echo "dc_gain_edge_high_db = $edge_gain"
     else
-      echo "output more than 5 mV from $target V differential: no edge gain printed"
+      echo "dc_gain_edge_low_db = $edge_gain"
     end
+  else
+    echo "output more than 5 mV from $target V differential: no edge gain printed"
   end
 end
 quit

@@ -6,45 +6,25 @@
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
-.option method=gear reltol=1e-4 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
-save outp outn sum_p sum_n ota_inp ota_inn vcm vdd ibias xdut.vcmi xdut.iota xdut.xota.tail xdut.xota.cm_control
-+ xdut.xota.cm_gate xdut.xota.first_outp xdut.xota.first_outn xdut.xota.cm_reference xdut.xota.cascode_bias
-+ xdut.xota.load_bias i(vunit)
+save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control i(vunit)
 * levels of the stage in operation, late in channel a's fourth amplify phase
 tran 10n 1u
 let input_common = (v(sum_p) + v(sum_n))/2
 let output_common = (v(outp) + v(outn))/2
-let first_common = (v(xdut.xota.first_outp) + v(xdut.xota.first_outn))/2
 meas tran input_cm_tran avg input_common from=950n to=995n
 meas tran output_cm_tran avg output_common from=950n to=995n
-meas tran first_tran avg first_common from=950n to=995n
-meas tran control_tran avg v(xdut.xota.cm_control) from=950n to=995n
-meas tran tail_tran avg v(xdut.xota.tail) from=950n to=995n
-meas tran gate_tran avg v(xdut.xota.cm_gate) from=950n to=995n
-meas tran reference_tran avg v(xdut.xota.cm_reference) from=950n to=995n
-meas tran cascode_tran avg v(xdut.xota.cascode_bias) from=950n to=995n
-meas tran load_tran avg v(xdut.xota.load_bias) from=950n to=995n
-meas tran iota_tran avg v(xdut.iota) from=950n to=995n
-meas tran ibias_tran avg v(ibias) from=950n to=995n
-meas tran vcmi_tran avg v(xdut.vcmi) from=950n to=995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
+set held_level = "$&held"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
-alterparam output_level = $&output_cm_tran
-alterparam first_level = $&first_tran
-alterparam control_level = $&control_tran
-alterparam tail_level = $&tail_tran
-alterparam gate_level = $&gate_tran
-alterparam reference_level = $&reference_tran
-alterparam cascode_level = $&cascode_tran
-alterparam load_level = $&load_tran
-alterparam iota_level = $&iota_tran
-alterparam ibias_level = $&ibias_tran
-alterparam vcmi_level = $&vcmi_tran
 alterparam hold_r = 1meg
+alterparam clock_pulses = 4
+* straight to the transient method: four clock cycles, then 2 us held
+optran 0 0 0 10n 3u 0
 reset
 
 op
@@ -64,6 +44,7 @@ set wr_singlescale
 wrdata unit_cap.txt unit_cap
 
 if $op_ok
+  alter @vinp[acmag] = 1
   noise v(outp,outn) vinp dec 20 10k 10g
   setplot noise1
   wrdata noise.txt onoise_spectrum

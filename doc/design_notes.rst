@@ -67,7 +67,15 @@ edges or during the supply ramp, at a different node each time (vrefp, vcm, ibia
 four. Neither more Newton iterations per step (itl4), a larger gmin, an rshunt, pad capacitance at the reference
 pins nor ideal ladder resistors removed it, and reltol 3e-4 or a looser truncation tolerance (trtol 20) still
 failed at some corner. Gear integration with reltol 1e-4, as the kit's notes advise, completed the convert bench at
-all four corners, at about three times the iterations of the default. Every stage bench now uses it.
+all four corners, at about three times the iterations of the default, but the ramp still stopped at 2.2 us at
+typical. Looser absolute tolerances (abstol 10 pA or vntol 10 uV) or reltol 5e-5 took the ramp past that point,
+while a larger gmin did not: once the step is tiny, the capacitors' C/dt terms swamp the default 1 pA current
+tolerance. Every stage bench now uses gear, reltol 1e-4, abstol 10 pA and vntol 10 uV, which are far inside the
+sub-millivolt accuracy that the residue needs.
+
+Behavioural sources made this worse. The settle and gain_match benches first built the negative input as
+2 vcm minus the positive one with a B-source, and stopped at 600 ns; with a second PWL source they run through.
+A clock built from tanh edges, tried to avoid the pulse source's breakpoints, stopped at the very first edge.
 
 Two bench-side causes were removed on the way. The references and vcm come straight from bench sources, since a
 pin behind a few ohms and only device charge is a very stiff node. The 10 uA bias sink has a compliance

@@ -90,6 +90,11 @@ def settle(vdd):
     wave = from_run("settle.txt")
     vdd = supply(wave, vdd)
     found = stage.samples(wave, vdd)
+    # the deck numbers its samples from channel a's first one; channel b samples once before it, from start-up
+    first = next((index for index, one in enumerate(found) if one.channel == "a"), None)
+    if first is None:
+        raise MeasureError("channel a was never read")
+    found = found[first:]
     if len(found) < 28:
         raise MeasureError(f"{len(found)} samples were read, the sequence has 28")
     wrong = {index: found[index].code for index, code in SETTLE_CODES.items() if found[index].code != code}
@@ -140,7 +145,7 @@ def noise(vdd):
     spectrum = from_run("noise.txt")
     frequency, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
     output = noise_terms.integrate(frequency, density ** 2, 1e4, 1e10)
-    unit = float(column(from_run("unit_cap.txt"), "unit_cap")[0])
+    unit = float(column(from_run("unit_cap.txt", rows=1), "unit_cap")[0])
     if "SIGNOFF_TEMP" not in os.environ:
         raise MeasureError("SIGNOFF_TEMP is not set, so the kT/C terms have no temperature")
     return noise_figures(output, unit, float(os.environ["SIGNOFF_TEMP"]))

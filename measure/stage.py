@@ -54,12 +54,14 @@ def read_instants(wave, vdd):
 
 
 def samples(wave, vdd, start=0.0):
-    """Every sample read after start, in order."""
+    """Every sample read after start, in order. A read before its channel has sampled anything is start-up and is
+    left out, so the first sample is the first one that the stage took."""
     time = column(wave, "time")
     residue = column(wave, "v(outp)") - column(wave, "v(outn)")
+    opened = sampling_instants(wave, vdd)
     found = []
     for instant, channel in read_instants(wave, vdd):
-        if instant < start:
+        if instant < start or not np.any(opened[channel] < instant - 50e-9):
             continue
         levels = [float(at(time, column(wave, f"v({bit})"), instant)[0]) for bit in BITS]
         code, bubble = code_of(levels, vdd)

@@ -10,14 +10,15 @@ class MeasureError(Exception):
     """A waveform or a figure that can't be trusted: the bench must fail rather than print it."""
 
 
-def read(path):
-    """{name: array} of a file written with wr_singlescale and wr_vecnames; 'time' or 'frequency' is the scale."""
+def read(path, rows=2):
+    """{name: array} of a file written with wr_singlescale and wr_vecnames; 'time' or 'frequency' is the scale.
+    It must hold at least the given number of rows."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: no such file")
     lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise MeasureError(f"{path}: too short to hold a waveform")
+    if len(lines) < rows + 1:
+        raise MeasureError(f"{path}: {len(lines) - 1} rows, fewer than {rows}")
     names = lines[0]
     try:
         table = np.array([[float(word) for word in line] for line in lines[1:]])
@@ -63,11 +64,11 @@ def read_table(path):
     return {name.lower(): table[:, column] for column, name in enumerate(names)}
 
 
-def from_run(name, table=False):
-    """The file that a deck wrote into its run folder ($SIGNOFF_DIR, else the current folder): a wrdata waveform, or
-    with table=True a print table."""
+def from_run(name, table=False, rows=2):
+    """The file that a deck wrote into its run folder ($SIGNOFF_DIR, else the current folder): a wrdata file of at
+    least the given number of rows, or with table=True a print table."""
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    return read_table(path) if table else read(path)
+    return read_table(path) if table else read(path, rows)
 
 
 def column(wave, name):

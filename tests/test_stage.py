@@ -31,14 +31,15 @@ def test_reconstruction_weights_code_and_residue():
 
 
 def synthetic(codes, residues):
-    """Reads every 100 ns, channel a first; decision and residue held over each read."""
-    time = np.arange(0, len(codes) * 100e-9, 0.1e-9)
+    """Channel a samples as f1e falls at 50 ns, then the phases alternate every 100 ns. Each sample is read as the
+    other channel's early phase falls 100 ns later, with its decision and residue held around the read."""
+    time = np.arange(0, (len(codes) + 1) * 100e-9, 0.1e-9)
+    slot = (time // 100e-9).astype(int)
+    early = time % 100e-9 < 50e-9
     wave = {"time": time}
-    phase_index = ((time + 25e-9) // 100e-9).astype(int)
-    # channel a is read as f2e falls, channel b as f1e falls
-    wave["v(xdut.f2e)"] = np.where(((time // 100e-9) % 2 == 0) & (time % 100e-9 < 50e-9), VDD, 0.0)
-    wave["v(xdut.f1e)"] = np.where(((time // 100e-9) % 2 == 1) & (time % 100e-9 < 50e-9), VDD, 0.0)
-    index = np.clip(phase_index, 0, len(codes) - 1)
+    wave["v(xdut.f1e)"] = np.where(early & (slot % 2 == 0), VDD, 0.0)
+    wave["v(xdut.f2e)"] = np.where(early & (slot % 2 == 1), VDD, 0.0)
+    index = np.clip(((time - 75e-9) // 100e-9).astype(int), 0, len(codes) - 1)
     held = np.array(codes)[index]
     for bit in range(6):
         wave[f"v(d{bit})"] = np.where(held > bit, VDD, 0.0)
@@ -52,6 +53,12 @@ def test_samples_are_read_in_turn_with_code_and_residue():
     assert [one.channel for one in found] == ["a", "b", "a"]
     assert [one.code for one in found] == [4, 2, 6]
     assert [one.residue for one in found] == pytest.approx([0.1, -0.3, 0.2])
+
+
+def test_a_read_before_any_sampling_is_left_out():
+    wave = synthetic([4, 2, 6], [0.1, -0.3, 0.2])
+    wave["v(xdut.f2e)"][:200] = VDD
+    assert len(stage.samples(wave, VDD)) == 3
 
 
 def test_sample_count_must_match():

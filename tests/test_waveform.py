@@ -66,3 +66,9 @@ def test_reads_a_print_table():
 def test_bad_print_tables_fail(name):
     with pytest.raises(MeasureError):
         read_table(CASES / name)
+
+
+def test_row_count_is_checked():
+    assert list(read(CASES / "wave_one_row.txt", rows=1)["v(a)"]) == [1.0]
+    with pytest.raises(MeasureError):
+        read(CASES / "wave_one_row.txt")
