@@ -1,8 +1,9 @@
 * Amplify configuration of channel a for the loop and noise benches: the stage's own cells, with the
 * loop opened at the OTA inputs by zero-valued sources, and DC paths that hold each capacitive node at the
-* level it has in operation. Every hold path is 1 Mohm: the kit's gate tunnelling (up to 0.4 nA an OTA
-* input) would move a node held through 1 Tohm by volts, and 1 Mohm puts the holds' poles near 600 kHz, far
-* below the loop's crossing. The hold resistors are noiseless, so that only the circuit's own devices make noise.
+* level it has in operation. Every hold path is 1 Mohm: the kit's gate tunnelling (up to 0.4 nA an OTA input)
+* would move a node held through 1 Tohm by volts, and 10 Mohm across Cf let the leakage leave 5 mV of
+* differential output at slow. The holds' poles lie below 2 MHz, far below the loop's crossing. The hold
+* resistors are noiseless, so that only the circuit's own devices make noise.
 
 * the stage with its loop opened at the OTA inputs
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
@@ -21,9 +22,10 @@ xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase c
 .param hold_r=1e15 cf_level=0.35 input_cm=0 vdiff=0
 
 * The whole stage's operating point comes from ngspice's transient method (optran), since Newton with gmin and
-* source stepping does not converge on it. That method runs the sources' time functions from the supply ramp. With
-* the clock held from the start, the held circuit can settle into a second state with the OTA's outputs near 0 V;
-* so the clock runs clock_pulses cycles, as at power-up, and then rests low with channel a amplifying.
+* source stepping does not converge on it. That method holds each time-dependent source at its value at t = 0, so
+* the clock rests low (channel a amplifies) and the benches set supply_start to 1; its own source ramp then powers
+* the stage up. The clock is also limited to clock_pulses cycles, so that it ends low in any transient that does
+* run its pulses.
 .param clock_pulses=100000
 
 
@@ -45,10 +47,16 @@ rhold1p hold_1p xdut.xota.cm1_top_p {hold_r} noisy=0
 bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
 rhold1n hold_1n xdut.xota.cm1_top_n {hold_r} noisy=0
 
-* weak anchors remove a second solution with the outputs at vdd and the inputs pulled up by leakage
+* The OTA inputs' common mode is anchored at its measured level by a common-mode-only transconductance (10 kohm
+* at the 1 Mohm holds, off at 1e15), which leaves the differential loop and its noise alone. About 30 nA of device
+* leakage flows into each summing node; resistive anchors of 1 Mohm let it lift the input common mode by 28 mV,
+* and stronger ones would raise the noise gain below 1 MHz. Without an anchor the held circuit had a second solution
+* with the outputs at vdd and the input pair off.
 vanchor anchor 0 {input_cm}
-ranchorp ota_inn anchor {hold_r} noisy=0
-ranchorn ota_inp anchor {hold_r} noisy=0
+esensehalf sense_half 0 ota_inp 0 0.5
+esense sense_cm sense_half ota_inn 0 0.5
+ganchorp ota_inn 0 sense_cm anchor {1e2/hold_r}
+ganchorn ota_inp 0 sense_cm anchor {1e2/hold_r}
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
 rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} noisy=0
@@ -69,8 +77,8 @@ vboostln boost_ln xload.xswan.boost_bottom dc {vdd}
 rboostln boost_ln xload.xswan.boost_top {hold_r} noisy=0
 
 * zero differential input at vcm; the clock rests low, so that f2 is high and channel a amplifies
-vinp inp_source 0 dc {vcm_level} ac 0 pwl(0 0 {tramp} {vcm_level})
+vinp inp_source 0 dc {vcm_level} ac 0 pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})
 rinp inp_source inp 50
-vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
+vinn inn_source 0 dc {vcm_level} pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})
 rinn inn_source inn 50
 vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period} {clock_pulses})

@@ -17,7 +17,7 @@ vinn inn_source 0 pwl(0 {vcm_level-low/2}
 + {t0+13*step} {vcm_level-low/2} {t0+13*step+1n} {vcm_level-high/2})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
 .tran 10n {t0+16*step-40n}
 
 .control
@@ -28,6 +28,8 @@ set wr_vecnames
 set wr_singlescale
 wrdata gain_match.txt v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
 + v(xdut.f1e) v(xdut.f2e)
+* CPU time of the run, for the table of bench times
+rusage time
 quit
 .endc
 .end

@@ -2,14 +2,16 @@
 
 .include amplify.spice
 
-* 0 V: normal force; 1 F: the node is held by its test source
-vcmtest cm_test 0 dc 0 ac 0
-cforcectl cm_test xdut.xota.cm_control 1e-21
-vouttest out_test 0 dc 0 ac 0
-cforcep out_test outp 1e-21
-cforcen out_test outn 1e-21
+* Common-mode loop by two ac current injections with the loop closed: into the CMFB control node, where the
+* output common mode over the control node's voltage is the forward path h1, and into both outputs, where the
+* control node's voltage over the output common mode is the sensing path h2. Each path is the only one between
+* its two nodes, so the loop gain is -h1 h2. The sources carry no DC, so every analysis has the same operating
+* point; forcing the nodes through 1 F instead made the transient operating point method fail.
+icmtest 0 xdut.xota.cm_control dc 0 ac 0
+iouttestp 0 outp dc 0 ac 0
+iouttestn 0 outn dc 0 ac 0
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control vbreakp#branch vbreakn#branch
@@ -27,9 +29,11 @@ alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
 alterparam hold_r = 1meg
 alterparam clock_pulses = 4
-* straight to the transient method: four clock cycles, then 2 us held
-optran 0 0 0 10n 3u 0
+alterparam supply_start = 1
 reset
+* straight to the transient method, with every source ramped up over 100 ns. It is set after reset, which
+* restores the defaults.
+optran 0 0 0 10n 3u 100n
 
 * mid-swing: operating point, loop gain by voltage and current injection, common-mode loop
 op
@@ -44,6 +48,8 @@ echo "output_diff_mv = $&out_diff_mv"
 echo "input_cm_v = $&in_cm"
 echo "input_cm_tran_v = $input_level"
 echo "tail_headroom_v = $&tail"
+* Each later analysis finds its operating point again by the transient method: Newton and gmin stepping found
+* another state of the held circuit, with the OTA's dc gain near -70 dB.
 
 alter @vbreakp[acmag] = 1
 alter @vbreakn[acmag] = -1
@@ -63,22 +69,18 @@ set iplot = $curplot
 alter @ibreakp[acmag] = 0
 alter @ibreakn[acmag] = 0
 
-alter @vcmtest[acmag] = 1
-alter cforcectl = 1
+alter @icmtest[acmag] = 1
 ac dec 40 10 2e9
-let h1 = (v(outp) + v(outn))/2
+let h1 = ((v(outp) + v(outn))/2)/v(xdut.xota.cm_control)
 set cplot = $curplot
-alter @vcmtest[acmag] = 0
-alter cforcectl = 1e-21
+alter @icmtest[acmag] = 0
 
-alter @vouttest[acmag] = 1
-alter cforcep = 1
-alter cforcen = 1
+alter @iouttestp[acmag] = 1
+alter @iouttestn[acmag] = 1
 ac dec 40 10 2e9
-alter @vouttest[acmag] = 0
-alter cforcep = 1e-21
-alter cforcen = 1e-21
-let h2 = v(xdut.xota.cm_control)
+alter @iouttestp[acmag] = 0
+alter @iouttestn[acmag] = 0
+let h2 = v(xdut.xota.cm_control)/((v(outp) + v(outn))/2)
 
 let tloop = ({$vplot}.tv*{$iplot}.ti - 1)/({$vplot}.tv + {$iplot}.ti + 2)
 let tdb = db(tloop)
@@ -130,7 +132,8 @@ foreach target 0.5 -0.5
   alter @vbreakn[acmag] = -1
   ac dec 10 10 1k
   let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
-  set edge_gain = "$&edge_db[0]"
+  let edge_db_dc = edge_db[0]
+  set edge_gain = "$&edge_db_dc"
   alter @vbreakp[acmag] = 0
   alter @vbreakn[acmag] = 0
   if $edge_level < 5e-3
@@ -143,6 +146,8 @@ foreach target 0.5 -0.5
     echo "output more than 5 mV from $target V differential: no edge gain printed"
   end
 end
+* CPU time of the run, for the table of bench times
+rusage time
 quit
 .endc
 .end

@@ -6,7 +6,7 @@
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control i(vunit)
@@ -23,9 +23,11 @@ alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
 alterparam hold_r = 1meg
 alterparam clock_pulses = 4
-* straight to the transient method: four clock cycles, then 2 us held
-optran 0 0 0 10n 3u 0
+alterparam supply_start = 1
 reset
+* straight to the transient method, with every source ramped up over 1 us (over 100 ns the power-up stopped at
+* fast with 'timestep too small'). It is set after reset, which restores the defaults.
+optran 0 0 0 10n 3u 1u
 
 op
 let out_cm = (v(outp) + v(outn))/2
@@ -51,6 +53,8 @@ if $op_ok
 else
   echo "operating point more than 5 mV off: no noise printed"
 end
+* CPU time of the run, for the table of bench times
+rusage time
 quit
 .endc
 .end

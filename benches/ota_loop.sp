@@ -199,5 +199,7 @@ foreach target 0 0.5 -0.5
     print out_cm out_diff in_cm
   end
 end
+* CPU time of the run, for the table of bench times
+rusage time
 .endc
 .end

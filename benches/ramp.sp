@@ -11,7 +11,7 @@ rinp inp_source inp 50
 vinn inn_source 0 pwl(0 {vcm_level+span/2} {tstart} {vcm_level+span/2} {tstop_ramp} {vcm_level-span/2} 7.6u {vcm_level-span/2})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
 .tran 10n 7.51u
 
 .control
@@ -22,6 +22,8 @@ set wr_vecnames
 set wr_singlescale
 wrdata ramp.txt v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
 + v(xdut.f1e) v(xdut.f2e)
+* CPU time of the run, for the table of bench times
+rusage time
 quit
 .endc
 .end

@@ -34,17 +34,41 @@ vdd while the switch conducts; the oxide still sees only vdd, because the channe
 -------------------------------------------------
 The kit's MOS models carry gate tunnelling, up to 0.4 nA out of each OTA input at fast. Through the planned 1 Tohm
 that moves a summing node by volts, so the operating point described another circuit. The loop and noise benches
-hold each node through 1 Mohm in series with a source at its level in operation, and the resistors are noiseless.
-With these holds alone ngspice also found a second solution with both outputs at vdd; weak anchors of the OTA
-inputs at their measured level remove it.
+hold each node through a resistor in series with a source at its level in operation, and the resistors are
+noiseless; their value and the anchors of the OTA inputs are in the next note.
 
 Operating point of the whole stage
 ----------------------------------
-With the load copy clocked by its own clock generator from a behavioural inverse of the bench clock, Newton's
-method did not converge on the held amplify configuration, and ngspice's transient fallback (``optran``) settled
-into a state with both outputs near 0.07 V and the OTA's tail off. With the copy driven by the stage's own phases
-(below) and the dynamic latch of channel a held at a known code, Newton converges in about 25 s at typical, to
-outputs at 0.601 V and OTA inputs at the level that the clocked transient measured.
+Newton's method with gmin and source stepping does not converge on the whole stage with its clock held, so the
+loop and noise benches use ngspice's transient fallback (``optran``): it powers the stage up with the clock running
+for four cycles and then held low, so that channel a amplifies, and takes the state 2 us later as the operating
+point. Each bench prints the operating point's output common mode, differential output and input common mode, and
+prints no figure when one is more than 5 mV off.
+
+In the first full sign-off run that check held back the figures at three corners of four: the operating point had
+the OTA outputs near 0.05 V and the tail above vdd. Printing every node showed vdd itself at 0 V. Two causes were
+found. The benches set ``optran`` before ``reset``, which restores ngspice's defaults, so gmin and source stepping
+ran first. And the transient method holds each time-dependent source at its value at t = 0, which for the
+supplies' start-up ramps is 0 V (a three-line deck shows the same). An earlier note here had taken this state for a
+second state of the held circuit with the clock held from the start.
+
+The harness now has a parameter that starts the supplies at their full value, which the loop and noise benches set
+before ``reset``, and they set ``optran`` after it. With optran's own source ramp, the bench's 10 uA bias current
+source stayed far below its value (its diode at 0.18 V against 0.39 V in the transient), the OTA ran short of
+current and its output common mode sat 0.13 V high; without the ramp, the abrupt power-up stopped at fast with
+'timestep too small'. The bench's bias diode is therefore fed from 10 V through 960 kohm, and optran ramps every
+source over 100 ns. The operating point then had the right output common mode, but 1 Mohm anchors let about 30 nA
+of leakage into each summing node lift the input common mode by 28 mV, and 10 Mohm across Cf left 5 mV of
+differential output at slow. All holds are now 1 Mohm, and the input common mode is anchored by a
+common-mode-only transconductance, which leaves the differential loop and its noise alone.
+
+The common-mode loop was measured by forcing the control node or the outputs through 1 F. With the forcing
+capacitors switched in, the transient operating point method stopped with 'timestep too small' at the forcing
+source, and no crossing was found. The bench now injects ac currents with no DC part, into the control node and
+into both outputs, and takes each path as a ratio of node voltages with the loop closed. Letting the later
+analyses try Newton and gmin stepping first was tried on the way and gave another state of the held circuit, with
+the OTA's dc gain near -70 dB; every analysis uses the transient method. The edge gains were never printed,
+because ngspice does not take an index inside ``$&``; the bench now copies the value first.
 
 Four-input StrongARM kickback
 -----------------------------
@@ -70,17 +94,28 @@ failed at some corner. Gear integration with reltol 1e-4, as the kit's notes adv
 all four corners, at about three times the iterations of the default, but the ramp still stopped at 2.2 us at
 typical. Looser absolute tolerances (abstol 10 pA or vntol 10 uV) or reltol 5e-5 took the ramp past that point,
 while a larger gmin did not: once the step is tiny, the capacitors' C/dt terms swamp the default 1 pA current
-tolerance. Every stage bench now uses gear, reltol 1e-4, abstol 10 pA and vntol 10 uV, which are far inside the
-sub-millivolt accuracy that the residue needs.
+tolerance. Every stage bench now uses gear, reltol 1e-4, abstol 100 pA (10 pA until the bias changes described below) and
+vntol 10 uV. 100 pA for the 100 ns of a phase is 10 fC, or 10 uV on a 1 pF node, far inside the sub-millivolt
+accuracy that the residue needs.
 
 Behavioural sources made this worse. The settle and gain_match benches first built the negative input as
 2 vcm minus the positive one with a B-source, and stopped at 600 ns; with a second PWL source they run through.
 A clock built from tanh edges, tried to avoid the pulse source's breakpoints, stopped at the very first edge.
 
 Two bench-side causes were removed on the way. The references and vcm come straight from bench sources, since a
-pin behind a few ohms and only device charge is a very stiff node. The 10 uA bias sink has a compliance
-(10 uA times tanh of the pin voltage over 50 mV): an ideal sink drove the ibias pin far negative while the supply
-ramped.
+pin behind a few ohms and only device charge is a very stiff node. An ideal 10 uA bias sink drove the ibias pin far
+negative while the supply ramped. A sink with a compliance (10 uA times tanh of the pin voltage over 50 mV) fixed
+that, but in the first full sign-off run it stopped the ramp bench at a clock edge at slow (5.6 us) and fast
+(6.4 us), with ngspice naming the ibias node; a 1 pF capacitor from vdd to the bias gates moved the stop at slow to
+2.2 us. A plain current source switched on after the supply ramp stopped at 4.8 us, naming ibias again, and an
+NMOS mirror on the bench (a bias generator's output) stopped at 2.2 us, naming the mirror's own diode node; abstol
+100 pA alone moved that stop to about 5 us. Both named nodes are a MOS diode fed by a current, with only gate
+capacitance on them. With 1 pF on the bench mirror's gate line the ramp ran through at slow (0.29 mV; scratch copy
+of the ramp deck), and so did reltol 5e-5 or a 1 ns largest step, which took longer; gear of order 2 still stopped.
+The benches keep the mirror with its 1 pF, fed from 10 V through 960 kohm (see the note on the operating point),
+and abstol 100 pA. The stage keeps its 1 pF from vdd to the bias gates, which holds the mirrors' gate-source
+voltage against supply kicks. The step-size collapse was never traced to one cause: each change above moved the
+stop, so these settings are known to run only where a sign-off run shows it.
 
 Residue load driven by the stage's phases
 -----------------------------------------

@@ -89,8 +89,9 @@ pending list.
      - A plain high-value resistor across Cf brings the OTA inputs to the output level, 0.6 V, where the PMOS pair is
        starved at slow_cold. The margin then describes an OTA far from its bias.
      - Serious
-     - Each hold resistor across Cf has a source in series at the level that Cf holds in the stage, taken from a
-       transient of the same circuit, and the input common mode of the operating point is checked against it.
+     - Each hold resistor across Cf has a source in series at the level that Cf holds in the stage, and the OTA
+       inputs are anchored at the input common mode, both taken from a transient of the same circuit; the input
+       common mode of the operating point is checked against that transient.
      - ``loop`` and ``noise``, which print ``input_cm_v`` and ``input_cm_tran_v`` and print no margin when they
        differ by more than 5 mV.
    * - R2
