@@ -11,7 +11,7 @@ icmtest 0 xdut.xota.cm_control dc 0 ac 0
 iouttestp 0 outp dc 0 ac 0
 iouttestn 0 outn dc 0 ac 0
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control vbreakp#branch vbreakn#branch
@@ -84,10 +84,16 @@ let h2 = v(xdut.xota.cm_control)/((v(outp) + v(outn))/2)
 
 let tloop = ({$vplot}.tv*{$iplot}.ti - 1)/({$vplot}.tv + {$iplot}.ti + 2)
 let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
+* phases from their value at the lowest frequency, where each loop gain is positive and nearly real, since the
+* unwrapped phase may start at 360 degrees
+let tph_unwrapped = 180/pi*cph(tloop)
+let tph = tph_unwrapped - tph_unwrapped[0]
 let tcm = -{$cplot}.h1*h2
 let tcmdb = db(tcm)
-let tcmph = 180/pi*cph(tcm)
+let tcmph_unwrapped = 180/pi*cph(tcm)
+let tcmph = tcmph_unwrapped - tcmph_unwrapped[0]
+let dm_positive = real(tloop[0]) gt 0
+let cm_positive = real(tcm[0]) gt 0
 let fr = real(frequency)
 let n = length(fr)
 let k = 0
@@ -109,12 +115,25 @@ end
 let gain_db = db({$vplot}.gain[0])
 let fc_mhz = fc/1e6
 let fccm_mhz = fccm/1e6
+let tloop_low = tloop[0]
+let tcm_low = tcm[0]
+echo "loop gain at the lowest frequency: differential $&tloop_low, common mode $&tcm_low"
+set dm_ok = "$&dm_positive"
+set cm_ok = "$&cm_positive"
 if $op_ok
   echo "dc_gain_db = $&gain_db"
-  echo "loop_crossing_mhz = $&fc_mhz"
-  echo "phase_margin_deg = $&pm"
-  echo "cm_crossing_mhz = $&fccm_mhz"
-  echo "cm_phase_margin_deg = $&pmcm"
+  if $dm_ok
+    echo "loop_crossing_mhz = $&fc_mhz"
+    echo "phase_margin_deg = $&pm"
+  else
+    echo "the differential loop gain has no positive real part at the lowest frequency: no margin printed"
+  end
+  if $cm_ok
+    echo "cm_crossing_mhz = $&fccm_mhz"
+    echo "cm_phase_margin_deg = $&pmcm"
+  else
+    echo "the common-mode loop gain has no positive real part at the lowest frequency: no margin printed"
+  end
 else
   echo "operating point more than 5 mV off: no margin printed"
 end

@@ -6,7 +6,7 @@
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control i(vunit)
@@ -25,9 +25,9 @@ alterparam hold_r = 1meg
 alterparam clock_pulses = 4
 alterparam supply_start = 1
 reset
-* straight to the transient method, with every source ramped up over 1 us (over 100 ns the power-up stopped at
-* fast with 'timestep too small'). It is set after reset, which restores the defaults.
-optran 0 0 0 10n 3u 1u
+* straight to the transient method, with every source ramped up over 100 ns, in steps of at most 5 ns (with
+* 10 ns it stopped at fast with 'timestep too small'). It is set after reset, which restores the defaults.
+optran 0 0 0 5n 3u 100n
 
 op
 let out_cm = (v(outp) + v(outn))/2

@@ -12,7 +12,7 @@ rinp inp_source inp 50
 vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 .tran 10n {tramp+12*period+10n}
 
 .control

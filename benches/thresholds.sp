@@ -28,7 +28,7 @@ rinp inp_source inp 50
 vinn inn_source 0 0.6
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 itl4=40
+.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
 save q5 q4 q3 q2 q1 q0 vdd

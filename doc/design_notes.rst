@@ -39,36 +39,39 @@ noiseless; their value and the anchors of the OTA inputs are in the next note.
 
 Operating point of the whole stage
 ----------------------------------
-Newton's method with gmin and source stepping does not converge on the whole stage with its clock held, so the
-loop and noise benches use ngspice's transient fallback (``optran``): it powers the stage up with the clock running
-for four cycles and then held low, so that channel a amplifies, and takes the state 2 us later as the operating
-point. Each bench prints the operating point's output common mode, differential output and input common mode, and
-prints no figure when one is more than 5 mV off.
+Newton's method with gmin and source stepping does not converge on the whole stage with its clock held, so the loop
+and noise benches use ngspice's transient fallback (``optran``): it powers the stage up with the clock held low, so
+that channel a amplifies, and takes the state 3 us later as the operating point. Each bench prints the operating
+point's output common mode, differential output and input common mode, and prints no figure when one is more than 5
+mV off.
 
 In the first full sign-off run that check held back the figures at three corners of four: the operating point had
 the OTA outputs near 0.05 V and the tail above vdd. Printing every node showed vdd itself at 0 V. Two causes were
 found. The benches set ``optran`` before ``reset``, which restores ngspice's defaults, so gmin and source stepping
-ran first. And the transient method holds each time-dependent source at its value at t = 0, which for the
-supplies' start-up ramps is 0 V (a three-line deck shows the same). An earlier note here had taken this state for a
-second state of the held circuit with the clock held from the start.
+ran first. And the transient method holds each time-dependent source at its value at t = 0, which for the supplies'
+start-up ramps is 0 V (a three-line deck shows the same). An earlier note here had taken this state for a second
+state of the held circuit with the clock held from the start.
 
 The harness now has a parameter that starts the supplies at their full value, which the loop and noise benches set
-before ``reset``, and they set ``optran`` after it. With optran's own source ramp, the bench's 10 uA bias current
-source stayed far below its value (its diode at 0.18 V against 0.39 V in the transient), the OTA ran short of
-current and its output common mode sat 0.13 V high; without the ramp, the abrupt power-up stopped at fast with
-'timestep too small'. The bench's bias diode is therefore fed from 10 V through 960 kohm, and optran ramps every
-source over 100 ns. The operating point then had the right output common mode, but 1 Mohm anchors let about 30 nA
-of leakage into each summing node lift the input common mode by 28 mV, and 10 Mohm across Cf left 5 mV of
-differential output at slow. All holds are now 1 Mohm, and the input common mode is anchored by a
+before ``reset``, and they set ``optran`` after it. With the bench mirror of the note on the step-size collapse and
+optran's own source ramp, the mirror's current source stayed far below 10 uA (its diode at 0.18 V against 0.39 V in
+the transient), the OTA ran short of current and its output common mode sat 0.13 V high; without the ramp, the
+abrupt power-up stopped at fast. The benches now use the behavioural sink, whose current follows the pin voltage,
+and ramp the other sources over 100 ns, in steps of at most 5 ns in the noise bench. The operating point then had the right output common mode, but 1 Mohm
+anchors let about 30 nA of leakage into each summing node lift the input common mode by 28 mV, and 10 Mohm across Cf
+left 5 mV of differential output at slow. All holds are now 1 Mohm, and the input common mode is anchored by a
 common-mode-only transconductance, which leaves the differential loop and its noise alone.
 
 The common-mode loop was measured by forcing the control node or the outputs through 1 F. With the forcing
 capacitors switched in, the transient operating point method stopped with 'timestep too small' at the forcing
-source, and no crossing was found. The bench now injects ac currents with no DC part, into the control node and
-into both outputs, and takes each path as a ratio of node voltages with the loop closed. Letting the later
-analyses try Newton and gmin stepping first was tried on the way and gave another state of the held circuit, with
-the OTA's dc gain near -70 dB; every analysis uses the transient method. The edge gains were never printed,
-because ngspice does not take an index inside ``$&``; the bench now copies the value first.
+source, and no crossing was found. The bench now injects ac currents with no DC part, into the control node and into
+both outputs, and takes each path as a ratio of node voltages with the loop closed. Letting the later analyses try
+Newton and gmin stepping first was tried on the way and gave another state of the held circuit, with the OTA's dc
+gain near -70 dB; every analysis uses the transient method. The edge gains were never printed, because ngspice does
+not take an index inside ``$&``; the bench now copies the value first. The common-mode loop gain found this way has
+a negative real part at 10 Hz (-5.1e5 at typical), although every transient shows the common mode settling, so the
+forward path's sign as measured contradicts the circuit; the bench prints no common-mode margin until that is
+understood, and the row stands in the pending list.
 
 Four-input StrongARM kickback
 -----------------------------
@@ -94,9 +97,8 @@ failed at some corner. Gear integration with reltol 1e-4, as the kit's notes adv
 all four corners, at about three times the iterations of the default, but the ramp still stopped at 2.2 us at
 typical. Looser absolute tolerances (abstol 10 pA or vntol 10 uV) or reltol 5e-5 took the ramp past that point,
 while a larger gmin did not: once the step is tiny, the capacitors' C/dt terms swamp the default 1 pA current
-tolerance. Every stage bench now uses gear, reltol 1e-4, abstol 100 pA (10 pA until the bias changes described below) and
-vntol 10 uV. 100 pA for the 100 ns of a phase is 10 fC, or 10 uV on a 1 pF node, far inside the sub-millivolt
-accuracy that the residue needs.
+tolerance. Every stage bench now uses gear, reltol 1e-4, abstol 10 pA and vntol 10 uV, which are far inside the
+sub-millivolt accuracy that the residue needs.
 
 Behavioural sources made this worse. The settle and gain_match benches first built the negative input as
 2 vcm minus the positive one with a B-source, and stopped at 600 ns; with a second PWL source they run through.
@@ -104,18 +106,20 @@ A clock built from tanh edges, tried to avoid the pulse source's breakpoints, st
 
 Two bench-side causes were removed on the way. The references and vcm come straight from bench sources, since a
 pin behind a few ohms and only device charge is a very stiff node. An ideal 10 uA bias sink drove the ibias pin far
-negative while the supply ramped. A sink with a compliance (10 uA times tanh of the pin voltage over 50 mV) fixed
-that, but in the first full sign-off run it stopped the ramp bench at a clock edge at slow (5.6 us) and fast
-(6.4 us), with ngspice naming the ibias node; a 1 pF capacitor from vdd to the bias gates moved the stop at slow to
-2.2 us. A plain current source switched on after the supply ramp stopped at 4.8 us, naming ibias again, and an
-NMOS mirror on the bench (a bias generator's output) stopped at 2.2 us, naming the mirror's own diode node; abstol
-100 pA alone moved that stop to about 5 us. Both named nodes are a MOS diode fed by a current, with only gate
-capacitance on them. With 1 pF on the bench mirror's gate line the ramp ran through at slow (0.29 mV; scratch copy
-of the ramp deck), and so did reltol 5e-5 or a 1 ns largest step, which took longer; gear of order 2 still stopped.
-The benches keep the mirror with its 1 pF, fed from 10 V through 960 kohm (see the note on the operating point),
-and abstol 100 pA. The stage keeps its 1 pF from vdd to the bias gates, which holds the mirrors' gate-source
-voltage against supply kicks. The step-size collapse was never traced to one cause: each change above moved the
-stop, so these settings are known to run only where a sign-off run shows it.
+negative while the supply ramped; the sink therefore has a compliance (10 uA times tanh of the pin voltage over
+50 mV).
+
+In the first full sign-off run the ramp bench, the longest transient, still stopped at a clock edge at slow
+(5.6 us) and fast (6.4 us), with ngspice naming the ibias node. Several changes were tried on scratch copies of
+the deck: a 1 pF capacitor from vdd to the stage's bias gates moved the stop at slow to 2.2 us; a plain current
+source switched on after the supply ramp stopped at 4.8 us; an NMOS mirror on the bench (a bias generator's
+output) stopped at 2.2 us, naming the mirror's own diode node, and abstol 100 pA moved that to about 5 us. With
+1 pF on the mirror's gate line, reltol 5e-5 or a 1 ns largest step, the ramp ran through at slow. But the mirror,
+fed from 10 V through 960 kohm, then stopped the ramp and gain_match benches at fast and the ramp at typical at
+0.6 us, again naming its diode node. The step-size collapse was never traced to one cause: each change moved the
+stops. Since ngspice gives the same result for the same deck, the benches went back to the circuit and bias sink
+with which convert, settle, startup, gain_match and thresholds had run at every corner, and only the ramp bench
+got a 1 ns largest step.
 
 Residue load driven by the stage's phases
 -----------------------------------------

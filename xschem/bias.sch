@@ -49,7 +49,3 @@ C {lab_pin.sym} 1820 0 0 1 {name=l24 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 0 200 0 0 {name=C1 w=36.5e-6 l=36.5e-6 m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 0 170 0 1 {name=l25 lab=vcmi}
 C {lab_pin.sym} 0 230 0 1 {name=l26 lab=vss}
-T {1 pF from vdd to the mirror gates: the gates follow supply kicks, so the copied currents hold} 400 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 200 0 0 {name=C2 w=25.8e-6 l=25.8e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 170 0 1 {name=l27 lab=vdd}
-C {lab_pin.sym} 400 230 0 1 {name=l28 lab=ibias}

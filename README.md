@@ -41,7 +41,15 @@ failed is listed in `signoff/pending`.
 
 ## Run time
 
+CPU time of one run of each bench on one thread, as ngspice reports it at the end of the run (`rusage time`, the
+total analysis time), in the CI run named under Results; each run shared the 8 cores with seven others. The slow
+corner is shown; the thresholds bench runs at typical only, once for each of its 20 seeds.
+
+| Bench | Run | CPU time (s) |
+|---|---|---|
 BENCH_TIMES
+
+CI_WALL_TIME
 
 ## Contents
 
