@@ -46,7 +46,7 @@ pending list.
      - Serious
      - Convert takes 32 samples and the ramp 64, each after 4 start-up cycles; thresholds are found by bisection;
        the fault aims at a bench of the OTA alone. Each bench was timed at slow.
-     - The CPU table in the README and the CI wall time.
+     - The table of bench times in the README and the CI wall time, which misses the 30 minutes.
    * - S5
      - The finite-gain share of the reconstruction budget was taken 18 mV too close to the code centre and at
        mid-swing gain; at the swing edge the error reaches 0.74 mV and the total 1.57 mV.

@@ -31,7 +31,7 @@ def ramp_error(runs):
     for corner in ("typical", "slow", "slow_cold", "fast"):
         folder = runs / "ramp" / corner
         if not (folder / "ramp.txt").exists():
-            continue
+            raise SystemExit(f"no ramp waveform at {folder}")
         wave, vdd, found = samples_of(folder, "ramp.txt", 1.15e-6, 64)
         applied = stage.sampled_input(wave, vdd, found)
         error = np.array([one.reconstructed for one in found]) - applied
@@ -56,7 +56,7 @@ def convert_fit(runs):
     colours = ["tab:blue" if one.channel == "a" else "tab:orange" for one in found]
     top.scatter(index, values * 1e3, c=colours, s=10)
     top.set_ylabel("reconstructed (mV)")
-    top.set_title("-1 dBFS at 4.69 MHz, typical (schematic); blue a, orange b")
+    top.set_title("-1 dBFS, 4.69 MHz, typical, schematic (blue a, orange b)", fontsize=9)
     bottom.bar(index, deviations * 1e3, color=colours)
     bottom.set_ylabel("from sine fit (mV)")
     bottom.set_xlabel("sample")
