@@ -57,10 +57,11 @@ before ``reset``, and they set ``optran`` after it. With the bench mirror of the
 optran's own source ramp, the mirror's current source stayed far below 10 uA (its diode at 0.18 V against 0.39 V in
 the transient), the OTA ran short of current and its output common mode sat 0.13 V high; without the ramp, the
 abrupt power-up stopped at fast. The benches now use the behavioural sink, whose current follows the pin voltage,
-and ramp the other sources over 100 ns, in steps of at most 5 ns in the noise bench. The operating point then had the right output common mode, but 1 Mohm
-anchors let about 30 nA of leakage into each summing node lift the input common mode by 28 mV, and 10 Mohm across Cf
-left 5 mV of differential output at slow. All holds are now 1 Mohm, and the input common mode is anchored by a
-common-mode-only transconductance, which leaves the differential loop and its noise alone.
+and ramp the other sources over 100 ns, in steps of at most 5 ns in the noise bench. The operating point then had
+the right output common mode, but 1 Mohm anchors let about 30 nA of leakage into each summing node lift the input
+common mode by 28 mV, and 10 Mohm across Cf left 5 mV of differential output at slow. All holds are now 1 Mohm, and
+the input common mode is anchored by a common-mode-only transconductance, which leaves the differential loop and its
+noise alone.
 
 The common-mode loop was measured by forcing the control node or the outputs through 1 F. With the forcing
 capacitors switched in, the transient operating point method stopped with 'timestep too small' at the forcing
