@@ -11,8 +11,7 @@ rinp inp_source inp 50
 vinn inn_source 0 sin({vcm_level} {-amplitude/2} {fin} {tclock} 0 0)
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
-.tran 10n 4.31u
+.tran 10n 4.31u 0 {tstep_max}
 
 .control
 save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(phase) v(capture) v(inp_source) v(inn_source)

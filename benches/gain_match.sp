@@ -17,8 +17,7 @@ vinn inn_source 0 pwl(0 {vcm_level-low/2}
 + {t0+13*step} {vcm_level-low/2} {t0+13*step+1n} {vcm_level-high/2})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
-.tran 10n {t0+16*step-40n}
+.tran 10n {t0+16*step-40n} 0 {tstep_max}
 
 .control
 save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)

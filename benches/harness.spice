@@ -5,6 +5,11 @@
 .include ../spice/stage.spice
 
 .param tramp=100n period=200n tclock=200n
+
+* Integration options of every stage bench. Trapezoidal integration with a 1 ns largest step puts a step on
+* each clock edge, which gear with the step left to the error control did not, and KLU is the faster solver.
+.param tstep_max=1n
+.option method=trap klu reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 .param vrefp_level=0.7875 vrefn_level=0.4125 vcm_level=0.6
 * supply_start 0 ramps the supplies from zero. ngspice's transient operating point method (optran) holds every
 * time-dependent source at its value at t = 0, so the loop and noise benches set 1 for their operating point.

@@ -11,7 +11,6 @@ icmtest 0 xdut.xota.cm_control dc 0 ac 0
 iouttestp 0 outp dc 0 ac 0
 iouttestn 0 outn dc 0 ac 0
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control vbreakp#branch vbreakn#branch

@@ -6,7 +6,6 @@
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control i(vunit)

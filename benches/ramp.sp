@@ -11,10 +11,7 @@ rinp inp_source inp 50
 vinn inn_source 0 pwl(0 {vcm_level+span/2} {tstart} {vcm_level+span/2} {tstop_ramp} {vcm_level-span/2} 7.6u {vcm_level-span/2})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
-* The largest step is 1 ns: with the step left to the error control, this long run stopped with 'timestep too
-* small' at a clock edge at slow and at fast (design notes, step-size collapse).
-.tran 10n 7.51u 0 1n
+.tran 10n 7.51u 0 {tstep_max}
 
 .control
 save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)

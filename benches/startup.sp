@@ -12,8 +12,7 @@ rinp inp_source inp 50
 vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
 rinn inn_source inn 50
 
-.option method=gear reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
-.tran 10n {tramp+12*period+10n}
+.tran 10n {tramp+12*period+10n} 0 {tstep_max}
 
 .control
 save v(outp) v(outn) v(vcm) v(vdd) v(xdut.f1e) v(xdut.f2e)

@@ -82,6 +82,23 @@ def convert(vdd):
     }
 
 
+def sequence(vdd):
+    """Reconstruction error of the in-range samples of a sequence that also holds overloads, mean offset removed."""
+    wave = from_run("sequence.txt")
+    vdd = supply(wave, vdd)
+    chosen = measured(stage.samples(wave, vdd), 1.15e-6, 24)
+    applied = stage.sampled_input(wave, vdd, chosen)
+    inside = np.abs(applied) <= FULL_SCALE / 2
+    if inside.sum() < 4:
+        raise MeasureError(f"only {inside.sum()} of the samples lie inside full scale")
+    reconstructed = np.array([one.reconstructed for one in chosen])
+    return {
+        "error_mv": fit.ramp_error(reconstructed[inside], applied[inside]) * 1e3,
+        "in_range": int(inside.sum()),
+        "bubbles": sum(one.bubble for one in chosen),
+    }
+
+
 # settle: sample numbers of the deck's sequence
 SETTLE_CODES = {9: 6, 10: 0, 12: 0, 14: 6, 15: 0, 17: 0, 18: 6, 24: 0, 27: 0}
 
@@ -177,5 +194,5 @@ def thresholds(vdd):
     return {"worst_error_mv": worst * 1e3, "worst_comparator": index, **figures}
 
 
-POSTS = {"convert": convert, "ramp": ramp, "settle": settle, "startup": startup, "gain_match": gain_match,
+POSTS = {"convert": convert, "ramp": ramp, "sequence": sequence, "settle": settle, "startup": startup, "gain_match": gain_match,
          "noise": noise, "thresholds": thresholds}
