@@ -9,7 +9,7 @@ CORNER ?= typical
 TEMP ?=
 BENCH ?=
 
-.PHONY: all netlists symbols sim ramp noise convert settle loop thresholds test signoff ci \
+.PHONY: all netlists symbols sim ramp noise duty-cycle convert settle loop thresholds test signoff ci \
 	layout lvs model-check logic clean
 
 all: netlists
@@ -38,6 +38,10 @@ sim: netlists
 
 ramp convert settle loop thresholds: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
+
+# convert with the clock's high half 0.1 ns long, which is 0.1 ns of skew between the channels
+duty-cycle: netlists
+	signoff sim $(CONFIG) convert --corner typical --at duty_error=0.1n
 
 noise: netlists
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=$(if $(TEMP),$(TEMP),85)

@@ -2,7 +2,9 @@
 
 .include harness.spice
 xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture stage
-vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p} {period})
+* duty_error lengthens the high half of the clock (make duty-cycle)
+.param duty_error=0
+vclock clock_source 0 pulse(0 {vdd} {tclock} 100p 100p {period/2-100p+duty_error} {period})
 
 * 0.4456 V differential peak at 4.6875 MHz from a 100 ohm differential source
 .param amplitude=0.4456 fin=4.6875e6

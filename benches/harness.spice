@@ -21,10 +21,11 @@ vdd vdd 0 dc {vdd} pwl(0 {supply_start*vdd} {tramp} {vdd})
 vrefp vrefp 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp_level})
 vrefn vrefn 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
 vcm vcm 0 dc {vcm_level} pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})
-* 10 uA sink with a compliance: an ideal sink drives the pin far negative while the supply ramps. An NMOS mirror
-* in its place, as from a bias generator, made ngspice stop with 'timestep too small' at its diode node in several
-* benches and corners (design notes, step-size collapse).
-bibias ibias 0 i=10u*tanh(v(ibias)/0.05)
+* 10 uA bias sink with its pin capacitance. It turns on after the supply ramp, because an ideal sink would pull
+* the pin far negative while the supply rises. A behavioural sink with a soft compliance stopped the transients
+* with 'timestep too small' at this pin (design notes, step-size collapse).
+ibias ibias 0 pwl(0 {supply_start*10u} {tramp} {supply_start*10u} {2*tramp} 10u)
+cibias ibias 0 1p
 
 * each deck drives clock_source: 5 MHz, 100 ps edges, high is f1
 rclock clock_source clk 50
@@ -39,15 +40,19 @@ cd0 d0 0 5f
 cphase phase 0 5f
 ccapture capture 0 5f
 
-* Residue load: the next stage's input network, on supplies of its own so that its power is not counted. As in
-* a pipeline, it takes the stage's phases in antiphase: it samples channel a's residue while a amplifies.
-* Its summing and feedback nodes rest at its own VCMI, because no OTA follows it.
+* Residue load: the next stage's input network with its own clock generator, on supplies of its own so that its
+* power is not counted. As in a pipeline, it runs on the inverted clock: it samples channel a's residue while a
+* amplifies. Its summing and feedback nodes rest at its own VCMI, because no OTA follows it.
 vddl vddl 0 dc {vdd} pwl(0 {supply_start*vdd} {tramp} {vdd})
 vrefpl vrefpl 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp_level})
 vrefnl vrefnl 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
-bibiasl ibiasl 0 i=10u*tanh(v(ibiasl)/0.05)
-* The copy's bias cell sends its 10 uA OTA current (iota) to the stage's vdd, so 12 uW of the copy's power is
-* counted as the stage's at 1.2 V. It is left so, since every change of the circuit moves ngspice's step failures.
-xload vddl 0 outp outn vrefpl vrefnl ibiasl vdd load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
-+ xdut.f2 xdut.f2b xdut.f1 xdut.f1b xdut.f2e xdut.f1e xdut.strobe xdut.eq
+ibiasl ibiasl 0 pwl(0 {supply_start*10u} {tramp} {supply_start*10u} {2*tramp} 10u)
+cibiasl ibiasl 0 1p
+* The copy's bias cell sinks its OTA current (iota) from the copy's own supply.
+eclockl load_clock_source 0 vddl clock_source 1
+rclockl load_clock_source load_clk 50
+xloadclock vddl 0 load_clk load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq load_phase
++ load_capture clock_gen
+xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
++ load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq
 + load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 front_end

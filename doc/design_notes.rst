@@ -124,7 +124,29 @@ got a 1 ns largest step.
 
 Residue load driven by the stage's phases
 -----------------------------------------
-The load copy first had its own clock generator, fed by a behavioural inverse of the bench clock. It now takes the
-stage's phases in antiphase, as the next stage of a pipeline would: it samples channel a's residue on f2 and opens
-its top plates as f2e falls. This removes 119 transistors from every stage bench. The stage's clock drivers then
-also charge the copy's switch gates, which adds a few microwatts to the stage's power figure.
+The load copy first had its own clock generator, fed by a behavioural inverse of the bench clock. For a while it
+took the stage's phases in antiphase instead, which removed 119 transistors from every stage bench but made the
+stage's clock drivers charge the copy's switch gates as well, so the stage's power figure and its edges carried
+the copy's load. With the bias pin mended (next note) the copy has its own clock generator again, on the copy's
+supply, driven through 50 ohm by a linear controlled source that gives the supply less the bench clock. The copy's
+bias cell also sank its 10 uA OTA current from the stage's vdd, which added about 12 uW to the stage's power; it
+now sinks it from the copy's supply.
+
+Step-size collapse traced to the bias sink
+------------------------------------------
+A seeded sequence of 24 samples with full-scale steps between the channels and overloads 20 % beyond full scale
+(the ``sequence`` bench) stopped at typical at 2.2 us, on a clock edge, with 'timestep too small' at ``ibias``
+and a step of 1.25e-20 s. It stopped at the same point with gear and with trapezoidal integration, both with a
+10 ns largest step. Two scratch copies of the deck, cut at 2.6 us and otherwise unchanged (gear, 10 ns), ran past
+that point: one with the behavioural sink replaced by a plain current source, one with 1 pF added at the pin.
+
+The sink was 10 uA times tanh of the pin voltage over 50 mV. Its conductance is nearly zero at the pin's 0.5 V
+but reaches 0.2 mS whenever a Newton iterate pulls the pin toward 0 V, and the pin carries only the gate
+capacitance of three mirror devices (about 0.2 pF). The sink is now a plain current source that ramps to 10 uA
+over the 100 ns after the supply ramp, with 1 pF of pin capacitance for the pad and the bench wiring, and the
+load copy's sink is the same.
+
+With that, every stage bench uses trapezoidal integration, KLU and a 1 ns largest step, set once in the harness.
+On the sequence bench at typical the sampled residues stayed within 11 uV of a tight-tolerance run (trapezoidal,
+reltol 1e-5, abstol 1 pA, vntol 1 uV) on every sample inside full scale, against 50 uV allowed, and the run took
+795 s of CPU against 1561 s (scratch runs of the sequence deck before the sink was mended).
