@@ -371,3 +371,19 @@ C {lab_pin.sym} 4020 1700 0 0 {name=l255 lab=f2b}
 C {lab_pin.sym} 4060 1730 0 1 {name=l256 lab=cm2_bottom_n}
 C {lab_pin.sym} 4060 1670 0 1 {name=l257 lab=cm_reference}
 C {lab_pin.sym} 4060 1700 0 1 {name=l258 lab=vdd}
+T {estimated wire loads} -60 1950 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} -60 2100 0 0 {name=CW_first_outp C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} -60 2070 0 1 {name=l900 lab=first_outp}
+C {lab_pin.sym} -60 2130 0 1 {name=l901 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 300 2100 0 0 {name=CW_first_outn C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 300 2070 0 1 {name=l902 lab=first_outn}
+C {lab_pin.sym} 300 2130 0 1 {name=l903 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 660 2100 0 0 {name=CW_tail C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 660 2070 0 1 {name=l904 lab=tail}
+C {lab_pin.sym} 660 2130 0 1 {name=l905 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1020 2100 0 0 {name=CW_cm_control C=20f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1020 2070 0 1 {name=l906 lab=cm_control}
+C {lab_pin.sym} 1020 2130 0 1 {name=l907 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1380 2100 0 0 {name=CW_cm_gate C=15f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1380 2070 0 1 {name=l908 lab=cm_gate}
+C {lab_pin.sym} 1380 2130 0 1 {name=l909 lab=vss}
