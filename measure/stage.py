@@ -46,11 +46,38 @@ def sampling_instants(wave, vdd):
             "b": crossings(time, column(wave, "v(xdut.f2e)"), vdd / 2, "fall")}
 
 
+READ_LEAD = 0.2e-9
+EDGE_START = 0.95
+
+
+def edge_start(time, value, fall, vdd):
+    """Time at which a falling phase starts to fall: the last crossing of 95 % of the supply before its mid-rail
+    crossing, within the same high pulse."""
+    stop = np.searchsorted(time, fall) + 1
+    rises = crossings(time[:stop], value[:stop], vdd / 2, "rise")
+    begin = np.searchsorted(time, rises[-1]) - 1 if rises.size else 0
+    starts = crossings(time[begin:stop], value[begin:stop], EDGE_START * vdd, "fall")
+    if not starts.size:
+        raise MeasureError(f"the phase that falls through mid-rail at {fall:.4g} s was never above "
+                           f"{EDGE_START * vdd:.3f} V before it")
+    return float(starts[-1])
+
+
 def read_instants(wave, vdd):
-    """(time, channel) of each residue read. The load copy runs in antiphase, so it takes channel a's residue as the
-    stage's f2e falls (the copy's own sampling instant) and channel b's as f1e falls."""
-    opened = sampling_instants(wave, vdd)
-    return sorted([(instant, "a") for instant in opened["b"]] + [(instant, "b") for instant in opened["a"]])
+    """(time, channel) of each residue read, 0.2 ns before the load copy's sampling edge starts to fall. The copy
+    runs in antiphase, so it takes channel a's residue as the stage's f2e falls and channel b's as f1e falls.
+    Edges before the supply has reached 95 % of its level are start-up and are left out."""
+    time = column(wave, "time")
+    powered = np.nonzero(column(wave, "v(vdd)") >= EDGE_START * vdd)[0]
+    if not powered.size:
+        raise MeasureError(f"the supply never reached {EDGE_START * vdd:.3f} V")
+    reads = []
+    for phase, channel in (("v(xdut.f2e)", "a"), ("v(xdut.f1e)", "b")):
+        value = column(wave, phase)
+        for fall in crossings(time, value, vdd / 2, "fall"):
+            if fall > time[powered[0]]:
+                reads.append((edge_start(time, value, fall, vdd) - READ_LEAD, channel))
+    return sorted(reads)
 
 
 def samples(wave, vdd, start=0.0):
@@ -74,34 +101,38 @@ def samples(wave, vdd, start=0.0):
     return found
 
 
+def sampling_instant(opened, one):
+    """The sample's own sampling instant: the latest top-plate opening of its channel before its read."""
+    before = opened[one.channel][opened[one.channel] < one.read - 50e-9]
+    if not before.size:
+        raise MeasureError(f"channel {one.channel} has no sampling instant before its read at {one.read:.4g} s")
+    return float(before[-1])
+
+
 def sampled_input(wave, vdd, found):
-    """The source's differential input at the sampling instant of each sample: the latest top-plate opening of
-    the sample's channel before its read."""
+    """The source's differential input at each sample's sampling instant."""
     time = column(wave, "time")
     source = column(wave, "v(inp_source)") - column(wave, "v(inn_source)")
     opened = sampling_instants(wave, vdd)
-    values = []
-    for one in found:
-        before = opened[one.channel][opened[one.channel] < one.read - 50e-9]
-        if not before.size:
-            raise MeasureError(f"channel {one.channel} has no sampling instant before its read at {one.read:.4g} s")
-        values.append(float(at(time, source, before[-1])[0]))
-    return np.array(values)
+    return np.array([float(at(time, source, sampling_instant(opened, one))[0]) for one in found])
 
 
 def tagged_at_capture(wave, vdd, found):
-    """Samples whose code and tag at the capture edge after their read differ from those at the read: the logic takes
-    them at that edge. phase is high while channel b amplifies."""
+    """Samples whose code and tag at the capture edge differ from those at the read: the logic takes them at that
+    edge. Each sample's amplify window, from its sampling instant to its read, must hold exactly one capture rise.
+    phase is high while channel b amplifies."""
     time = column(wave, "time")
-    edges = crossings(time, column(wave, "v(capture)"), vdd / 2, "rise")
+    capture, phase = column(wave, "v(capture)"), column(wave, "v(phase)")
+    edges = crossings(time, capture, vdd / 2, "rise")
+    opened = sampling_instants(wave, vdd)
     wrong = 0
     for one in found:
-        earlier = edges[edges < one.read]
-        if not earlier.size:
-            continue
-        edge = earlier[-1]
-        levels = [float(at(time, column(wave, f"v({bit})"), edge)[0]) for bit in BITS]
+        inside = edges[(edges > sampling_instant(opened, one)) & (edges < one.read)]
+        if inside.size != 1:
+            raise MeasureError(f"{inside.size} capture edges in the amplify window of channel {one.channel}'s "
+                               f"sample read at {one.read:.4g} s, not one")
+        levels = [float(at(time, column(wave, f"v({bit})"), inside[0])[0]) for bit in BITS]
         code, _ = code_of(levels, vdd)
-        tag = "b" if at(time, column(wave, "v(phase)"), edge)[0] > vdd / 2 else "a"
+        tag = "b" if at(time, phase, inside[0])[0] > vdd / 2 else "a"
         wrong += code != one.code or tag != one.channel
     return wrong
