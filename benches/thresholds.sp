@@ -63,9 +63,10 @@ while k < 6
     destroy $run
     let j = j + 1
   end
-  if bracket[0] > 0.7 | bracket[1] < 0.3
-    echo "threshold $&k lies outside +-60 mV of ideal"
-    let found[k] = 1e3
+* an unfound threshold prints 1e3, which the post rejects
+  let found[k] = 1e3
+  if bracket[0] > 0.3 | bracket[1] < 0.7
+    echo "threshold $&k lies outside +-60 mV of ideal, or a window end is undecided"
   else
     let step = 0
     while step < 7

@@ -137,17 +137,33 @@ def startup(vdd):
     return {"cm_error_mv": abs(float(at(time, common, last)[0])) * 1e3, "read_at_us": last * 1e6}
 
 
+# gain_match: levels held for four samples each, so that both channels have the same history
+GAIN_MATCH_SAMPLES = 16
+SAME_INPUT = 1e-3
+
+
 def gain_match(vdd):
+    """Each channel's residue gain, fitted only over samples whose predecessor (the other channel's previous
+    sample) had the same input. Memory between the channels then adds the same residue to both channels' fits."""
     wave = from_run("gain_match.txt")
     vdd = supply(wave, vdd)
-    chosen = measured(stage.samples(wave, vdd), 1.15e-6, 8)
-    applied = stage.sampled_input(wave, vdd, chosen)
+    found = stage.samples(wave, vdd)
+    applied = stage.sampled_input(wave, vdd, found)
+    first = len(found) - len(measured(found, 1.15e-6, GAIN_MATCH_SAMPLES))
+    if first == 0:
+        raise MeasureError("the first measured sample has no predecessor")
+    steady = [(one, value) for one, value, previous in zip(found[first:], applied[first:], applied[first - 1:])
+              if abs(value - previous) < SAME_INPUT]
+
+    if len({one.code for one, _ in steady}) != 1:
+        raise MeasureError(f"the inputs span codes {sorted({one.code for one, _ in steady})}, not one segment")
     gains = {}
     for channel in ("a", "b"):
-        picked = [(one.residue, value) for one, value in zip(chosen, applied) if one.channel == channel]
-        residues, inputs = np.array(picked).T
-        slope, _ = np.polyfit(inputs, residues, 1)
-        gains[channel] = slope
+        picked = np.array([(one.residue, value) for one, value in steady if one.channel == channel])
+        if len(picked) < 2 or np.ptp(picked[:, 1]) < 10 * SAME_INPUT:
+            raise MeasureError(f"channel {channel} has no two distinct inputs with a steady predecessor")
+        slope, _ = np.polyfit(picked[:, 1], picked[:, 0], 1)
+        gains[channel] = float(slope)
     if min(gains.values()) <= 0:
         raise MeasureError(f"a channel's gain is not positive: {gains}")
     mean = (gains["a"] + gains["b"]) / 2
@@ -187,8 +203,11 @@ THRESHOLD_NAMES = ("m312", "m188", "m62", "p62", "p188", "p312")
 def thresholds(vdd):
     table = from_run("thresholds.txt", table=True)
     found, ideal = column(table, "found"), column(table, "ideal")
-    if found.size != 6 or np.any(np.abs(found) > 1):
-        raise MeasureError("a threshold was not found inside its window")
+    if found.size != 6 or ideal.size != 6:
+        raise MeasureError(f"{found.size} thresholds were printed, not six")
+    missing = [name for name, value in zip(THRESHOLD_NAMES, found) if not abs(value) <= 1]
+    if missing:
+        raise MeasureError(f"no threshold was found for {', '.join(missing)}: outside its window or undecided")
     worst, index = comparator.worst_error(found, ideal)
     figures = {f"error_{name}_mv": (value - target) * 1e3 for name, value, target in zip(THRESHOLD_NAMES, found, ideal)}
     return {"worst_error_mv": worst * 1e3, "worst_comparator": index, **figures}
