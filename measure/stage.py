@@ -55,7 +55,7 @@ def edge_start(time, value, fall, vdd):
     crossing, within the same high pulse."""
     stop = np.searchsorted(time, fall) + 1
     rises = crossings(time[:stop], value[:stop], vdd / 2, "rise")
-    begin = np.searchsorted(time, rises[-1]) - 1 if rises.size else 0
+    begin = max(np.searchsorted(time, rises[-1]) - 1, 0) if rises.size else 0
     starts = crossings(time[begin:stop], value[begin:stop], EDGE_START * vdd, "fall")
     if not starts.size:
         raise MeasureError(f"the phase that falls through mid-rail at {fall:.4g} s was never above "
