@@ -29,14 +29,14 @@ def coded(inputs, errors=None):
 
 # settle
 
-def settle_wave(changes=None, codes=None):
+def settle_wave(changes=None, code_changes=None):
     """Channel b's start-up sample, then the deck's samples 0 to 27 with the codes that it expects."""
-    codes = codes or {}
+    code_changes = code_changes or {}
     sequence = {9: 6, 10: 0, 12: 0, 14: 6, 15: 0, 17: 0, 18: 6, 19: 4, 21: 4, 24: 0, 27: 0}
     residues = {k: 0.01 * k - 0.1 for k in range(-1, 28)}
     residues.update({10: -0.48, 12: -0.48, 15: -0.47, 17: -0.47, 24: -0.48, 27: -0.47, 19: -0.1, 21: -0.1})
     residues.update(changes or {})
-    codes = [codes.get(k, sequence.get(k, 3)) for k in range(-1, 28)]
+    codes = [code_changes.get(k, sequence.get(k, 3)) for k in range(-1, 28)]
     return stage_wave.stage(codes, [residues[k] for k in range(-1, 28)], first=-1, gaps={25: 100e-9, 28: 100e-9})
 
 
@@ -59,7 +59,7 @@ def test_settle_picks_the_worst_in_both_orders(run):
 
 
 def test_settle_fails_when_the_sequence_went_wrong(run):
-    stage_wave.write(settle_wave(codes={14: 5}), run / "settle.txt")
+    stage_wave.write(settle_wave(code_changes={14: 5}), run / "settle.txt")
     with pytest.raises(MeasureError):
         benches.settle(VDD)
 
