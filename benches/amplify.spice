@@ -11,7 +11,7 @@
 xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
 xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
 + f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
-xota vdd vss ota_inp ota_inn outp outn vcm iota f1 f1b f2 f2b ota
+xota vdd vss ota_inp ota_inn outp outn outp outn vcm iota f1 f1b f2 f2b ota
 .ends opened_stage
 
 .include harness.spice

@@ -15,7 +15,7 @@ Rf1b f1b vdd 100
 Rf2 f2 vdd 100
 Rf2b f2b 0 100
 
-xdut vdd 0 inp inn outp outn vcm ibias f1 f1b f2 f2b ota
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
 
 * loop break at the ota inputs, voltage and current injection
 Vbreaka inn break_a dc 0 ac 0

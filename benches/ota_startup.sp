@@ -21,7 +21,7 @@ Rf1b f1b_drive f1b 200
 Rf2 f2_drive f2 200
 Rf2b f2b_drive f2b 200
 
-xdut vdd 0 inp inn outp outn vcm ibias f1 f1b f2 f2b ota
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
 
 * amplify network, side a feeds back from outp to inn
 Xswitcha inn vdd sum_a 0 sg13_lv_nmos w=4u l=0.13u

@@ -11,7 +11,7 @@ Vf2b f2b 0 0
 
 Vinp inp 0 0.25
 Vinn inn 0 0.25
-xdut vdd 0 inp inn outp outn vcm ibias f1 f1b f2 f2b ota
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
 
 * outputs and the control node are forced, 1 uA is pushed into one plate of set 1
 Vout outp 0 0.6

@@ -7,6 +7,6 @@ xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
 xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
 + f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
 
-* the p side's summing node feeds the inverting input
-xota vdd vss sum_n sum_p outp outn vcm iota f1 f1b f2 f2b ota
+* the p side's summing node feeds the inverting input; the CMFB senses the outputs through its own pins
+xota vdd vss sum_n sum_p outp outn outp outn vcm iota f1 f1b f2 f2b ota
 .ends stage

@@ -29,14 +29,18 @@ T {4 pF puts the zero near 1.6 MHz} 3340 250 0 0 0.2 0.2 {}
 T {replica of Mcontrol, sets cm_reference} 3780 -950 0 0 0.2 0.2 {}
 T {copy of the control sink} 3780 -650 0 0 0.2 0.2 {}
 T {set 1, senses on f2} -60 850 0 0 0.2 0.2 {}
+T {sense pins joined to the outputs in the stage, apart so the loop bench can break there} 900 650 0 0 0.2 0.2 {}
 T {set 2, senses on f1} -60 1150 0 0 0.2 0.2 {}
 T {L=0.3u passes 0.35..0.85 V at slow_cold, 2u limits injection} 900 850 0 0 0.2 0.2 {}
+T {estimated wire loads} -60 1950 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -1200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1160 0 1 {name=p2 lab=vss}
 C {ipin.sym} -400 -1120 0 0 {name=p3 lab=inp}
 C {ipin.sym} -400 -1080 0 0 {name=p4 lab=inn}
 C {opin.sym} -200 -1040 0 0 {name=p5 lab=outp}
 C {opin.sym} -200 -1000 0 0 {name=p6 lab=outn}
+C {ipin.sym} -400 -1000 0 0 {name=p13 lab=sensep}
+C {ipin.sym} -400 -980 0 0 {name=p14 lab=sensen}
 C {ipin.sym} -400 -960 0 0 {name=p7 lab=vcm}
 C {iopin.sym} -400 -920 0 1 {name=p8 lab=ibias}
 C {ipin.sym} -400 -880 0 0 {name=p9 lab=f1}
@@ -213,12 +217,12 @@ C {lab_pin.sym} 200 1070 0 0 {name=l129 lab=cm2_top_n}
 C {lab_pin.sym} 200 1130 0 0 {name=l130 lab=cm2_bottom_n}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=Ssense1pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 800 0 0 {name=l131 lab=f2}
-C {lab_pin.sym} 980 770 0 1 {name=l132 lab=outp}
+C {lab_pin.sym} 980 770 0 1 {name=l132 lab=sensep}
 C {lab_pin.sym} 980 830 0 1 {name=l133 lab=cm1_top_p}
 C {lab_pin.sym} 980 800 0 1 {name=l134 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 800 0 0 {name=Ssense1pp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 800 0 0 {name=l135 lab=f2b}
-C {lab_pin.sym} 1180 830 0 1 {name=l136 lab=outp}
+C {lab_pin.sym} 1180 830 0 1 {name=l136 lab=sensep}
 C {lab_pin.sym} 1180 770 0 1 {name=l137 lab=cm1_top_p}
 C {lab_pin.sym} 1180 800 0 1 {name=l138 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 800 0 0 {name=Sctrl1pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -253,12 +257,12 @@ C {lab_pin.sym} 4060 770 0 1 {name=l161 lab=cm_reference}
 C {lab_pin.sym} 4060 800 0 1 {name=l162 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Ssense1nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1100 0 0 {name=l163 lab=f2}
-C {lab_pin.sym} 980 1070 0 1 {name=l164 lab=outn}
+C {lab_pin.sym} 980 1070 0 1 {name=l164 lab=sensen}
 C {lab_pin.sym} 980 1130 0 1 {name=l165 lab=cm1_top_n}
 C {lab_pin.sym} 980 1100 0 1 {name=l166 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1100 0 0 {name=Ssense1np l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1100 0 0 {name=l167 lab=f2b}
-C {lab_pin.sym} 1180 1130 0 1 {name=l168 lab=outn}
+C {lab_pin.sym} 1180 1130 0 1 {name=l168 lab=sensen}
 C {lab_pin.sym} 1180 1070 0 1 {name=l169 lab=cm1_top_n}
 C {lab_pin.sym} 1180 1100 0 1 {name=l170 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1100 0 0 {name=Sctrl1nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -293,12 +297,12 @@ C {lab_pin.sym} 4060 1070 0 1 {name=l193 lab=cm_reference}
 C {lab_pin.sym} 4060 1100 0 1 {name=l194 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=Ssense2pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1400 0 0 {name=l195 lab=f1}
-C {lab_pin.sym} 980 1370 0 1 {name=l196 lab=outp}
+C {lab_pin.sym} 980 1370 0 1 {name=l196 lab=sensep}
 C {lab_pin.sym} 980 1430 0 1 {name=l197 lab=cm2_top_p}
 C {lab_pin.sym} 980 1400 0 1 {name=l198 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=Ssense2pp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1400 0 0 {name=l199 lab=f1b}
-C {lab_pin.sym} 1180 1430 0 1 {name=l200 lab=outp}
+C {lab_pin.sym} 1180 1430 0 1 {name=l200 lab=sensep}
 C {lab_pin.sym} 1180 1370 0 1 {name=l201 lab=cm2_top_p}
 C {lab_pin.sym} 1180 1400 0 1 {name=l202 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1400 0 0 {name=Sctrl2pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -333,12 +337,12 @@ C {lab_pin.sym} 4060 1370 0 1 {name=l225 lab=cm_reference}
 C {lab_pin.sym} 4060 1400 0 1 {name=l226 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 960 1700 0 0 {name=Ssense2nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1700 0 0 {name=l227 lab=f1}
-C {lab_pin.sym} 980 1670 0 1 {name=l228 lab=outn}
+C {lab_pin.sym} 980 1670 0 1 {name=l228 lab=sensen}
 C {lab_pin.sym} 980 1730 0 1 {name=l229 lab=cm2_top_n}
 C {lab_pin.sym} 980 1700 0 1 {name=l230 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1700 0 0 {name=Ssense2np l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1700 0 0 {name=l231 lab=f1b}
-C {lab_pin.sym} 1180 1730 0 1 {name=l232 lab=outn}
+C {lab_pin.sym} 1180 1730 0 1 {name=l232 lab=sensen}
 C {lab_pin.sym} 1180 1670 0 1 {name=l233 lab=cm2_top_n}
 C {lab_pin.sym} 1180 1700 0 1 {name=l234 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1700 0 0 {name=Sctrl2nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -371,7 +375,6 @@ C {lab_pin.sym} 4020 1700 0 0 {name=l255 lab=f2b}
 C {lab_pin.sym} 4060 1730 0 1 {name=l256 lab=cm2_bottom_n}
 C {lab_pin.sym} 4060 1670 0 1 {name=l257 lab=cm_reference}
 C {lab_pin.sym} 4060 1700 0 1 {name=l258 lab=vdd}
-T {estimated wire loads} -60 1950 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -60 2100 0 0 {name=CW_first_outp C=20f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} -60 2070 0 1 {name=l900 lab=first_outp}
 C {lab_pin.sym} -60 2130 0 1 {name=l901 lab=vss}

@@ -24,6 +24,12 @@ T {outp} 125 -24 0 1 0.2 0.2 {}
 B 5 147.5 -2.5 152.5 2.5 {name=outn dir=out}
 L 4 130 0 150 0 {}
 T {outn} 125 -4 0 1 0.2 0.2 {}
+B 5 147.5 37.5 152.5 42.5 {name=sensep dir=in}
+L 4 130 40 150 40 {}
+T {sensep} 125 36 0 1 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=sensen dir=in}
+L 4 130 60 150 60 {}
+T {sensen} 125 56 0 1 0.2 0.2 {}
 B 5 -152.5 -22.5 -147.5 -17.5 {name=vcm dir=in}
 L 4 -150 -20 -130 -20 {}
 T {vcm} -125 -24 0 0 0.2 0.2 {}
