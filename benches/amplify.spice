@@ -1,24 +1,27 @@
 * Amplify configuration of channel a for the loop and noise benches: the stage's own cells, with the
-* loop opened at the OTA inputs by zero-valued sources, and DC paths that hold each capacitive node at the
-* level it has in operation. Every hold path is 1 Mohm: the kit's gate tunnelling (up to 0.4 nA an OTA input)
-* would move a node held through 1 Tohm by volts, and 10 Mohm across Cf let the leakage leave 5 mV of
-* differential output at slow. The holds' poles lie below 2 MHz, far below the loop's crossing. The hold
-* resistors are noiseless, so that only the circuit's own devices make noise.
+* differential loop opened at the OTA inputs and the common-mode loop at the OTA outputs by zero-valued sources,
+* and DC paths that hold each capacitive node at the level it has in operation.
 
-* the stage with its loop opened at the OTA inputs
+* Every hold is a resistor with a DC value (hold_r) and an AC value of 1e15 ohm, so it sets the operating point
+* and is open in .ac and .noise. Series inductors would do the same in theory, but ngspice's transient operating
+* point method keeps the state at the end of its 3 us run, in which a 1 MH hold carries no current.
+* Gate tunnelling (up to 0.4 nA an OTA input) and junction leakage (about 30 nA into each summing node) flow
+* through the holds, so their DC value is kept low (10 kohm). Hold resistors are noiseless.
+
+* the stage with its loops opened at the OTA inputs and outputs
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
-+ sum_p sum_n ota_inp ota_inn
++ sum_p sum_n ota_inp ota_inn ota_outp ota_outn
 xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
 xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
 + f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
-xota vdd vss ota_inp ota_inn outp outn vcm iota f1 f1b f2 f2b ota
+xota vdd vss ota_inp ota_inn ota_outp ota_outn vcm iota f1 f1b f2 f2b ota
 .ends opened_stage
 
 .include harness.spice
 xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture sum_p sum_n ota_inp ota_inn
-+ opened_stage
++ ota_outp ota_outn opened_stage
 
-* hold_r is 1e15 during the transient that finds the levels, 1 Mohm for .op, .ac and .noise
+* hold_r is 1e15 during the transient that finds the levels; the decks set 10k for .op, .ac and .noise
 .param hold_r=1e15 cf_level=0.35 input_cm=0 vdiff=0
 
 * The whole stage's operating point comes from ngspice's transient method (optran), since Newton with gmin and
@@ -28,53 +31,54 @@ xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase c
 * run its pulses.
 .param clock_pulses=100000
 
-
-* loop break at the OTA inputs: the p side's summing node feeds the inverting input
+* differential break at the OTA inputs: the p side's summing node feeds the inverting input
 vbreakp ota_inn sum_p dc 0 ac 0
 ibreakp 0 ota_inn dc 0 ac 0
 vbreakn ota_inp sum_n dc 0 ac 0
 ibreakn 0 ota_inp dc 0 ac 0
 
+* common-mode break at the OTA outputs, injected in common mode on both sides
+vcmbreakp outp ota_outp dc 0 ac 0
+icmbreakp 0 outp dc 0 ac 0
+vcmbreakn outn ota_outn dc 0 ac 0
+icmbreakn 0 outn dc 0 ac 0
+
 * Cf of channel a holds the output level less the summing-node level
 vholdfp hold_fp xdut.xfront.xmdac.top_ap {cf_level+vdiff/2}
-rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r} noisy=0
+rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r} ac=1e15 noisy=0
 vholdfn hold_fn xdut.xfront.xmdac.top_an {cf_level-vdiff/2}
-rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r} noisy=0
+rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r} ac=1e15 noisy=0
 
 * the sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference
 bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)
-rhold1p hold_1p xdut.xota.cm1_top_p {hold_r} noisy=0
+rhold1p hold_1p xdut.xota.cm1_top_p {hold_r} ac=1e15 noisy=0
 bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
-rhold1n hold_1n xdut.xota.cm1_top_n {hold_r} noisy=0
+rhold1n hold_1n xdut.xota.cm1_top_n {hold_r} ac=1e15 noisy=0
 
-* The OTA inputs' common mode is anchored at its measured level by a common-mode-only transconductance (10 kohm
-* at the 1 Mohm holds, off at 1e15), which leaves the differential loop and its noise alone. About 30 nA of device
-* leakage flows into each summing node; resistive anchors of 1 Mohm let it lift the input common mode by 28 mV,
-* and stronger ones would raise the noise gain below 1 MHz. Without an anchor the held circuit had a second solution
-* with the outputs at vdd and the input pair off.
+* OTA inputs at their level in operation, which removes a second DC state with the outputs at vdd and the input
+* pair off. The anchors are ten times stiffer than the holds across Cf, because the held CMFB puts the output
+* common mode a few mV from the transient's, and the input common mode would otherwise take half of that.
 vanchor anchor 0 {input_cm}
-esensehalf sense_half 0 ota_inp 0 0.5
-esense sense_cm sense_half ota_inn 0 0.5
-ganchorp ota_inn 0 sense_cm anchor {1e2/hold_r}
-ganchorn ota_inp 0 sense_cm anchor {1e2/hold_r}
+ranchorp ota_inn anchor {hold_r/10} ac=1e15 noisy=0
+ranchorn ota_inp anchor {hold_r/10} ac=1e15 noisy=0
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
-rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} noisy=0
-rcode4 xdut.xfront.xmdac.x_a[4] vdd {hold_r} noisy=0
-rcode3 xdut.xfront.xmdac.x_a[3] vdd {hold_r} noisy=0
-rcode2 xdut.xfront.xmdac.x_a[2] 0 {hold_r} noisy=0
-rcode1 xdut.xfront.xmdac.x_a[1] 0 {hold_r} noisy=0
-rcode0 xdut.xfront.xmdac.x_a[0] 0 {hold_r} noisy=0
+rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} ac=1e15 noisy=0
+rcode4 xdut.xfront.xmdac.x_a[4] vdd {hold_r} ac=1e15 noisy=0
+rcode3 xdut.xfront.xmdac.x_a[3] vdd {hold_r} ac=1e15 noisy=0
+rcode2 xdut.xfront.xmdac.x_a[2] 0 {hold_r} ac=1e15 noisy=0
+rcode1 xdut.xfront.xmdac.x_a[1] 0 {hold_r} ac=1e15 noisy=0
+rcode0 xdut.xfront.xmdac.x_a[0] 0 {hold_r} ac=1e15 noisy=0
 
 * the switches that sample (channel b and the load copy's channel a) keep their boost capacitors at vdd
 vboostbp boost_bp xdut.xfront.xswbp.boost_bottom dc {vdd}
-rboostbp boost_bp xdut.xfront.xswbp.boost_top {hold_r} noisy=0
+rboostbp boost_bp xdut.xfront.xswbp.boost_top {hold_r} ac=1e15 noisy=0
 vboostbn boost_bn xdut.xfront.xswbn.boost_bottom dc {vdd}
-rboostbn boost_bn xdut.xfront.xswbn.boost_top {hold_r} noisy=0
+rboostbn boost_bn xdut.xfront.xswbn.boost_top {hold_r} ac=1e15 noisy=0
 vboostlp boost_lp xload.xswap.boost_bottom dc {vdd}
-rboostlp boost_lp xload.xswap.boost_top {hold_r} noisy=0
+rboostlp boost_lp xload.xswap.boost_top {hold_r} ac=1e15 noisy=0
 vboostln boost_ln xload.xswan.boost_bottom dc {vdd}
-rboostln boost_ln xload.xswan.boost_top {hold_r} noisy=0
+rboostln boost_ln xload.xswan.boost_top {hold_r} ac=1e15 noisy=0
 
 * zero differential input at vcm; the clock rests low, so that f2 is high and channel a amplifies
 vinp inp_source 0 dc {vcm_level} ac 0 pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})

@@ -2,18 +2,9 @@
 
 .include amplify.spice
 
-* Common-mode loop by two ac current injections with the loop closed: into the CMFB control node, where the
-* output common mode over the control node's voltage is the forward path h1, and into both outputs, where the
-* control node's voltage over the output common mode is the sensing path h2. Each path is the only one between
-* its two nodes, so the loop gain is -h1 h2. The sources carry no DC, so every analysis has the same operating
-* point; forcing the nodes through 1 F instead made the transient operating point method fail.
-icmtest 0 xdut.xota.cm_control dc 0 ac 0
-iouttestp 0 outp dc 0 ac 0
-iouttestn 0 outn dc 0 ac 0
-
-
 .control
-save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control vbreakp#branch vbreakn#branch
+save outp outn sum_p sum_n ota_inp ota_inn ota_outp ota_outn vcm vdd xdut.xota.tail
+save vbreakp#branch vbreakn#branch vcmbreakp#branch vcmbreakn#branch
 
 * levels of the stage in operation, late in channel a's fourth amplify phase
 tran 10n 1u
@@ -26,15 +17,16 @@ set input_level = "$&input_cm_tran"
 set held_level = "$&held"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
-alterparam hold_r = 1meg
+alterparam hold_r = 10k
 alterparam clock_pulses = 4
 alterparam supply_start = 1
 reset
-* straight to the transient method, with every source ramped up over 100 ns. It is set after reset, which
-* restores the defaults.
+* Straight to the transient method, with every source ramped up over 100 ns. It is set after reset, which
+* restores the defaults, and every later analysis finds its operating point again this way: Newton and gmin
+* stepping found another state of the held circuit.
 optran 0 0 0 10n 3u 100n
 
-* mid-swing: operating point, loop gain by voltage and current injection, common-mode loop
+* operating point at mid-swing
 op
 let out_cm = (v(outp) + v(outn))/2
 let out_diff_mv = (v(outp) - v(outn))*1e3
@@ -47,97 +39,140 @@ echo "output_diff_mv = $&out_diff_mv"
 echo "input_cm_v = $&in_cm"
 echo "input_cm_tran_v = $input_level"
 echo "tail_headroom_v = $&tail"
-* Each later analysis finds its operating point again by the transient method: Newton and gmin stepping found
-* another state of the held circuit, with the OTA's dc gain near -70 dB.
 
+* differential loop, voltage injection
 alter @vbreakp[acmag] = 1
 alter @vbreakn[acmag] = -1
 ac dec 40 10 2e9
 let tv = -(v(sum_p) - v(sum_n))/(v(ota_inn) - v(ota_inp))
 let gain = (v(outp) - v(outn))/(v(ota_inp) - v(ota_inn))
-set vplot = $curplot
+set dvplot = $curplot
 alter @vbreakp[acmag] = 0
 alter @vbreakn[acmag] = 0
 
+* differential loop, current injection
 alter @ibreakp[acmag] = 1
 alter @ibreakn[acmag] = -1
 ac dec 40 10 2e9
 let ir = i(vbreakp) - i(vbreakn)
 let ti = ir/(2 - ir)
-set iplot = $curplot
+set diplot = $curplot
 alter @ibreakp[acmag] = 0
 alter @ibreakn[acmag] = 0
 
-alter @icmtest[acmag] = 1
+* common-mode loop, voltage injection
+alter @vcmbreakp[acmag] = 1
+alter @vcmbreakn[acmag] = 1
 ac dec 40 10 2e9
-let h1 = ((v(outp) + v(outn))/2)/v(xdut.xota.cm_control)
-set cplot = $curplot
-alter @icmtest[acmag] = 0
+let tv = -(v(ota_outp) + v(ota_outn))/(v(outp) + v(outn))
+set cvplot = $curplot
+alter @vcmbreakp[acmag] = 0
+alter @vcmbreakn[acmag] = 0
 
-alter @iouttestp[acmag] = 1
-alter @iouttestn[acmag] = 1
+* common-mode loop, current injection
+alter @icmbreakp[acmag] = 1
+alter @icmbreakn[acmag] = 1
 ac dec 40 10 2e9
-alter @iouttestp[acmag] = 0
-alter @iouttestn[acmag] = 0
-let h2 = v(xdut.xota.cm_control)/((v(outp) + v(outn))/2)
+let ir = i(vcmbreakp) + i(vcmbreakn)
+let ti = ir/(2 - ir)
+set ciplot = $curplot
+alter @icmbreakp[acmag] = 0
+alter @icmbreakn[acmag] = 0
 
-let tloop = ({$vplot}.tv*{$iplot}.ti - 1)/({$vplot}.tv + {$iplot}.ti + 2)
-let tdb = db(tloop)
-* phases from their value at the lowest frequency, where each loop gain is positive and nearly real, since the
-* unwrapped phase may start at 360 degrees
-let tph_unwrapped = 180/pi*cph(tloop)
-let tph = tph_unwrapped - tph_unwrapped[0]
-let tcm = -{$cplot}.h1*h2
+* Tian's combination of the two injections
+let tdm = ({$dvplot}.tv*{$diplot}.ti - 1)/({$dvplot}.tv + {$diplot}.ti + 2)
+let tcm = ({$cvplot}.tv*{$ciplot}.ti - 1)/({$cvplot}.tv + {$ciplot}.ti + 2)
+let tdmdb = db(tdm)
 let tcmdb = db(tcm)
-let tcmph_unwrapped = 180/pi*cph(tcm)
-let tcmph = tcmph_unwrapped - tcmph_unwrapped[0]
-let dm_positive = real(tloop[0]) gt 0
-let cm_positive = real(tcm[0]) gt 0
+
+* Phases are referred to the frequency where each loop gain peaks below its crossing, where a stable loop's gain
+* must be positive and nearly real, and only whole turns are removed there. The lowest frequency will not do:
+* leakage conductance at the summing nodes makes the differential loop gain fall below about 1 kHz, with up to
+* 90 degrees of phase at 10 Hz.
+let tdmph = 180/pi*cph(tdm)
+let tcmph = 180/pi*cph(tcm)
 let fr = real(frequency)
 let n = length(fr)
 let k = 0
+let kdm = 0
+let kcm = 0
 let fc = 0
 let pm = 0
 let fccm = 0
 let pmcm = 0
 while k < n - 1
-  if tdb[k] >= 0 & tdb[k+1] < 0
-    let fc = fr[k] + (fr[k+1] - fr[k])*tdb[k]/(tdb[k] - tdb[k+1])
-    let pm = 180 + tph[k] + (tph[k+1] - tph[k])*tdb[k]/(tdb[k] - tdb[k+1])
+  if tdmdb[k] > tdmdb[kdm] & fc = 0
+    let kdm = k
+  end
+  if tcmdb[k] > tcmdb[kcm] & fccm = 0
+    let kcm = k
+  end
+  if tdmdb[k] >= 0 & tdmdb[k+1] < 0
+    let fc = fr[k] + (fr[k+1] - fr[k])*tdmdb[k]/(tdmdb[k] - tdmdb[k+1])
   end
   if tcmdb[k] >= 0 & tcmdb[k+1] < 0
     let fccm = fr[k] + (fr[k+1] - fr[k])*tcmdb[k]/(tcmdb[k] - tcmdb[k+1])
+  end
+  let k = k + 1
+end
+let tdmph = tdmph - 360*floor(tdmph[kdm]/360 + 0.5)
+let tcmph = tcmph - 360*floor(tcmph[kcm]/360 + 0.5)
+let dm_real = (real(tdm[kdm]) gt 0) and (abs(tdmph[kdm]) lt 20)
+let cm_real = (real(tcm[kcm]) gt 0) and (abs(tcmph[kcm]) lt 20)
+
+* phase at the last crossing of 0 dB downwards, by linear interpolation
+let k = 0
+while k < n - 1
+  if tdmdb[k] >= 0 & tdmdb[k+1] < 0
+    let pm = 180 + tdmph[k] + (tdmph[k+1] - tdmph[k])*tdmdb[k]/(tdmdb[k] - tdmdb[k+1])
+  end
+  if tcmdb[k] >= 0 & tcmdb[k+1] < 0
     let pmcm = 180 + tcmph[k] + (tcmph[k+1] - tcmph[k])*tcmdb[k]/(tcmdb[k] - tcmdb[k+1])
   end
   let k = k + 1
 end
-let gain_db = db({$vplot}.gain[0])
+let gain_db = db({$dvplot}.gain[0])
 let fc_mhz = fc/1e6
 let fccm_mhz = fccm/1e6
-let tloop_low = tloop[0]
-let tcm_low = tcm[0]
-echo "loop gain at the lowest frequency: differential $&tloop_low, common mode $&tcm_low"
-set dm_ok = "$&dm_positive"
-set cm_ok = "$&cm_positive"
+let fdm_peak = fr[kdm]
+let fcm_peak = fr[kcm]
+let tdm_peak = tdm[kdm]
+let tcm_peak = tcm[kcm]
+let tdmph_peak = tdmph[kdm]
+let tcmph_peak = tcmph[kcm]
+echo "differential loop gain at its peak ($&fdm_peak Hz): $&tdm_peak, $&tdmph_peak deg"
+echo "common-mode loop gain at its peak ($&fcm_peak Hz): $&tcm_peak, $&tcmph_peak deg"
+set dm_ok = "$&dm_real"
+set cm_ok = "$&cm_real"
 if $op_ok
   echo "dc_gain_db = $&gain_db"
   if $dm_ok
-    echo "loop_crossing_mhz = $&fc_mhz"
-    echo "phase_margin_deg = $&pm"
+    if fc > 0
+      echo "loop_crossing_mhz = $&fc_mhz"
+      echo "phase_margin_deg = $&pm"
+    else
+      echo "the differential loop gain never crosses 0 dB: no margin printed"
+    end
   else
-    echo "the differential loop gain has no positive real part at the lowest frequency: no margin printed"
+    echo "the differential loop gain is not positive and nearly real at its peak: no margin printed"
   end
   if $cm_ok
-    echo "cm_crossing_mhz = $&fccm_mhz"
-    echo "cm_phase_margin_deg = $&pmcm"
+    if fccm > 0
+      echo "cm_crossing_mhz = $&fccm_mhz"
+      echo "cm_phase_margin_deg = $&pmcm"
+    else
+      echo "the common-mode loop gain never crosses 0 dB: no margin printed"
+    end
   else
-    echo "the common-mode loop gain has no positive real part at the lowest frequency: no margin printed"
+    echo "the common-mode loop gain is not positive and nearly real at its peak: no margin printed"
   end
 else
   echo "operating point more than 5 mV off: no margin printed"
 end
 
-* swing edges, each output 0.25 V from the common mode
+* swing edges, each output 0.25 V from the common mode; -1000 marks an edge that was not reached
+set gain_high = -1000
+set gain_low = -1000
 foreach target 0.5 -0.5
   let hold_p = $held_level + $target/2
   let hold_n = $held_level - $target/2
@@ -149,20 +184,27 @@ foreach target 0.5 -0.5
   alter @vbreakp[acmag] = 1
   alter @vbreakn[acmag] = -1
   ac dec 10 10 1k
-  let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
-  let edge_db_dc = edge_db[0]
-  set edge_gain = "$&edge_db_dc"
   alter @vbreakp[acmag] = 0
   alter @vbreakn[acmag] = 0
+  let edge_db = db((v(outp) - v(outn))/(v(ota_inp) - v(ota_inn)))
+  let edge_db_low = edge_db[0]
+  echo "gain at $target V differential: $&edge_db_low dB, output $edge_level V off"
   if $edge_level < 5e-3
     if $target > 0
-      echo "dc_gain_edge_high_db = $edge_gain"
+      set gain_high = "$&edge_db_low"
     else
-      echo "dc_gain_edge_low_db = $edge_gain"
+      set gain_low = "$&edge_db_low"
     end
-  else
-    echo "output more than 5 mV from $target V differential: no edge gain printed"
   end
+end
+let edge_lowest = $gain_high
+if $gain_low < $gain_high
+  let edge_lowest = $gain_low
+end
+if edge_lowest > -999
+  echo "dc_gain_edge_db = $&edge_lowest"
+else
+  echo "an output was more than 5 mV from its edge level: no edge gain printed"
 end
 * CPU time of the run, for the table of bench times
 rusage time

@@ -53,8 +53,8 @@ pending list.
      - Serious
      - The OTA keeps 66 dB with each output 0.25 V from the common mode at every corner, and the budget counts
        0.37 mV at 125 mV from the code centre.
-     - The ramp row over full scale; the loop bench's ``dc_gain_db`` and ``dc_gain_edge_*_db`` (rows
-       ``ota_gain_mid``, ``ota_gain_edge_high``, ``ota_gain_edge_low``).
+     - The ramp row over full scale; the loop bench's ``dc_gain_db`` and ``dc_gain_edge_db`` (rows
+       ``ota_gain_mid`` and ``ota_gain_edge``).
    * - M1
      - One bootstrapped switch per channel and side cannot feed six separately switched bottom plates.
      - Minor
