@@ -6,9 +6,22 @@
 vunit unit 0 dc 0 ac 1
 xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
 
+* A second array, on its own supplies, in the state of channel a's sampling instant: the top-plate and connect
+* switches just opened, the bottom plates and the feedback plate at AC ground. The capacitance at its top plate
+* less 12 sampling and 3 feedback units is the summing node's parasitic.
+vsensedd sense_vdd 0 dc {vdd}
+vsensecmi sense_cmi 0 dc 0.2
+vsensecm sense_cm 0 dc {vcm_level}
+vsenseon sense_on 0 dc {vdd}
+xsense sense_vdd 0 vrefp vrefn sense_cmi sense_on 0 0 sense_vdd 0 0 0 0 0 0 0 0 0
++ sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm
++ sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm
++ sense_cmi sense_cmi sense_cm sense_cm sense_d5 sense_d4 sense_d3 sense_d2 sense_d1 sense_d0 mdac
+vsensetop xsense.top_ap 0 dc 0.2 ac 0
+vsensefb xsense.fb_ap 0 dc 0.2
 
 .control
-save outp outn sum_p sum_n ota_inp ota_inn vcm vdd xdut.xota.tail xdut.xota.cm_control i(vunit)
+save outp outn sum_p sum_n ota_inp ota_inn vcm vdd i(vunit) i(vsensetop)
 * levels of the stage in operation, late in channel a's fourth amplify phase
 tran 10n 1u
 let input_common = (v(sum_p) + v(sum_n))/2
@@ -17,14 +30,13 @@ meas tran input_cm_tran avg input_common from=950n to=995n
 meas tran output_cm_tran avg output_common from=950n to=995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
-set held_level = "$&held"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
-alterparam hold_r = 1meg
+alterparam hold_r = 10k
 alterparam clock_pulses = 4
 alterparam supply_start = 1
 reset
-* straight to the transient method, with every source ramped up over 100 ns, in steps of at most 5 ns (with
+* Straight to the transient method, with every source ramped up over 100 ns, in steps of at most 5 ns (with
 * 10 ns it stopped at fast with 'timestep too small'). It is set after reset, which restores the defaults.
 optran 0 0 0 5n 3u 100n
 
@@ -37,15 +49,24 @@ set op_ok = "$&ok"
 echo "output_cm_v = $&out_cm"
 echo "output_diff_mv = $&out_diff_mv"
 echo "input_cm_v = $&in_cm"
+echo "input_cm_tran_v = $input_level"
 
+* unit capacitor and the summing node's parasitic
+alter @vsensetop[acmag] = 1
 ac lin 2 1meg 2meg
-let unit_cap = abs(i(vunit))/(2*pi*real(frequency))
+alter @vsensetop[acmag] = 0
+let omega = 2*pi*real(frequency)
+let unit_cap = abs(i(vunit))/omega
+let summing_parasitic = abs(imag(i(vsensetop)))/omega - 15*unit_cap
 set wr_vecnames
 set wr_singlescale
 wrdata unit_cap.txt unit_cap
+wrdata summing_parasitic.txt summing_parasitic
 
+* KLU gives wrong .noise results, so the noise analysis alone runs on the Sparse solver
 if $op_ok
   alter @vinp[acmag] = 1
+  option sparse
   noise v(outp,outn) vinp dec 20 10k 10g
   setplot noise1
   wrdata noise.txt onoise_spectrum

@@ -154,31 +154,32 @@ def gain_match(vdd):
     return {"mismatch_pct": abs(gains["a"] - gains["b"]) / mean * 100, "gain_a": gains["a"], "gain_b": gains["b"]}
 
 
-# planned parasitic capacitance of a summing node while sampling, used only in the kT/C estimate
-SUMMING_PARASITIC = 0.2e-12
-
-
 def noise(vdd):
     spectrum = from_run("noise.txt")
     frequency, density = column(spectrum, "frequency"), column(spectrum, "onoise_spectrum")
     output = noise_terms.integrate(frequency, density ** 2, 1e4, 1e10)
     unit = float(column(from_run("unit_cap.txt", rows=1), "unit_cap")[0])
+    parasitic = float(column(from_run("summing_parasitic.txt", rows=1), "summing_parasitic")[0])
     if "SIGNOFF_TEMP" not in os.environ:
         raise MeasureError("SIGNOFF_TEMP is not set, so the kT/C terms have no temperature")
-    return noise_figures(output, unit, float(os.environ["SIGNOFF_TEMP"]))
+    return noise_figures(output, unit, float(os.environ["SIGNOFF_TEMP"]), parasitic)
 
 
-def noise_figures(output_variance, unit_cap, temperature_c):
+def noise_figures(output_variance, unit_cap, temperature_c, parasitic):
     """Input-referred figures: the amplify phase's output noise over the gain of 4 squared, this stage's sampled
-    kT/C, and the next stage's sampled kT/C over the same gain."""
+    kT/C with the summing node's parasitic as the deck measured it, and the next stage's sampled kT/C over the
+    same gain."""
     if not unit_cap > 0:
         raise MeasureError("the unit capacitor's value is missing")
-    sampled = noise_terms.sampled_ktc(temperature_c, 12 * unit_cap, 3 * unit_cap, SUMMING_PARASITIC)
+    if not 0 <= parasitic < 12 * unit_cap:
+        raise MeasureError(f"a summing-node parasitic of {parasitic * 1e15:.4g} fF is not believable")
+    sampled = noise_terms.sampled_ktc(temperature_c, 12 * unit_cap, 3 * unit_cap, parasitic)
     amplify = output_variance / stage.GAIN ** 2
     next_stage = sampled / stage.GAIN ** 2
     total = sampled + amplify + next_stage
     return {"input_noise_uv": np.sqrt(total) * 1e6, "amplify_noise_uv": np.sqrt(amplify) * 1e6,
-            "sampled_noise_uv": np.sqrt(sampled) * 1e6, "next_stage_noise_uv": np.sqrt(next_stage) * 1e6}
+            "sampled_noise_uv": np.sqrt(sampled) * 1e6, "next_stage_noise_uv": np.sqrt(next_stage) * 1e6,
+            "summing_parasitic_ff": parasitic * 1e15}
 
 
 THRESHOLD_NAMES = ("m312", "m188", "m62", "p62", "p188", "p312")
