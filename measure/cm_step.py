@@ -1,0 +1,80 @@
+"""Overshoot of the output common mode after a common-mode current step, and the phase margin it implies."""
+
+import sys
+
+import numpy as np
+
+from .waveform import MeasureError, at, column, crossings, from_run, mean_over
+
+SETTLED = 10e-9
+
+
+def overshoot(time, common, step, clock):
+    """Overshoot in percent of the common mode's response to the step, taken against the same stretch one clock
+    period earlier: the largest swing past the final value after the largest excursion from it, over that
+    excursion. The final value is the mean over the last 10 ns of the run.
+
+    For a step in the reference of a second-order loop this is the usual overshoot. The CMFB integrates, so a
+    current step into the outputs gives a pulse that returns to the old level, and then the ratio of its undershoot
+    to its peak is the same function of the damping."""
+    rising = crossings(time, step, 0.5 * step.max(), "rise")
+    if step.max() <= 0 or rising.size != 1:
+        raise MeasureError(f"the step waveform has {rising.size} rising edges, not one")
+    start = rising[0]
+    edges = crossings(time, clock, 0.5 * clock.max(), "rise")
+    if edges.size < 2:
+        raise MeasureError("the clock has fewer than two rising edges, so the period is unknown")
+    period = float(np.median(np.diff(edges)))
+    stop = time[-1]
+    if start - period - SETTLED < time[0] or stop - start < 2 * SETTLED:
+        raise MeasureError("the run does not hold a full period before the step and a settled stretch after it")
+
+    after = (time >= start) & (time <= stop)
+    response = common[after] - at(time, common, time[after] - period)
+    final = mean_over(time[after], response, stop - SETTLED, stop)
+    deviation = response - final
+    largest = int(np.argmax(np.abs(deviation)))
+    excursion = abs(deviation[largest])
+    before = mean_over(time, common, start - SETTLED, start) - mean_over(time, common, start - SETTLED - period,
+                                                                        start - period)
+    if excursion < 1e-4 or abs(before) > 0.1 * excursion:
+        raise MeasureError(f"the common mode moved {excursion * 1e3:.3g} mV after the step and {before * 1e3:.3g} mV "
+                           "before it, against the period before")
+    swing = max(float(np.max(-np.sign(deviation[largest]) * deviation[largest:])), 0.0)
+    return swing / excursion * 100, excursion
+
+
+def margin(overshoot_pct):
+    """Phase margin in degrees of the second-order loop whose closed-loop step response has this overshoot. No
+    overshoot gives the critically damped loop's 76.3 degrees, a lower bound."""
+    if not 0 <= overshoot_pct < 100:
+        raise MeasureError(f"an overshoot of {overshoot_pct:.3g} % has no second-order equivalent")
+    if overshoot_pct == 0:
+        damping = 1.0
+    else:
+        log = np.log(overshoot_pct / 100)
+        damping = min(-log / np.sqrt(np.pi ** 2 + log ** 2), 1.0)
+    return float(np.degrees(np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))))
+
+
+def figures():
+    wave = from_run("cm_step.txt")
+    time = column(wave, "time")
+    common = (column(wave, "v(outp)") + column(wave, "v(outn)")) / 2
+    percent, excursion = overshoot(time, common, column(wave, "v(step)"), column(wave, "v(clk)"))
+    return {"cm_step_overshoot_pct": percent, "cm_step_margin_deg": margin(percent), "cm_step_peak_mv": excursion * 1e3}
+
+
+def main():
+    try:
+        found = figures()
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
