@@ -11,12 +11,12 @@ SETTLED = 10e-9
 
 def overshoot(time, common, step, clock):
     """Overshoot in percent of the common mode's response to the step, taken against the same stretch one clock
-    period earlier: the largest swing past the final value after the largest excursion from it, over that
-    excursion. The final value is the mean over the last 10 ns of the run.
+    period earlier, and the response's largest excursion in V.
 
-    For a step in the reference of a second-order loop this is the usual overshoot. The CMFB integrates, so a
-    current step into the outputs gives a pulse that returns to the old level, and then the ratio of its undershoot
-    to its peak is the same function of the damping."""
+    The CMFB integrates, so a current step into the outputs gives a pulse that returns to the old level. The
+    overshoot is then the largest swing past the old level after the peak, over the peak, which for a damped
+    second-order response is the same function of the damping as a step's overshoot. A response that stays on
+    one side must have settled over the last 10 ns, and its overshoot is taken over its final value."""
     rising = crossings(time, step, 0.5 * step.max(), "rise")
     if step.max() <= 0 or rising.size != 1:
         raise MeasureError(f"the step waveform has {rising.size} rising edges, not one")
@@ -26,22 +26,33 @@ def overshoot(time, common, step, clock):
         raise MeasureError("the clock has fewer than two rising edges, so the period is unknown")
     period = float(np.median(np.diff(edges)))
     stop = time[-1]
-    if start - period - SETTLED < time[0] or stop - start < 2 * SETTLED:
+    if start - period - SETTLED < time[0] or stop - start < 3 * SETTLED:
         raise MeasureError("the run does not hold a full period before the step and a settled stretch after it")
 
     after = (time >= start) & (time <= stop)
-    response = common[after] - at(time, common, time[after] - period)
-    final = mean_over(time[after], response, stop - SETTLED, stop)
-    deviation = response - final
-    largest = int(np.argmax(np.abs(deviation)))
-    excursion = abs(deviation[largest])
+    moment = time[after]
+    response = common[after] - at(time, common, moment - period)
+    largest = int(np.argmax(np.abs(response)))
+    sign = np.sign(response[largest])
+    peak = abs(response[largest])
     before = mean_over(time, common, start - SETTLED, start) - mean_over(time, common, start - SETTLED - period,
                                                                         start - period)
-    if excursion < 1e-4 or abs(before) > 0.1 * excursion:
-        raise MeasureError(f"the common mode moved {excursion * 1e3:.3g} mV after the step and {before * 1e3:.3g} mV "
+    if peak < 1e-4 or abs(before) > 0.02 * peak:
+        raise MeasureError(f"the common mode moved {peak * 1e3:.3g} mV after the step and {before * 1e3:.3g} mV "
                            "before it, against the period before")
-    swing = max(float(np.max(-np.sign(deviation[largest]) * deviation[largest:])), 0.0)
-    return swing / excursion * 100, excursion
+
+    tail = sign * response[largest:]
+    if tail.min() < 0:
+        lowest = largest + int(np.argmin(tail))
+        if moment[lowest] > stop - SETTLED / 2:
+            raise MeasureError("the common mode was still swinging past its old level at the end of the run")
+        return -tail.min() / peak * 100, peak
+    final = mean_over(moment, response, stop - SETTLED, stop)
+    drift = abs(response[-1] - float(at(moment, response, stop - SETTLED)[0]))
+    if drift > 0.02 * peak:
+        raise MeasureError(f"the common mode had not settled by the end of the run: it moved {drift * 1e3:.3g} mV "
+                           f"in the last {SETTLED * 1e9:.3g} ns after a {peak * 1e3:.3g} mV peak")
+    return max(peak / abs(final) - 1, 0.0) * 100, peak
 
 
 def margin(overshoot_pct):

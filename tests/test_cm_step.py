@@ -35,9 +35,9 @@ def stage_run(damping, size, shape=second_order):
 def test_overshoot_and_margin_of_a_known_loop():
     # damping 0.5 overshoots by 16.3 % and belongs to a 51.8 degree phase margin
     time, common, step, clock = stage_run(0.5, 0.03)
-    percent, excursion = cm_step.overshoot(time, common, step, clock)
+    percent, peak = cm_step.overshoot(time, common, step, clock)
     assert percent == pytest.approx(16.30, abs=0.1)
-    assert excursion == pytest.approx(0.03, rel=1e-3)
+    assert peak == pytest.approx(0.03 * 1.163, rel=1e-3)
     assert cm_step.margin(percent) == pytest.approx(51.83, abs=0.1)
 
 
@@ -51,9 +51,9 @@ def test_pulse_of_an_integrating_loop():
 
 def test_a_downward_step_gives_the_same_overshoot():
     time, common, step, clock = stage_run(0.5, -0.03)
-    percent, excursion = cm_step.overshoot(time, common, step, clock)
+    percent, peak = cm_step.overshoot(time, common, step, clock)
     assert percent == pytest.approx(16.30, abs=0.1)
-    assert excursion == pytest.approx(0.03, rel=1e-3)
+    assert peak == pytest.approx(0.03 * 1.163, rel=1e-3)
 
 
 def test_no_overshoot_is_the_critically_damped_bound():
@@ -61,6 +61,18 @@ def test_no_overshoot_is_the_critically_damped_bound():
     percent, _ = cm_step.overshoot(time, common, step, clock)
     assert percent == pytest.approx(0, abs=0.01)
     assert cm_step.margin(0) == pytest.approx(76.35, abs=0.05)
+
+
+def slow_decay(time, damping, natural):
+    """A pulse that has not come back by the end of the run."""
+    t = np.clip(time - STEP, 0, None)
+    return np.exp(-t / 40e-9) - np.exp(-t / 2e-9)
+
+
+def test_a_response_still_moving_at_the_end_fails():
+    time, common, step, clock = stage_run(0.5, 0.02, slow_decay)
+    with pytest.raises(MeasureError):
+        cm_step.overshoot(time, common, step, clock)
 
 
 def test_unstable_or_flat_responses_fail():
