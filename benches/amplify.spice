@@ -6,7 +6,8 @@
 * and is open in .ac and .noise. Series inductors would do the same in theory, but ngspice's transient operating
 * point method keeps the state at the end of its 3 us run, in which a 1 MH hold carries no current.
 * Gate tunnelling (up to 0.4 nA an OTA input) and junction leakage (about 30 nA into each summing node) flow
-* through the holds, so their DC value is kept low (10 kohm). Hold resistors are noiseless.
+* through the holds, so their DC value is kept low: 10 kohm on the latches and boost capacitors, 1 kohm across
+* Cf and the CMFB set, 100 ohm at the OTA inputs. Hold resistors are noiseless.
 
 * the stage with its loops opened at the OTA inputs and outputs
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
@@ -45,22 +46,22 @@ icmbreakn 0 outn dc 0 ac 0
 
 * Cf of channel a holds the output level less the summing-node level
 vholdfp hold_fp xdut.xfront.xmdac.top_ap {cf_level+vdiff/2}
-rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r} ac=1e15 noisy=0
+rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r/10} ac=1e15 noisy=0
 vholdfn hold_fn xdut.xfront.xmdac.top_an {cf_level-vdiff/2}
-rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r} ac=1e15 noisy=0
+rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r/10} ac=1e15 noisy=0
 
 * the sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference
 bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)
-rhold1p hold_1p xdut.xota.cm1_top_p {hold_r} ac=1e15 noisy=0
+rhold1p hold_1p xdut.xota.cm1_top_p {hold_r/10} ac=1e15 noisy=0
 bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
-rhold1n hold_1n xdut.xota.cm1_top_n {hold_r} ac=1e15 noisy=0
+rhold1n hold_1n xdut.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
 
 * OTA inputs at their level in operation, which removes a second DC state with the outputs at vdd and the input
 * pair off. The anchors are ten times stiffer than the holds across Cf, because the held CMFB puts the output
 * common mode a few mV from the transient's, and the input common mode would otherwise take half of that.
 vanchor anchor 0 {input_cm}
-ranchorp ota_inn anchor {hold_r/10} ac=1e15 noisy=0
-ranchorn ota_inp anchor {hold_r/10} ac=1e15 noisy=0
+ranchorp ota_inn anchor {hold_r/100} ac=1e15 noisy=0
+ranchorn ota_inp anchor {hold_r/100} ac=1e15 noisy=0
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
 rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} ac=1e15 noisy=0
