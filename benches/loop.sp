@@ -6,8 +6,8 @@
 save outp outn sum_p sum_n ota_inp ota_inn ota_outp ota_outn vcm vdd xdut.xota.tail
 save vbreakp#branch vbreakn#branch vcmbreakp#branch vcmbreakn#branch
 
-* levels of the stage in operation, late in channel a's fourth amplify phase
-tran 10n 1u
+* levels of the stage in operation, late in channel a's fourth amplify phase, with the harness's 1 ns largest step
+tran 10n 1u 0 1n
 let input_common = (v(sum_p) + v(sum_n))/2
 let output_common = (v(outp) + v(outn))/2
 meas tran input_cm_tran avg input_common from=950n to=995n
