@@ -128,3 +128,64 @@ The load copy first had its own clock generator, fed by a behavioural inverse of
 stage's phases in antiphase, as the next stage of a pipeline would: it samples channel a's residue on f2 and opens
 its top plates as f2e falls. This removes 119 transistors from every stage bench. The stage's clock drivers then
 also charge the copy's switch gates, which adds a few microwatts to the stage's power figure.
+
+Holds that are open in the ac and noise benches
+-----------------------------------------------
+The 1 Mohm holds of the first cut lowered the noise gain below 1 MHz (6 times at 10 kHz), and with the
+common-mode anchor they formed a second common-mode loop through the input pair. We first put a 1 MH inductor in
+series with each hold, which is a short at DC and open from 10 kHz up. It did not hold anything: ngspice's
+transient operating point method keeps the state at the end of its 3 us run, and in 3 us a 1 MH inductor carries
+no current. A scratch deck with a capacitor held to 1 V through 1 Mohm and 1 MH gave 4.5 uV at the operating
+point. Each hold is now a resistor with an AC value (``ac=1e15`` on the resistor line), which acts as a resistor in
+the operating point and in transients and is open in ``.ac`` and ``.noise`` at every frequency. The common-mode
+anchor became a pair of such resistors from the OTA inputs to the input common mode of the transient.
+
+Because the holds no longer reach the small-signal analyses, their DC value can be low. With 10 kohm across Cf
+and 1 kohm anchors, the held CMFB put the output common mode at 0.601 V against 0.6075 V in the transient at
+typical, and the outputs at the swing edges were 3.3 mV (typical) and 4.2 mV (slow) from their targets, close to
+the 5 mV limit. The holds across Cf and the CMFB set are now 1 kohm and the anchors 100 ohm.
+
+With every hold open in ``.ac``, the differential loop gain falls below about 1 kHz and has 85 degrees of phase at
+10 Hz (34 dB at 10 Hz, 55 dB from 1 to 10 kHz at typical). Leakage conductance at the summing nodes, the same
+leakage that the holds carry at DC, is in parallel with the capacitive divider there. The loop bench therefore
+refers each loop's phase to the frequency where its gain peaks below the crossing (3 kHz at typical, where the
+phase is within 0.01 degrees of zero) and not to the lowest frequency.
+
+Common-mode loop break at the OTA output pins
+---------------------------------------------
+The loop bench breaks the common-mode loop at the ota's output pins by Tian's double injection in common mode.
+At typical this gave a loop gain of -0.038 at its largest (10 MHz, 140 degrees) and 164 degrees at 10 Hz, so the
+bench prints no common-mode margin. The ota cell senses its output common mode on its own output pins, through
+the CMFB sense switches, so a break outside the cell leaves the CMFB loop closed inside the cell. What the bench
+measures is only the loop through Cf, the summing nodes and the input pair's common mode, with the CMFB closed.
+
+Side by side with the first cut's method (ac current injections into cm_control and into both outputs, run
+with the new holds), that method still gave a negative loop gain at 10 Hz (-523, at -168 degrees) and 66 dB at
+1 kHz at 178 degrees, so the holds were not what made it negative. The loop through the input pair is positive
+feedback, and with the CMFB open its gain appears to exceed one, which flips the sign of a return ratio taken at
+cm_control. In a scratch netlist with the sense switches moved to separate pins (not committed), the double
+injection at the output pins saw both loops: 96 dB at 500 Hz with 25 degrees of phase, and a crossing at 8.4 MHz
+with 240 degrees of unwrapped phase, which is 60 degrees of margin if read modulo one turn. The phase rises
+through 180 degrees near 400 kHz with 38 dB of gain, and the Nyquist plot encircles -1 twice counterclockwise.
+The circuit with the break open therefore has two poles in the right half-plane or at DC (the first stage's
+common mode has no DC path of its own with the CMFB open), and the margin read at the crossing does not decide
+stability alone.
+
+To break every common-mode path outside the cell, the ota needs separate sense pins that stage.spice joins to
+the outputs, in the same way as the summing nodes are already joined to the OTA inputs.
+
+Common-mode step response
+-------------------------
+A 5 uA current step into both outputs moved the output common mode by only 3.1 mV at its peak, 5 ns after the
+step, and the common mode came back to its old level within about 50 ns, because the CMFB integrates. Overshoot
+over a final value means nothing for such a pulse, so the post takes the swing past the old level over the
+peak, which for a damped second-order response is the same function of the damping. The step is now 20 uA, which
+gives a peak of 12 mV. At slow the pulse was still 1.9 mV high at the end of the amplify phase (14 mV peak), and
+the post prints no figure for a response that is still moving.
+
+Level-finding transient without a largest step
+----------------------------------------------
+The loop and noise benches find the stage's levels in operation by a 1 us transient before their operating
+point. It was written without a largest step, and with the harness's trapezoidal integration the noise bench
+stopped at slow and 85 C with "timestep too small" at ibias, 600 ns in. That transient now takes the harness's
+1 ns largest step, as every other stage bench does.
