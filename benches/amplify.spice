@@ -7,7 +7,7 @@
 * point method keeps the state at the end of its 3 us run, in which a 1 MH hold carries no current.
 * Gate tunnelling (up to 0.4 nA an OTA input) and junction leakage (about 30 nA into each summing node) flow
 * through the holds, so their DC value is kept low: 10 kohm on the latches and boost capacitors, 1 kohm across
-* Cf and the CMFB set, 100 ohm at the OTA inputs. Hold resistors are noiseless.
+* Cf and the CMFB set, 100 ohm for the input common mode. Hold resistors are noiseless.
 
 * the stage with its loops opened at the OTA inputs and outputs
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
@@ -58,12 +58,17 @@ rhold1p hold_1p xdut.xota.cm1_top_p {hold_r/10} ac=1e15 noisy=0
 bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
 rhold1n hold_1n xdut.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
 
-* OTA inputs at their level in operation, which removes a second DC state with the outputs at vdd and the input
-* pair off. The anchors are ten times stiffer than the holds across Cf, because the held CMFB puts the output
-* common mode a few mV from the transient's, and the input common mode would otherwise take half of that.
+* The OTA inputs' common mode is held at its level in operation, which removes a second DC state with the
+* outputs at vdd and the input pair off. The hold must act on the common mode alone: resistors from each input to
+* that level also closed the differential loop at DC through a divider of 1/11, and left the outputs at the swing
+* edges 5.6 mV short at slow. So the current through an AC-open resistor from the sensed common mode to the
+* level is fed back in halves into both inputs, and nothing of it remains in .ac and .noise.
+banchor anchor_sense 0 v=(v(ota_inp)+v(ota_inn))/2
 vanchor anchor 0 {input_cm}
-ranchorp ota_inn anchor {hold_r/100} ac=1e15 noisy=0
-ranchorn ota_inp anchor {hold_r/100} ac=1e15 noisy=0
+ranchor anchor_sense anchor_drop {hold_r/100} ac=1e15 noisy=0
+vanchorsense anchor_drop anchor 0
+fanchorp ota_inn 0 vanchorsense 0.5
+fanchorn ota_inp 0 vanchorsense 0.5
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
 rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} ac=1e15 noisy=0

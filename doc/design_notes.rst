@@ -143,7 +143,12 @@ anchor became a pair of such resistors from the OTA inputs to the input common m
 Because the holds no longer reach the small-signal analyses, their DC value can be low. With 10 kohm across Cf
 and 1 kohm anchors, the held CMFB put the output common mode at 0.601 V against 0.6075 V in the transient at
 typical, and the outputs at the swing edges were 3.3 mV (typical) and 4.2 mV (slow) from their targets, close to
-the 5 mV limit. The holds across Cf and the CMFB set are now 1 kohm and the anchors 100 ohm.
+the 5 mV limit (loop bench of commit 34d3b2f). Stiffer holds (1 kohm and 100 ohm, commit cd42adb) made the slow
+edges worse, 5.6 mV, and the edge gain fell from 66.4 to 61.7 dB. A resistor from each input to the anchor level
+also closes the differential loop at DC, through a divider of 1/11 with the hold across Cf, so the outputs miss
+their target by 11 times the target over the OTA gain, and the gain at the swing edge depends steeply on that
+miss. The input common mode is now held by a current that only the operating point sees: the current through an
+AC-open resistor from the sensed common mode to its level is fed back in halves into both inputs.
 
 With every hold open in ``.ac``, the differential loop gain falls below about 1 kHz and has 85 degrees of phase at
 10 Hz (34 dB at 10 Hz, 55 dB from 1 to 10 kHz at typical). Leakage conductance at the summing nodes, the same
