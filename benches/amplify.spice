@@ -52,10 +52,13 @@ rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r/10} ac=1e15 noisy=0
 vholdfn hold_fn xdut.xfront.xmdac.top_an {cf_level-vdiff/2}
 rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r/10} ac=1e15 noisy=0
 
-* the sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference
-bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)
+* The sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference, plus or minus half the
+* differential output. Both bottom plates meet at cm_control, so at the swing edges the charge that each cap
+* held at its refresh is shared that way; holding both at the same level drove the 0.5 V between the outputs
+* through the sense and control switches and loaded the outputs.
+bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)+(v(outp)-v(outn))/2
 rhold1p hold_1p xdut.xota.cm1_top_p {hold_r/10} ac=1e15 noisy=0
-bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)
+bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)-(v(outp)-v(outn))/2
 rhold1n hold_1n xdut.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
 
 * The OTA inputs' common mode is held at its level in operation, which removes a second DC state with the
