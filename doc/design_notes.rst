@@ -131,66 +131,72 @@ also charge the copy's switch gates, which adds a few microwatts to the stage's 
 
 Holds that are open in the ac and noise benches
 -----------------------------------------------
-The 1 Mohm holds of the first cut lowered the noise gain below 1 MHz (6 times at 10 kHz), and with the
-common-mode anchor they formed a second common-mode loop through the input pair. We first put a 1 MH inductor in
-series with each hold, which is a short at DC and open from 10 kHz up. It did not hold anything: ngspice's
-transient operating point method keeps the state at the end of its 3 us run, and in 3 us a 1 MH inductor carries
-no current. A scratch deck with a capacitor held to 1 V through 1 Mohm and 1 MH gave 4.5 uV at the operating
-point. Each hold is now a resistor with an AC value (``ac=1e15`` on the resistor line), which acts as a resistor in
-the operating point and in transients and is open in ``.ac`` and ``.noise`` at every frequency. The common-mode
-anchor became a pair of such resistors from the OTA inputs to the input common mode of the transient.
+The 1 Mohm holds of the first cut lowered the noise gain below 1 MHz (6 times at 10 kHz), and with the common-mode
+anchor they formed a second common-mode loop through the input pair. We first put a 1 MH inductor in series with
+each hold, which is a short at DC and open from 10 kHz up. It did not hold anything: ngspice's transient operating
+point method keeps the state at the end of its 3 us run, and in 3 us a 1 MH inductor carries no current. A scratch
+deck with a capacitor held to 1 V through 1 Mohm and 1 MH gave 4.5 uV at the operating point. Each hold is now a
+resistor with an AC value (``ac=1e15`` on the resistor line), which acts as a resistor in the operating point and
+in transients and is open in ``.ac`` and ``.noise`` at every frequency. The common-mode anchor first became a pair
+of such resistors from the OTA inputs to the input common mode of the transient.
 
-Because the holds no longer reach the small-signal analyses, their DC value can be low. With 10 kohm across Cf
-and 1 kohm anchors, the held CMFB put the output common mode at 0.601 V against 0.6075 V in the transient at
-typical, and the outputs at the swing edges were 3.3 mV (typical) and 4.2 mV (slow) from their targets, close to
-the 5 mV limit (loop bench of commit 34d3b2f). Stiffer holds (1 kohm and 100 ohm, commit cd42adb) made the slow
-edges worse, 5.6 mV, and the edge gain fell from 66.4 to 61.7 dB. A resistor from each input to the anchor level
-also closes the differential loop at DC, through a divider of 1/11 with the hold across Cf, so the outputs miss
-their target by 11 times the target over the OTA gain, and the gain at the swing edge depends steeply on that
-miss. The input common mode is now held by a current that only the operating point sees: the current through an
-AC-open resistor from the sensed common mode to its level is fed back in halves into both inputs.
+Because the holds no longer reach the small-signal analyses, their DC value can be low. With 10 kohm across Cf and
+1 kohm anchors, the held CMFB put the output common mode at 0.601 V against 0.6075 V in the transient at typical,
+and the outputs at the swing edges ended 3.3 mV (typical) and 4.2 mV (slow) beyond their targets (loop bench of
+commit 34d3b2f). Stiffer holds made the slow edges worse, 5.6 mV with 1 kohm and 100 ohm (commit cd42adb), and the
+edge gain fell from 66.4 to 61.7 dB. Two causes were found. A resistor from each input to the anchor level also
+closes the differential loop at DC, through a divider of 1/11 with the hold across Cf, so the input common mode is
+now held by a current that only the operating point sees: the current through an AC-open resistor from the sensed
+common mode to its level is fed back in halves into both inputs. With that alone the slow edges ended 7.3 mV off at
+60.0 dB (commit e52fa6b). The larger cause was the CMFB hold: both sense caps were held at the same voltage, but
+their bottom plates meet at cm_control, so at the swing edges the hold drove the 0.5 V between the outputs through
+the sense and control switches and loaded the outputs. In operation the two caps share their refresh charge, and
+each holds vcm less the control reference plus or minus half the differential output, which the hold now does. With
+both changes the outputs at the swing edges end 1.2 mV (slow) and 1.6 mV (typical) from their targets, at 69.4 and
+76.1 dB (loop bench of commit b81c8e3).
 
 With every hold open in ``.ac``, the differential loop gain falls below about 1 kHz and has 85 degrees of phase at
-10 Hz (34 dB at 10 Hz, 55 dB from 1 to 10 kHz at typical). Leakage conductance at the summing nodes, the same
-leakage that the holds carry at DC, is in parallel with the capacitive divider there. The loop bench therefore
-refers each loop's phase to the frequency where its gain peaks below the crossing (3 kHz at typical, where the
-phase is within 0.01 degrees of zero) and not to the lowest frequency.
+10 Hz (34 dB at 10 Hz, 55 dB from 1 to 10 kHz, in a scratch copy of the loop bench at typical). Leakage conductance
+at the summing nodes, the same leakage that the holds carry at DC, is in parallel with the capacitive divider
+there. The loop bench therefore refers each loop's phase to the frequency where its gain peaks below the crossing
+(3 kHz at typical, where the phase is within 0.01 degrees of zero, loop bench of commit b81c8e3) and not to the
+lowest frequency.
 
 Common-mode loop break at the OTA output pins
 ---------------------------------------------
-The loop bench breaks the common-mode loop at the ota's output pins by Tian's double injection in common mode.
-At typical this gave a loop gain of -0.038 at its largest (10 MHz, 140 degrees) and 164 degrees at 10 Hz, so the
-bench prints no common-mode margin. The ota cell senses its output common mode on its own output pins, through
-the CMFB sense switches, so a break outside the cell leaves the CMFB loop closed inside the cell. What the bench
-measures is only the loop through Cf, the summing nodes and the input pair's common mode, with the CMFB closed.
+The loop bench breaks the common-mode loop at the ota's output pins by Tian's double injection in common mode. At
+typical (loop bench of commit 34d3b2f) this gave a loop gain of -0.038 at its largest (10 MHz, 140 degrees) and 164
+degrees at 10 Hz, so the bench prints no common-mode margin. The ota cell senses its output common mode on its own
+output pins, through the CMFB sense switches, so a break outside the cell leaves the CMFB loop closed inside the
+cell. What the bench measures is only the loop through Cf, the summing nodes and the input pair's common mode, with
+the CMFB closed.
 
-Side by side with the first cut's method (ac current injections into cm_control and into both outputs, run
-with the new holds), that method still gave a negative loop gain at 10 Hz (-523, at -168 degrees) and 66 dB at
-1 kHz at 178 degrees, so the holds were not what made it negative. The loop through the input pair is positive
-feedback, and with the CMFB open its gain appears to exceed one, which flips the sign of a return ratio taken at
-cm_control. In a scratch netlist with the sense switches moved to separate pins (not committed), the double
-injection at the output pins saw both loops: 96 dB at 500 Hz with 25 degrees of phase, and a crossing at 8.4 MHz
-with 240 degrees of unwrapped phase, which is 60 degrees of margin if read modulo one turn. The phase rises
-through 180 degrees near 400 kHz with 38 dB of gain, and the Nyquist plot encircles -1 twice counterclockwise.
-The circuit with the break open therefore has two poles in the right half-plane or at DC (the first stage's
-common mode has no DC path of its own with the CMFB open), and the margin read at the crossing does not decide
-stability alone.
+Side by side with the first cut's method (ac current injections into cm_control and into both outputs, in a scratch
+copy of the loop bench with the new holds), that method still gave a negative loop gain at 10 Hz (-523, at -168
+degrees) and 66 dB at 1 kHz at 178 degrees, so the holds were not what made it negative. The loop through the input
+pair is positive feedback, and with the CMFB open its gain appears to exceed one, which flips the sign of a return
+ratio taken at cm_control. In a scratch netlist with the sense switches moved to separate pins (not committed), the
+double injection at the output pins saw both loops: 96 dB at 500 Hz with 25 degrees of phase, and a crossing at 8.4
+MHz with 240 degrees of unwrapped phase, which is 60 degrees of margin if read modulo one turn. The phase rises
+through 180 degrees near 400 kHz with 38 dB of gain, and the Nyquist plot encircles -1 twice counterclockwise. The
+circuit with the break open therefore has two poles in the right half-plane or at DC (the first stage's common mode
+has no DC path of its own with the CMFB open), and the margin read at the crossing does not decide stability alone.
 
-To break every common-mode path outside the cell, the ota needs separate sense pins that stage.spice joins to
-the outputs, in the same way as the summing nodes are already joined to the OTA inputs.
+To break every common-mode path outside the cell, the ota needs separate sense pins that stage.spice joins to the
+outputs, in the same way as the summing nodes are already joined to the OTA inputs.
 
 Common-mode step response
 -------------------------
-A 5 uA current step into both outputs moved the output common mode by only 3.1 mV at its peak, 5 ns after the
-step, and the common mode came back to its old level within about 50 ns, because the CMFB integrates. Overshoot
-over a final value means nothing for such a pulse, so the post takes the swing past the old level over the
-peak, which for a damped second-order response is the same function of the damping. The step is now 20 uA, which
-gives a peak of 12 mV. At slow the pulse was still 1.9 mV high at the end of the amplify phase (14 mV peak), and
-the post prints no figure for a response that is still moving.
+A 5 uA current step into both outputs moved the output common mode by only 3.1 mV at its peak, 5 ns after the step
+(first cm_step deck at typical), and the common mode came back to its old level within about 50 ns, because the
+CMFB integrates. Overshoot over a final value means nothing for such a pulse, so the post takes the swing past the
+old level over the peak, which for a damped second-order response is the same function of the damping. The step is
+now 20 uA, which gives a peak of 12 mV. At slow (cm_step bench of commit 06db62d) the pulse was still 1.9 mV high
+at the end of the amplify phase (14 mV peak), and the post prints no figure for a response that is still moving.
 
 Level-finding transient without a largest step
 ----------------------------------------------
-The loop and noise benches find the stage's levels in operation by a 1 us transient before their operating
-point. It was written without a largest step, and with the harness's trapezoidal integration the noise bench
-stopped at slow and 85 C with "timestep too small" at ibias, 600 ns in. That transient now takes the harness's
-1 ns largest step, as every other stage bench does.
+The loop and noise benches find the stage's levels in operation by a 1 us transient before their operating point.
+It was written without a largest step, and with the harness's trapezoidal integration the noise bench of commit
+cd42adb stopped at slow and 85 C with "timestep too small" at ibias, 600 ns in. That transient now takes the
+harness's 1 ns largest step, as every other stage bench does.
