@@ -48,13 +48,13 @@ Pins
      - high while channel b amplifies
    * - capture
      - output
-     - rises about 5 ns (8 ns at typical) into each amplify phase; d5 to d0 and phase are steady around it
+     - rises 3.5 to 4 ns into each amplify phase at typical (2.8 ns at fast); d5 to d0 and phase are steady around it
 
 Timing
 ------
 
-Times from the clock edge at typical, from the clock generator's own bench run (lumped loads); the convert bench
-measures the skew between the two channels' sampling instants on the whole stage.
+Times from the clock edge, from the clock generator's cell bench ``clock_gen_timing`` (lumped loads); the convert
+bench measures the skew between the two channels' sampling instants on the whole stage.
 
 .. list-table::
    :header-rows: 1
@@ -64,21 +64,29 @@ measures the skew between the two channels' sampling instants on the whole stage
      - Slow
      - Fast
    * - top plates open (sampling instant, f1e or f2e falls)
-     - 0.27 ns
-     - 0.43 ns
+     - 0.28 ns
+     - 0.44 ns
      - 0.19 ns
    * - comparators strobed
-     - 0.52 ns
-     - 0.87 ns
-     - 0.34 ns
+     - 0.56 ns
+     - 0.90 ns
+     - 0.37 ns
    * - input switches open (f1 or f2 falls)
-     - 1.2 ns
-     - 1.9 ns
-     - 0.85 ns
+     - 1.4 ns
+     - 2.3 ns
+     - 0.92 ns
+   * - comparators reset (strobe falls)
+     - 3.5 ns
+     - 5.2 ns
+     - 2.6 ns
    * - other channel starts to amplify (f2 or f1 rises)
-     - 3.8 ns
-     - 5.4 ns
+     - 3.9 ns
+     - 5.8 ns
      - 2.8 ns
+   * - capture rises
+     - 7.4 ns
+     - 10.1 ns
+     - 5.6 ns
 
 Performance
 -----------

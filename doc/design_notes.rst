@@ -128,3 +128,32 @@ The load copy first had its own clock generator, fed by a behavioural inverse of
 stage's phases in antiphase, as the next stage of a pipeline would: it samples channel a's residue on f2 and opens
 its top plates as f2e falls. This removes 119 transistors from every stage bench. The stage's clock drivers then
 also charge the copy's switch gates, which adds a few microwatts to the stage's power figure.
+
+Logic edges set the run time of the stage benches
+-------------------------------------------------
+A whole-stage transient took 290 to 300 time points after each clock edge, most of them while the logic switched:
+the strobe chain, the capture gates and the six RC lines of ``clock_gen``, which all ramped on every edge, and the
+decision latches of both ``mdac`` copies. We redrew that logic for fewer devices and fewer separate switching times.
+
+``clock_gen`` now takes f1 and f2 from two taps of one RC line that carries both clock edges: f1 is high while both
+taps are high, and f2 while both are low. A third tap hands ``capture`` from f1 to f2 through transmission gates,
+and the strobe now ends with the late tap, so the twelve comparators reset while the phases turn rather than half a
+nanosecond after the new amplify phase has started. In ``mdac`` each channel keeps its decision in a transmission
+gate, which holds because q does not move from the decision until the next strobe, and one NAND, one NOR and two
+inverters a bit drive the reference switch gates. ``d[5:0]`` is the NAND of the two channels' VREFP gates on the p
+side, since the idle channel holds its own high. The phases moved by at most 0.2 ns against the old generator at
+every corner (cell bench ``clock_gen_timing``), and ``capture`` now rises 2.8 to 5.4 ns into the amplify phase.
+
+The stage went from 1,257 to 1,075 transistors with its load copy (``clock_gen`` 92 to 78, ``mdac`` 345 to 261). On
+a scratch copy of the convert deck cut to 1.5 us, run on one thread of a shared machine, the time points fell from
+4,164 to 3,691 at typical and from 4,297 to 3,787 at slow_cold, and the Newton iterations from 19,958 to 16,273 and
+from 23,893 to 20,265. The full convert bench took 662 s of CPU for commit 941940b against 953 s for commit 43214e8
+at typical, and 730 s against 1,036 s at slow_cold, with the same codes and residues within 0.28 mV and 0.46 mV.
+
+Two tries failed on the way. A strobe made from a NAND of ``f1e_b`` and ``f2e_b`` and one inverter, to save a stage,
+rose 20 ps before ``f1e`` fell at typical, because its extra load also slowed ``f1e``. The comparators would then
+draw their kickback charge while the top plates still conducted, so the strobe stays behind ``f1e`` with a NOR and
+two inverters. The first window that ends the strobe was a minimum transmission gate whose PMOS passed the low level
+until the delay line's first inverter turned. The window then fell with the sampling edge and held the strobe back
+by 0.16 ns at slow_cold. With 1 um devices in the gate and a 2u/1u first inverter, the strobe rises within 35 ps of
+where it did before at every corner.

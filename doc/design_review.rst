@@ -98,7 +98,7 @@ pending list.
      - No edge is defined at which the logic takes the decision and the channel tag, so codes can be taken with
        the wrong tag.
      - Serious
-     - ``clock_gen`` drives a ``capture`` port that rises about 5 ns into each amplify phase, while ``d[5:0]`` and
+     - ``clock_gen`` drives a ``capture`` port that rises about 3.5 ns into each amplify phase, while ``d[5:0]`` and
        ``phase`` are steady from the start of the phase to its end.
      - ``convert`` counts the samples whose code or tag at the capture edge differs from the read (row
        ``capture_tags``). The logic and its timing against this edge are not built yet.
