@@ -14,7 +14,7 @@ T {weak cross pair aligns the crossings} 40 245 0 0 0.2 0.2 {}
 T {ck on the lower input in both} 1480 245 0 0 0.2 0.2 {}
 T {taps clk: ck and ckb see the same load} 40 645 0 0 0.2 0.2 {}
 T {3.6 kohm with 86 fF: 0.3 ns} 760 645 0 0 0.2 0.2 {}
-T {14 kohm with 172 fF: 2 ns non-overlap} 40 845 0 0 0.2 0.2 {}
+T {15 kohm with 172 fF: sets the non-overlap} 40 845 0 0 0.2 0.2 {}
 T {also drives the window and capture lines} 1840 845 0 0 0.2 0.2 {}
 T {low from each clock edge to the late tap} 2560 845 0 0 0.2 0.2 {}
 T {three in series act as 1u} 1120 1045 0 0 0.2 0.2 {}
@@ -197,7 +197,7 @@ C {lab_pin.sym} 2540 570 0 1 {name=l121 lab=d1b}
 C {lab_pin.sym} 2500 600 0 0 {name=l122 lab=d1}
 C {lab_pin.sym} 2540 630 0 1 {name=l123 lab=vss}
 C {lab_pin.sym} 2540 600 0 1 {name=l124 lab=vss}
-C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RD2 w=0.5e-6 l=28e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 0 800 0 0 {name=RD2 w=0.5e-6 l=30e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
 C {lab_pin.sym} 0 770 0 1 {name=l125 lab=d1}
 C {lab_pin.sym} 0 830 0 1 {name=l126 lab=line_r2}
 C {sg13g2_pr/cap_cmim.sym} 360 800 0 0 {name=CD2A w=7.5e-6 l=7.5e-6 m=1 model=cap_cmim spiceprefix=X}
