@@ -6,7 +6,7 @@ S {}
 E {}
 T {Phases from one delay line} 40 -340 0 0 0.4 0.4 {}
 T {One delay line carries both clock edges, so each RC ramps once an edge. f1 is high while both taps are high and f2} 40 -290 0 0 0.2 0.2 {}
-T {while both are low. The strobe ends with the late tap, so the comparators reset while the phases turn.} 40 -265 0 0 0.2 0.2 {}
+T {while both are low.} 40 -265 0 0 0.2 0.2 {}
 T {first stage of the true path} 40 45 0 0 0.2 0.2 {}
 T {always on: matches the inverter's delay} 760 45 0 0 0.2 0.2 {}
 T {same stage as the true path} 2200 45 0 0 0.2 0.2 {}
@@ -16,18 +16,16 @@ T {taps clk: ck and ckb see the same load} 40 645 0 0 0.2 0.2 {}
 T {3.6 kohm with 86 fF: 0.3 ns} 760 645 0 0 0.2 0.2 {}
 T {15 kohm with 172 fF: sets the non-overlap} 40 845 0 0 0.2 0.2 {}
 T {also drives the window and capture lines} 1840 845 0 0 0.2 0.2 {}
-T {low from each clock edge to the late tap} 2560 845 0 0 0.2 0.2 {}
-T {three in series act as 1u} 1120 1045 0 0 0.2 0.2 {}
-T {strobe opens as either top plate opens} 1480 1045 0 0 0.2 0.2 {}
-T {six comparator tails} 1120 1245 0 0 0.2 0.2 {}
-T {later tap next to the output} 1840 1245 0 0 0.2 0.2 {}
-T {drives TG gates and the last stage} 1840 1445 0 0 0.2 0.2 {}
-T {about 300 fF of switch gates} 2560 1445 0 0 0.2 0.2 {}
-T {from the unbuffered phases: opens before the connect switches close} 1840 1645 0 0 0.2 0.2 {}
-T {beside f1: same edge} 400 1845 0 0 0.2 0.2 {}
-T {30 kohm with 172 fF: 4 ns past d2} 1120 1845 0 0 0.2 0.2 {}
-T {select f1 or f2} 760 2045 0 0 0.2 0.2 {}
-T {estimated clock line} 2200 2045 0 0 0.2 0.2 {}
+T {strobe opens as either top plate opens} 2560 845 0 0 0.2 0.2 {}
+T {six comparator tails} 1840 1045 0 0 0.2 0.2 {}
+T {later tap next to the output} 2560 1045 0 0 0.2 0.2 {}
+T {drives TG gates and the last stage} 2560 1245 0 0 0.2 0.2 {}
+T {about 300 fF of switch gates} 400 1445 0 0 0.2 0.2 {}
+T {from the unbuffered phases: opens before the connect switches close} 2560 1445 0 0 0.2 0.2 {}
+T {beside f1: same edge} 1120 1645 0 0 0.2 0.2 {}
+T {30 kohm with 172 fF: 4 ns past d2} 1840 1645 0 0 0.2 0.2 {}
+T {select f1 or f2} 1480 1845 0 0 0.2 0.2 {}
+T {estimated clock line} 40 2045 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=clk}
@@ -226,253 +224,223 @@ C {lab_pin.sym} 2180 770 0 1 {name=l143 lab=d2}
 C {lab_pin.sym} 2140 800 0 0 {name=l144 lab=d2b}
 C {lab_pin.sym} 2180 830 0 1 {name=l145 lab=vss}
 C {lab_pin.sym} 2180 800 0 1 {name=l146 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 800 0 0 {name=MNXN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 770 0 1 {name=l147 lab=window}
-C {lab_pin.sym} 2500 800 0 0 {name=l148 lab=clk}
-C {lab_pin.sym} 2540 830 0 1 {name=l149 lab=d2}
-C {lab_pin.sym} 2540 800 0 1 {name=l150 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPXN1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1030 0 1 {name=l151 lab=window}
-C {lab_pin.sym} -20 1000 0 0 {name=l152 lab=line_a}
-C {lab_pin.sym} 20 970 0 1 {name=l153 lab=d2}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 800 0 0 {name=MPAST w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 830 0 1 {name=l147 lab=st_x}
+C {lab_pin.sym} 2500 800 0 0 {name=l148 lab=f1e}
+C {lab_pin.sym} 2540 770 0 1 {name=l149 lab=vdd}
+C {lab_pin.sym} 2540 800 0 1 {name=l150 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1000 0 0 {name=MPBST w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1030 0 1 {name=l151 lab=st_a}
+C {lab_pin.sym} -20 1000 0 0 {name=l152 lab=f2e}
+C {lab_pin.sym} 20 970 0 1 {name=l153 lab=st_x}
 C {lab_pin.sym} 20 1000 0 1 {name=l154 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1000 0 0 {name=MNXN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 970 0 1 {name=l155 lab=window}
-C {lab_pin.sym} 340 1000 0 0 {name=l156 lab=line_a}
-C {lab_pin.sym} 380 1030 0 1 {name=l157 lab=d2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1000 0 0 {name=MNAST w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 970 0 1 {name=l155 lab=st_a}
+C {lab_pin.sym} 340 1000 0 0 {name=l156 lab=f1e}
+C {lab_pin.sym} 380 1030 0 1 {name=l157 lab=vss}
 C {lab_pin.sym} 380 1000 0 1 {name=l158 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1000 0 0 {name=MPXN2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1030 0 1 {name=l159 lab=window}
-C {lab_pin.sym} 700 1000 0 0 {name=l160 lab=clk}
-C {lab_pin.sym} 740 970 0 1 {name=l161 lab=d2b}
-C {lab_pin.sym} 740 1000 0 1 {name=l162 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1000 0 0 {name=MPWST w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 1030 0 1 {name=l163 lab=st_y}
-C {lab_pin.sym} 1060 1000 0 0 {name=l164 lab=window}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1000 0 0 {name=MNBST w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 970 0 1 {name=l159 lab=st_a}
+C {lab_pin.sym} 700 1000 0 0 {name=l160 lab=f2e}
+C {lab_pin.sym} 740 1030 0 1 {name=l161 lab=vss}
+C {lab_pin.sym} 740 1000 0 1 {name=l162 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1000 0 0 {name=MPSTA w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1030 0 1 {name=l163 lab=st_b}
+C {lab_pin.sym} 1060 1000 0 0 {name=l164 lab=st_a}
 C {lab_pin.sym} 1100 970 0 1 {name=l165 lab=vdd}
 C {lab_pin.sym} 1100 1000 0 1 {name=l166 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1000 0 0 {name=MPAST w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1460 1030 0 1 {name=l167 lab=st_x}
-C {lab_pin.sym} 1420 1000 0 0 {name=l168 lab=f1e}
-C {lab_pin.sym} 1460 970 0 1 {name=l169 lab=st_y}
-C {lab_pin.sym} 1460 1000 0 1 {name=l170 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPBST w=3u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1030 0 1 {name=l171 lab=st_a}
-C {lab_pin.sym} 1780 1000 0 0 {name=l172 lab=f2e}
-C {lab_pin.sym} 1820 970 0 1 {name=l173 lab=st_x}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1000 0 0 {name=MNSTA w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 970 0 1 {name=l167 lab=st_b}
+C {lab_pin.sym} 1420 1000 0 0 {name=l168 lab=st_a}
+C {lab_pin.sym} 1460 1030 0 1 {name=l169 lab=vss}
+C {lab_pin.sym} 1460 1000 0 1 {name=l170 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1000 0 0 {name=MPSTB w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1030 0 1 {name=l171 lab=strobe}
+C {lab_pin.sym} 1780 1000 0 0 {name=l172 lab=st_b}
+C {lab_pin.sym} 1820 970 0 1 {name=l173 lab=vdd}
 C {lab_pin.sym} 1820 1000 0 1 {name=l174 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1000 0 0 {name=MNWST w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 970 0 1 {name=l175 lab=st_a}
-C {lab_pin.sym} 2140 1000 0 0 {name=l176 lab=window}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1000 0 0 {name=MNSTB w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 970 0 1 {name=l175 lab=strobe}
+C {lab_pin.sym} 2140 1000 0 0 {name=l176 lab=st_b}
 C {lab_pin.sym} 2180 1030 0 1 {name=l177 lab=vss}
 C {lab_pin.sym} 2180 1000 0 1 {name=l178 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1000 0 0 {name=MNAST w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 970 0 1 {name=l179 lab=st_a}
-C {lab_pin.sym} 2500 1000 0 0 {name=l180 lab=f1e}
-C {lab_pin.sym} 2540 1030 0 1 {name=l181 lab=vss}
-C {lab_pin.sym} 2540 1000 0 1 {name=l182 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MNBST w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1170 0 1 {name=l183 lab=st_a}
-C {lab_pin.sym} -20 1200 0 0 {name=l184 lab=f2e}
-C {lab_pin.sym} 20 1230 0 1 {name=l185 lab=vss}
-C {lab_pin.sym} 20 1200 0 1 {name=l186 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1200 0 0 {name=MPSTA w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1230 0 1 {name=l187 lab=st_b}
-C {lab_pin.sym} 340 1200 0 0 {name=l188 lab=st_a}
-C {lab_pin.sym} 380 1170 0 1 {name=l189 lab=vdd}
-C {lab_pin.sym} 380 1200 0 1 {name=l190 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNSTA w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1170 0 1 {name=l191 lab=st_b}
-C {lab_pin.sym} 700 1200 0 0 {name=l192 lab=st_a}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1000 0 0 {name=MPAF1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1030 0 1 {name=l179 lab=f1_x}
+C {lab_pin.sym} 2500 1000 0 0 {name=l180 lab=d1b}
+C {lab_pin.sym} 2540 970 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 2540 1000 0 1 {name=l182 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1200 0 0 {name=MPBF1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1230 0 1 {name=l183 lab=f1_int}
+C {lab_pin.sym} -20 1200 0 0 {name=l184 lab=d2b}
+C {lab_pin.sym} 20 1170 0 1 {name=l185 lab=f1_x}
+C {lab_pin.sym} 20 1200 0 1 {name=l186 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1200 0 0 {name=MNAF1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1170 0 1 {name=l187 lab=f1_int}
+C {lab_pin.sym} 340 1200 0 0 {name=l188 lab=d1b}
+C {lab_pin.sym} 380 1230 0 1 {name=l189 lab=vss}
+C {lab_pin.sym} 380 1200 0 1 {name=l190 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1200 0 0 {name=MNBF1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1170 0 1 {name=l191 lab=f1_int}
+C {lab_pin.sym} 700 1200 0 0 {name=l192 lab=d2b}
 C {lab_pin.sym} 740 1230 0 1 {name=l193 lab=vss}
 C {lab_pin.sym} 740 1200 0 1 {name=l194 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1200 0 0 {name=MPSTB w=6u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 1230 0 1 {name=l195 lab=strobe}
-C {lab_pin.sym} 1060 1200 0 0 {name=l196 lab=st_b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1200 0 0 {name=MPAF2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1230 0 1 {name=l195 lab=f2_x}
+C {lab_pin.sym} 1060 1200 0 0 {name=l196 lab=d1}
 C {lab_pin.sym} 1100 1170 0 1 {name=l197 lab=vdd}
 C {lab_pin.sym} 1100 1200 0 1 {name=l198 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1200 0 0 {name=MNSTB w=3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1170 0 1 {name=l199 lab=strobe}
-C {lab_pin.sym} 1420 1200 0 0 {name=l200 lab=st_b}
-C {lab_pin.sym} 1460 1230 0 1 {name=l201 lab=vss}
-C {lab_pin.sym} 1460 1200 0 1 {name=l202 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1200 0 0 {name=MPAF1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1230 0 1 {name=l203 lab=f1_x}
-C {lab_pin.sym} 1780 1200 0 0 {name=l204 lab=d1b}
-C {lab_pin.sym} 1820 1170 0 1 {name=l205 lab=vdd}
-C {lab_pin.sym} 1820 1200 0 1 {name=l206 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1200 0 0 {name=MPBF1 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1230 0 1 {name=l207 lab=f1_int}
-C {lab_pin.sym} 2140 1200 0 0 {name=l208 lab=d2b}
-C {lab_pin.sym} 2180 1170 0 1 {name=l209 lab=f1_x}
-C {lab_pin.sym} 2180 1200 0 1 {name=l210 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1200 0 0 {name=MNAF1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1170 0 1 {name=l211 lab=f1_int}
-C {lab_pin.sym} 2500 1200 0 0 {name=l212 lab=d1b}
-C {lab_pin.sym} 2540 1230 0 1 {name=l213 lab=vss}
-C {lab_pin.sym} 2540 1200 0 1 {name=l214 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNBF1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1370 0 1 {name=l215 lab=f1_int}
-C {lab_pin.sym} -20 1400 0 0 {name=l216 lab=d2b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 1200 0 0 {name=MPBF2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1460 1230 0 1 {name=l199 lab=f2_int}
+C {lab_pin.sym} 1420 1200 0 0 {name=l200 lab=d2}
+C {lab_pin.sym} 1460 1170 0 1 {name=l201 lab=f2_x}
+C {lab_pin.sym} 1460 1200 0 1 {name=l202 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 1200 0 0 {name=MNAF2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1820 1170 0 1 {name=l203 lab=f2_int}
+C {lab_pin.sym} 1780 1200 0 0 {name=l204 lab=d1}
+C {lab_pin.sym} 1820 1230 0 1 {name=l205 lab=vss}
+C {lab_pin.sym} 1820 1200 0 1 {name=l206 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1200 0 0 {name=MNBF2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1170 0 1 {name=l207 lab=f2_int}
+C {lab_pin.sym} 2140 1200 0 0 {name=l208 lab=d2}
+C {lab_pin.sym} 2180 1230 0 1 {name=l209 lab=vss}
+C {lab_pin.sym} 2180 1200 0 1 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1200 0 0 {name=MPB1A w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1230 0 1 {name=l211 lab=f1b}
+C {lab_pin.sym} 2500 1200 0 0 {name=l212 lab=f1_int}
+C {lab_pin.sym} 2540 1170 0 1 {name=l213 lab=vdd}
+C {lab_pin.sym} 2540 1200 0 1 {name=l214 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB1A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1370 0 1 {name=l215 lab=f1b}
+C {lab_pin.sym} -20 1400 0 0 {name=l216 lab=f1_int}
 C {lab_pin.sym} 20 1430 0 1 {name=l217 lab=vss}
 C {lab_pin.sym} 20 1400 0 1 {name=l218 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1400 0 0 {name=MPAF2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1430 0 1 {name=l219 lab=f2_x}
-C {lab_pin.sym} 340 1400 0 0 {name=l220 lab=d1}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 1400 0 0 {name=MPB1B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 380 1430 0 1 {name=l219 lab=f1}
+C {lab_pin.sym} 340 1400 0 0 {name=l220 lab=f1b}
 C {lab_pin.sym} 380 1370 0 1 {name=l221 lab=vdd}
 C {lab_pin.sym} 380 1400 0 1 {name=l222 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 1400 0 0 {name=MPBF2 w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 740 1430 0 1 {name=l223 lab=f2_int}
-C {lab_pin.sym} 700 1400 0 0 {name=l224 lab=d2}
-C {lab_pin.sym} 740 1370 0 1 {name=l225 lab=f2_x}
-C {lab_pin.sym} 740 1400 0 1 {name=l226 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1400 0 0 {name=MNAF2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1100 1370 0 1 {name=l227 lab=f2_int}
-C {lab_pin.sym} 1060 1400 0 0 {name=l228 lab=d1}
-C {lab_pin.sym} 1100 1430 0 1 {name=l229 lab=vss}
-C {lab_pin.sym} 1100 1400 0 1 {name=l230 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNBF2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1370 0 1 {name=l231 lab=f2_int}
-C {lab_pin.sym} 1420 1400 0 0 {name=l232 lab=d2}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1400 0 0 {name=MNB1B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 1 {name=l223 lab=f1}
+C {lab_pin.sym} 700 1400 0 0 {name=l224 lab=f1b}
+C {lab_pin.sym} 740 1430 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 740 1400 0 1 {name=l226 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1400 0 0 {name=MPB2A w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1430 0 1 {name=l227 lab=f2b}
+C {lab_pin.sym} 1060 1400 0 0 {name=l228 lab=f2_int}
+C {lab_pin.sym} 1100 1370 0 1 {name=l229 lab=vdd}
+C {lab_pin.sym} 1100 1400 0 1 {name=l230 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNB2A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1370 0 1 {name=l231 lab=f2b}
+C {lab_pin.sym} 1420 1400 0 0 {name=l232 lab=f2_int}
 C {lab_pin.sym} 1460 1430 0 1 {name=l233 lab=vss}
 C {lab_pin.sym} 1460 1400 0 1 {name=l234 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPB1A w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1430 0 1 {name=l235 lab=f1b}
-C {lab_pin.sym} 1780 1400 0 0 {name=l236 lab=f1_int}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1400 0 0 {name=MPB2B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1430 0 1 {name=l235 lab=f2}
+C {lab_pin.sym} 1780 1400 0 0 {name=l236 lab=f2b}
 C {lab_pin.sym} 1820 1370 0 1 {name=l237 lab=vdd}
 C {lab_pin.sym} 1820 1400 0 1 {name=l238 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1400 0 0 {name=MNB1A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2180 1370 0 1 {name=l239 lab=f1b}
-C {lab_pin.sym} 2140 1400 0 0 {name=l240 lab=f1_int}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1400 0 0 {name=MNB2B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1370 0 1 {name=l239 lab=f2}
+C {lab_pin.sym} 2140 1400 0 0 {name=l240 lab=f2b}
 C {lab_pin.sym} 2180 1430 0 1 {name=l241 lab=vss}
 C {lab_pin.sym} 2180 1400 0 1 {name=l242 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1400 0 0 {name=MPB1B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2540 1430 0 1 {name=l243 lab=f1}
-C {lab_pin.sym} 2500 1400 0 0 {name=l244 lab=f1b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1400 0 0 {name=MPAEQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1430 0 1 {name=l243 lab=eq_x}
+C {lab_pin.sym} 2500 1400 0 0 {name=l244 lab=f1_int}
 C {lab_pin.sym} 2540 1370 0 1 {name=l245 lab=vdd}
 C {lab_pin.sym} 2540 1400 0 1 {name=l246 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MNB1B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1570 0 1 {name=l247 lab=f1}
-C {lab_pin.sym} -20 1600 0 0 {name=l248 lab=f1b}
-C {lab_pin.sym} 20 1630 0 1 {name=l249 lab=vss}
-C {lab_pin.sym} 20 1600 0 1 {name=l250 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1600 0 0 {name=MPB2A w=4u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1630 0 1 {name=l251 lab=f2b}
-C {lab_pin.sym} 340 1600 0 0 {name=l252 lab=f2_int}
-C {lab_pin.sym} 380 1570 0 1 {name=l253 lab=vdd}
-C {lab_pin.sym} 380 1600 0 1 {name=l254 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MNB2A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1570 0 1 {name=l255 lab=f2b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1600 0 0 {name=MPBEQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1630 0 1 {name=l247 lab=eq}
+C {lab_pin.sym} -20 1600 0 0 {name=l248 lab=f2_int}
+C {lab_pin.sym} 20 1570 0 1 {name=l249 lab=eq_x}
+C {lab_pin.sym} 20 1600 0 1 {name=l250 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MNAEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1570 0 1 {name=l251 lab=eq}
+C {lab_pin.sym} 340 1600 0 0 {name=l252 lab=f1_int}
+C {lab_pin.sym} 380 1630 0 1 {name=l253 lab=vss}
+C {lab_pin.sym} 380 1600 0 1 {name=l254 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MNBEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 740 1570 0 1 {name=l255 lab=eq}
 C {lab_pin.sym} 700 1600 0 0 {name=l256 lab=f2_int}
 C {lab_pin.sym} 740 1630 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 740 1600 0 1 {name=l258 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=MPB2B w=8u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 1630 0 1 {name=l259 lab=f2}
-C {lab_pin.sym} 1060 1600 0 0 {name=l260 lab=f2b}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1080 1600 0 0 {name=MPPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1100 1630 0 1 {name=l259 lab=phase}
+C {lab_pin.sym} 1060 1600 0 0 {name=l260 lab=f1b}
 C {lab_pin.sym} 1100 1570 0 1 {name=l261 lab=vdd}
 C {lab_pin.sym} 1100 1600 0 1 {name=l262 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1600 0 0 {name=MNB2B w=4u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1570 0 1 {name=l263 lab=f2}
-C {lab_pin.sym} 1420 1600 0 0 {name=l264 lab=f2b}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1600 0 0 {name=MNPH w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1570 0 1 {name=l263 lab=phase}
+C {lab_pin.sym} 1420 1600 0 0 {name=l264 lab=f1b}
 C {lab_pin.sym} 1460 1630 0 1 {name=l265 lab=vss}
 C {lab_pin.sym} 1460 1600 0 1 {name=l266 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1600 0 0 {name=MPAEQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 1630 0 1 {name=l267 lab=eq_x}
-C {lab_pin.sym} 1780 1600 0 0 {name=l268 lab=f1_int}
-C {lab_pin.sym} 1820 1570 0 1 {name=l269 lab=vdd}
-C {lab_pin.sym} 1820 1600 0 1 {name=l270 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1600 0 0 {name=MPBEQ w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1630 0 1 {name=l271 lab=eq}
-C {lab_pin.sym} 2140 1600 0 0 {name=l272 lab=f2_int}
-C {lab_pin.sym} 2180 1570 0 1 {name=l273 lab=eq_x}
-C {lab_pin.sym} 2180 1600 0 1 {name=l274 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1600 0 0 {name=MNAEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1570 0 1 {name=l275 lab=eq}
-C {lab_pin.sym} 2500 1600 0 0 {name=l276 lab=f1_int}
-C {lab_pin.sym} 2540 1630 0 1 {name=l277 lab=vss}
-C {lab_pin.sym} 2540 1600 0 1 {name=l278 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MNBEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1770 0 1 {name=l279 lab=eq}
-C {lab_pin.sym} -20 1800 0 0 {name=l280 lab=f2_int}
-C {lab_pin.sym} 20 1830 0 1 {name=l281 lab=vss}
-C {lab_pin.sym} 20 1800 0 1 {name=l282 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 360 1800 0 0 {name=MPPH w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 380 1830 0 1 {name=l283 lab=phase}
-C {lab_pin.sym} 340 1800 0 0 {name=l284 lab=f1b}
-C {lab_pin.sym} 380 1770 0 1 {name=l285 lab=vdd}
-C {lab_pin.sym} 380 1800 0 1 {name=l286 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1800 0 0 {name=MNPH w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1770 0 1 {name=l287 lab=phase}
-C {lab_pin.sym} 700 1800 0 0 {name=l288 lab=f1b}
-C {lab_pin.sym} 740 1830 0 1 {name=l289 lab=vss}
-C {lab_pin.sym} 740 1800 0 1 {name=l290 lab=vss}
-C {sg13g2_pr/rppd.sym} 1080 1800 0 0 {name=RD3 w=0.5e-6 l=60e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
-C {lab_pin.sym} 1080 1770 0 1 {name=l291 lab=d2}
-C {lab_pin.sym} 1080 1830 0 1 {name=l292 lab=line_r3}
-C {sg13g2_pr/cap_cmim.sym} 1440 1800 0 0 {name=CD3A w=7.5e-6 l=7.5e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1440 1770 0 1 {name=l293 lab=line_r3}
-C {lab_pin.sym} 1440 1830 0 1 {name=l294 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 1800 1800 0 0 {name=CD3B w=7.5e-6 l=7.5e-6 m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1800 1770 0 1 {name=l295 lab=line_r3}
-C {lab_pin.sym} 1800 1830 0 1 {name=l296 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2160 1800 0 0 {name=MPDF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2180 1830 0 1 {name=l297 lab=d3b}
-C {lab_pin.sym} 2140 1800 0 0 {name=l298 lab=line_r3}
-C {lab_pin.sym} 2180 1770 0 1 {name=l299 lab=vdd}
-C {lab_pin.sym} 2180 1800 0 1 {name=l300 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2520 1800 0 0 {name=MNDF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2540 1770 0 1 {name=l301 lab=d3b}
-C {lab_pin.sym} 2500 1800 0 0 {name=l302 lab=line_r3}
-C {lab_pin.sym} 2540 1830 0 1 {name=l303 lab=vss}
-C {lab_pin.sym} 2540 1800 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2000 0 0 {name=MPDG w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 2030 0 1 {name=l305 lab=d3}
-C {lab_pin.sym} -20 2000 0 0 {name=l306 lab=d3b}
-C {lab_pin.sym} 20 1970 0 1 {name=l307 lab=vdd}
-C {lab_pin.sym} 20 2000 0 1 {name=l308 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 2000 0 0 {name=MNDG w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 380 1970 0 1 {name=l309 lab=d3}
-C {lab_pin.sym} 340 2000 0 0 {name=l310 lab=d3b}
-C {lab_pin.sym} 380 2030 0 1 {name=l311 lab=vss}
-C {lab_pin.sym} 380 2000 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 2000 0 0 {name=MNCP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 740 1970 0 1 {name=l313 lab=capture}
-C {lab_pin.sym} 700 2000 0 0 {name=l314 lab=d3}
-C {lab_pin.sym} 740 2030 0 1 {name=l315 lab=f1}
-C {lab_pin.sym} 740 2000 0 1 {name=l316 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1080 2000 0 0 {name=MPCP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1100 2030 0 1 {name=l317 lab=capture}
-C {lab_pin.sym} 1060 2000 0 0 {name=l318 lab=d3b}
-C {lab_pin.sym} 1100 1970 0 1 {name=l319 lab=f1}
-C {lab_pin.sym} 1100 2000 0 1 {name=l320 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 2000 0 0 {name=MNCP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1460 1970 0 1 {name=l321 lab=capture}
-C {lab_pin.sym} 1420 2000 0 0 {name=l322 lab=d3b}
-C {lab_pin.sym} 1460 2030 0 1 {name=l323 lab=f2}
-C {lab_pin.sym} 1460 2000 0 1 {name=l324 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2000 0 0 {name=MPCP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1820 2030 0 1 {name=l325 lab=capture}
-C {lab_pin.sym} 1780 2000 0 0 {name=l326 lab=d3}
-C {lab_pin.sym} 1820 1970 0 1 {name=l327 lab=f2}
-C {lab_pin.sym} 1820 2000 0 1 {name=l328 lab=vdd}
-C {sg13g2_pr/cap_cpara.sym} 2160 2000 0 0 {name=CW_f1 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2160 1970 0 1 {name=l329 lab=f1}
-C {lab_pin.sym} 2160 2030 0 1 {name=l330 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2520 2000 0 0 {name=CW_f1b C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 2520 1970 0 1 {name=l331 lab=f1b}
-C {lab_pin.sym} 2520 2030 0 1 {name=l332 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 0 2200 0 0 {name=CW_f2 C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 0 2170 0 1 {name=l333 lab=f2}
-C {lab_pin.sym} 0 2230 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 360 2200 0 0 {name=CW_f2b C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 360 2170 0 1 {name=l335 lab=f2b}
-C {lab_pin.sym} 360 2230 0 1 {name=l336 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 720 2200 0 0 {name=CW_f1e C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 720 2170 0 1 {name=l337 lab=f1e}
-C {lab_pin.sym} 720 2230 0 1 {name=l338 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1080 2200 0 0 {name=CW_f2e C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1080 2170 0 1 {name=l339 lab=f2e}
-C {lab_pin.sym} 1080 2230 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1440 2200 0 0 {name=CW_strobe C=30f model=cparasitic spiceprefix=X}
-C {lab_pin.sym} 1440 2170 0 1 {name=l341 lab=strobe}
-C {lab_pin.sym} 1440 2230 0 1 {name=l342 lab=vss}
+C {sg13g2_pr/rppd.sym} 1800 1600 0 0 {name=RD3 w=0.5e-6 l=60e-6 m=1 b=0 model=rppd body=vss spiceprefix=X}
+C {lab_pin.sym} 1800 1570 0 1 {name=l267 lab=d2}
+C {lab_pin.sym} 1800 1630 0 1 {name=l268 lab=line_r3}
+C {sg13g2_pr/cap_cmim.sym} 2160 1600 0 0 {name=CD3A w=7.5e-6 l=7.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2160 1570 0 1 {name=l269 lab=line_r3}
+C {lab_pin.sym} 2160 1630 0 1 {name=l270 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 2520 1600 0 0 {name=CD3B w=7.5e-6 l=7.5e-6 m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2520 1570 0 1 {name=l271 lab=line_r3}
+C {lab_pin.sym} 2520 1630 0 1 {name=l272 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MPDF w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1830 0 1 {name=l273 lab=d3b}
+C {lab_pin.sym} -20 1800 0 0 {name=l274 lab=line_r3}
+C {lab_pin.sym} 20 1770 0 1 {name=l275 lab=vdd}
+C {lab_pin.sym} 20 1800 0 1 {name=l276 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1800 0 0 {name=MNDF w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 380 1770 0 1 {name=l277 lab=d3b}
+C {lab_pin.sym} 340 1800 0 0 {name=l278 lab=line_r3}
+C {lab_pin.sym} 380 1830 0 1 {name=l279 lab=vss}
+C {lab_pin.sym} 380 1800 0 1 {name=l280 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 1800 0 0 {name=MPDG w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 740 1830 0 1 {name=l281 lab=d3}
+C {lab_pin.sym} 700 1800 0 0 {name=l282 lab=d3b}
+C {lab_pin.sym} 740 1770 0 1 {name=l283 lab=vdd}
+C {lab_pin.sym} 740 1800 0 1 {name=l284 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 1800 0 0 {name=MNDG w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1100 1770 0 1 {name=l285 lab=d3}
+C {lab_pin.sym} 1060 1800 0 0 {name=l286 lab=d3b}
+C {lab_pin.sym} 1100 1830 0 1 {name=l287 lab=vss}
+C {lab_pin.sym} 1100 1800 0 1 {name=l288 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1800 0 0 {name=MNCP1 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1460 1770 0 1 {name=l289 lab=capture}
+C {lab_pin.sym} 1420 1800 0 0 {name=l290 lab=d3}
+C {lab_pin.sym} 1460 1830 0 1 {name=l291 lab=f1}
+C {lab_pin.sym} 1460 1800 0 1 {name=l292 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 1800 0 0 {name=MPCP1 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1820 1830 0 1 {name=l293 lab=capture}
+C {lab_pin.sym} 1780 1800 0 0 {name=l294 lab=d3b}
+C {lab_pin.sym} 1820 1770 0 1 {name=l295 lab=f1}
+C {lab_pin.sym} 1820 1800 0 1 {name=l296 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 1800 0 0 {name=MNCP2 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2180 1770 0 1 {name=l297 lab=capture}
+C {lab_pin.sym} 2140 1800 0 0 {name=l298 lab=d3b}
+C {lab_pin.sym} 2180 1830 0 1 {name=l299 lab=f2}
+C {lab_pin.sym} 2180 1800 0 1 {name=l300 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2520 1800 0 0 {name=MPCP2 w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2540 1830 0 1 {name=l301 lab=capture}
+C {lab_pin.sym} 2500 1800 0 0 {name=l302 lab=d3}
+C {lab_pin.sym} 2540 1770 0 1 {name=l303 lab=f2}
+C {lab_pin.sym} 2540 1800 0 1 {name=l304 lab=vdd}
+C {sg13g2_pr/cap_cpara.sym} 0 2000 0 0 {name=CW_f1 C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 0 1970 0 1 {name=l305 lab=f1}
+C {lab_pin.sym} 0 2030 0 1 {name=l306 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 360 2000 0 0 {name=CW_f1b C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 360 1970 0 1 {name=l307 lab=f1b}
+C {lab_pin.sym} 360 2030 0 1 {name=l308 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 720 2000 0 0 {name=CW_f2 C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 720 1970 0 1 {name=l309 lab=f2}
+C {lab_pin.sym} 720 2030 0 1 {name=l310 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1080 2000 0 0 {name=CW_f2b C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1080 1970 0 1 {name=l311 lab=f2b}
+C {lab_pin.sym} 1080 2030 0 1 {name=l312 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1440 2000 0 0 {name=CW_f1e C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1440 1970 0 1 {name=l313 lab=f1e}
+C {lab_pin.sym} 1440 2030 0 1 {name=l314 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 1800 2000 0 0 {name=CW_f2e C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 1800 1970 0 1 {name=l315 lab=f2e}
+C {lab_pin.sym} 1800 2030 0 1 {name=l316 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2160 2000 0 0 {name=CW_strobe C=30f model=cparasitic spiceprefix=X}
+C {lab_pin.sym} 2160 1970 0 1 {name=l317 lab=strobe}
+C {lab_pin.sym} 2160 2030 0 1 {name=l318 lab=vss}
