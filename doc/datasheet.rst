@@ -53,8 +53,8 @@ Pins
 Timing
 ------
 
-Times from the clock edge, from the clock generator's cell bench ``clock_gen_timing`` (lumped loads); the convert
-bench measures the skew between the two channels' sampling instants on the whole stage.
+Times from the falling clock edge, from the clock generator's cell bench ``clock_gen_timing`` (lumped loads); the
+convert bench measures the skew between the two channels' sampling instants on the whole stage.
 
 .. list-table::
    :header-rows: 1
@@ -68,25 +68,25 @@ bench measures the skew between the two channels' sampling instants on the whole
      - 0.44 ns
      - 0.19 ns
    * - comparators strobed
-     - 0.56 ns
-     - 0.90 ns
-     - 0.37 ns
+     - 0.53 ns
+     - 0.86 ns
+     - 0.35 ns
    * - input switches open (f1 or f2 falls)
      - 1.4 ns
      - 2.3 ns
-     - 0.92 ns
-   * - comparators reset (strobe falls)
-     - 3.5 ns
-     - 5.2 ns
-     - 2.6 ns
+     - 0.91 ns
    * - other channel starts to amplify (f2 or f1 rises)
-     - 3.9 ns
-     - 5.8 ns
-     - 2.8 ns
+     - 3.7 ns
+     - 5.4 ns
+     - 2.7 ns
+   * - comparators reset (strobe falls)
+     - 4.2 ns
+     - 6.2 ns
+     - 3.0 ns
    * - capture rises
-     - 7.4 ns
-     - 10.1 ns
-     - 5.6 ns
+     - 7.2 ns
+     - 9.8 ns
+     - 5.5 ns
 
 Performance
 -----------

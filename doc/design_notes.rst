@@ -136,24 +136,33 @@ the strobe chain, the capture gates and the six RC lines of ``clock_gen``, which
 decision latches of both ``mdac`` copies. We redrew that logic for fewer devices and fewer separate switching times.
 
 ``clock_gen`` now takes f1 and f2 from two taps of one RC line that carries both clock edges: f1 is high while both
-taps are high, and f2 while both are low. A third tap hands ``capture`` from f1 to f2 through transmission gates,
-and the strobe now ends with the late tap, so the twelve comparators reset while the phases turn rather than half a
-nanosecond after the new amplify phase has started. In ``mdac`` each channel keeps its decision in a transmission
-gate, which holds because q does not move from the decision until the next strobe, and one NAND, one NOR and two
-inverters a bit drive the reference switch gates. ``d[5:0]`` is the NAND of the two channels' VREFP gates on the p
-side, since the idle channel holds its own high. The phases moved by at most 0.2 ns against the old generator at
-every corner (cell bench ``clock_gen_timing``), and ``capture`` now rises 2.8 to 5.4 ns into the amplify phase.
+taps are high, and f2 while both are low. A third tap hands ``capture`` from f1 to f2 through transmission gates.
+The ck and ckb paths, f1e, f2e and the strobe are as before. In ``mdac`` each channel keeps its decision in a
+transmission gate, which holds because q does not move from the decision until the next strobe, and one NAND, one
+NOR and two inverters a bit drive the reference switch gates. ``d[5:0]`` is the NAND of the two channels' VREFP
+gates on the p side, since the idle channel holds its own high. ``capture`` now rises 2.8 to 5.3 ns into the amplify
+phase (cell bench ``clock_gen_timing``). The two non-overlaps are no longer equal: the one before channel a
+amplifies is 2.35 ns at typical and 3.41 ns at slow_cold, against 2.60 ns and 3.73 ns in the old generator, while
+the one before channel b is 2.64 ns and 3.70 ns, because the inverter after the second RC turns at different levels
+on a rising and a falling ramp. Sizing that inverter for a mid-rail threshold is the next step.
 
-The stage went from 1,257 to 1,075 transistors with its load copy (``clock_gen`` 92 to 78, ``mdac`` 345 to 261). On
-a scratch copy of the convert deck cut to 1.5 us, run on one thread of a shared machine, the time points fell from
-4,164 to 3,691 at typical and from 4,297 to 3,787 at slow_cold, and the Newton iterations from 19,958 to 16,273 and
-from 23,893 to 20,265. The full convert bench took 662 s of CPU for commit 941940b against 953 s for commit 43214e8
-at typical, and 730 s against 1,036 s at slow_cold, with the same codes and residues within 0.28 mV and 0.46 mV.
+The stage went from 1,257 to 1,069 transistors with its load copy (``clock_gen`` 92 to 72, ``mdac`` 345 to 261). On
+a scratch copy of the convert deck cut to 1.5 us, run at typical on one thread of a shared machine side by side with
+the old circuit, the CPU time fell from 284 s to 203 s, the Newton iterations from 19,958 to 17,158 and the time
+points from 4,164 to 3,868. The full convert bench took 676 s at typical and 724 s at slow_cold for commit a8dcf4c,
+against 953 s and 1,036 s for commit 43214e8 (not run side by side), with the same codes, residues within 0.48 mV
+and 0.54 mV and the sampling skew within 2.2 ps.
 
 Two tries failed on the way. A strobe made from a NAND of ``f1e_b`` and ``f2e_b`` and one inverter, to save a stage,
 rose 20 ps before ``f1e`` fell at typical, because its extra load also slowed ``f1e``. The comparators would then
-draw their kickback charge while the top plates still conducted, so the strobe stays behind ``f1e`` with a NOR and
-two inverters. The first window that ends the strobe was a minimum transmission gate whose PMOS passed the low level
-until the delay line's first inverter turned. The window then fell with the sampling edge and held the strobe back
-by 0.16 ns at slow_cold. With 1 um devices in the gate and a 2u/1u first inverter, the strobe rises within 35 ps of
-where it did before at every corner.
+draw their kickback charge while the top plates still conducted. The second try ended the strobe with the late tap,
+0.35 ns before the new channel's connect switches close, so that the comparators would reset while the phases turn.
+That saved about 20 time points an edge, but the residue load's comparators then reset while the OTA was between
+channels and out of its loop, and their kickback on the OTA outputs carried into the next channel. In the sequence
+bench the in-range sample after a -600 mV overload moved from -1.39 mV to -1.80 mV, and the bench's error from 1.47
+mV to 1.78 mV against 1.5 mV. A longer non-overlap did not help (-1.86 mV with 14 kohm, -1.80 mV with 15 kohm),
+while the same circuit with the strobe ending at f1e or f2e rising gave -1.35 mV. The strobe therefore still ends
+after the connect switches have closed. With it, the sequence bench gives 1.52 mV against 1.47 mV for the first cut,
+both set by the samples that follow the overloads, whose recovery is an open item. Note that the next stage's
+comparators load the residue in the same way, so any change of the strobe's end must be checked with the overload
+cases.

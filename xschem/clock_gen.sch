@@ -15,7 +15,7 @@ T {ck on the lower input in both} 1480 245 0 0 0.2 0.2 {}
 T {taps clk: ck and ckb see the same load} 40 645 0 0 0.2 0.2 {}
 T {3.6 kohm with 86 fF: 0.3 ns} 760 645 0 0 0.2 0.2 {}
 T {15 kohm with 172 fF: sets the non-overlap} 40 845 0 0 0.2 0.2 {}
-T {also drives the window and capture lines} 1840 845 0 0 0.2 0.2 {}
+T {also drives the capture line} 1840 845 0 0 0.2 0.2 {}
 T {strobe opens as either top plate opens} 2560 845 0 0 0.2 0.2 {}
 T {six comparator tails} 1840 1045 0 0 0.2 0.2 {}
 T {later tap next to the output} 2560 1045 0 0 0.2 0.2 {}
