@@ -10,14 +10,14 @@ rinp inp_source inp 50
 vinn inn_source 0 dc {vcm_level} pwl(0 0 {tramp} {vcm_level})
 rinn inn_source inn 50
 
-* The step comes 20 ns into channel a's fifth amplify phase, after four start-up cycles, and the run ends 5 ns
+* The step comes 20 ns into channel a's eighth amplify phase, after seven start-up cycles, and the run ends 5 ns
 * before the next clock edge. The post compares it with the same stretch one clock period earlier.
-.param step_time=1.12u step_current=20u
+.param step_time=1.72u step_current=20u
 vstep step 0 pwl(0 0 {step_time} 0 {step_time+100p} 1)
 gstepp 0 outp step 0 {step_current}
 gstepn 0 outn step 0 {step_current}
 
-.tran 10n 1.195u 0 {tstep_max}
+.tran 10n 1.795u 0 {tstep_max}
 
 .control
 save v(outp) v(outn) v(clk) v(step)

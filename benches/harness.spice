@@ -23,8 +23,10 @@ vrefn vrefn 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_l
 vcm vcm 0 dc {vcm_level} pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})
 * 10 uA bias sink with its pin capacitance. It turns on after the supply ramp, because an ideal sink would pull
 * the pin far negative while the supply rises. A behavioural sink with a soft compliance stopped the transients
-* with 'timestep too small' at this pin (design notes, step-size collapse).
-ibias ibias 0 pwl(0 {supply_start*10u} {tramp} {supply_start*10u} {2*tramp} 10u)
+* with 'timestep too small' at this pin (design notes, step-size collapse), so only the operating-point benches
+* (supply_start 1) keep it: the transient operating point method ramps every source from zero at once.
+ibias ibias 0 pwl(0 0 {tramp} 0 {2*tramp} {(1-supply_start)*10u})
+bibias ibias 0 i={supply_start*10u}*tanh(v(ibias)/0.05)
 cibias ibias 0 1p
 
 * each deck drives clock_source: 5 MHz, 100 ps edges, high is f1
@@ -46,7 +48,8 @@ ccapture capture 0 5f
 vddl vddl 0 dc {vdd} pwl(0 {supply_start*vdd} {tramp} {vdd})
 vrefpl vrefpl 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp_level})
 vrefnl vrefnl 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
-ibiasl ibiasl 0 pwl(0 {supply_start*10u} {tramp} {supply_start*10u} {2*tramp} 10u)
+ibiasl ibiasl 0 pwl(0 0 {tramp} 0 {2*tramp} {(1-supply_start)*10u})
+bibiasl ibiasl 0 i={supply_start*10u}*tanh(v(ibiasl)/0.05)
 cibiasl ibiasl 0 1p
 * The copy's bias cell sinks its OTA current (iota) from the copy's own supply.
 eclockl load_clock_source 0 vddl clock_source 1

@@ -118,7 +118,9 @@ end
 let tdmph = tdmph - 360*floor(tdmph[kdm]/360 + 0.5)
 let tcmph = tcmph - 360*floor(tcmph[kcm]/360 + 0.5)
 let dm_real = (real(tdm[kdm]) gt 0) and (abs(tdmph[kdm]) lt 20)
-let cm_real = (real(tcm[kcm]) gt 0) and (abs(tcmph[kcm]) lt 20)
+* The common-mode loop holds two integrators (the CMFB's and the first stage's common mode), so between the
+* leakage corner and the CMFB zero its gain is negative real, and at its peak only its sign is checked.
+let cm_real = (real(tcm[kcm]) gt 0) and (abs(tcmph[kcm]) lt 45)
 
 * phase at the last crossing of 0 dB downwards, by linear interpolation
 let k = 0
@@ -128,6 +130,20 @@ while k < n - 1
   end
   if tcmdb[k] >= 0 & tcmdb[k+1] < 0
     let pmcm = 180 + tcmph[k] + (tcmph[k+1] - tcmph[k])*tcmdb[k]/(tcmdb[k] - tcmdb[k+1])
+  end
+  let k = k + 1
+end
+* The common-mode phase is taken modulo one turn at the crossing. Below the crossing its gain passes the negative
+* real axis where the integrators' phase is not yet lifted by the zero, and the smallest gain there is the
+* margin against a gain drop (the loop is conditionally stable).
+let pmcm = pmcm - 360*floor((pmcm + 180)/360)
+let cmgm = 1000
+let k = kcm
+while k < n - 1
+  if fr[k+1] < fccm & real(tcm[k]) lt 0 & (imag(tcm[k])*imag(tcm[k+1]) le 0)
+    if tcmdb[k] < cmgm
+      let cmgm = tcmdb[k]
+    end
   end
   let k = k + 1
 end
@@ -160,6 +176,9 @@ if $op_ok
     if fccm > 0
       echo "cm_crossing_mhz = $&fccm_mhz"
       echo "cm_phase_margin_deg = $&pmcm"
+      if cmgm < 999
+        echo "cm_low_gain_margin_db = $&cmgm"
+      end
     else
       echo "the common-mode loop gain never crosses 0 dB: no margin printed"
     end

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete cases
 through it and reported only faults that they could show. A second reading of the plan later added four more
-cases (R1 to R4 below). This table keeps each finding, the fix that the design carries, and the test or run that
+cases (R1 to R4 below). A second round read the revised plan for the second cut (C1 to C5), and a review of
+the first cut's circuit and benches found the cases T1 and F1 to F12. This table keeps each finding, the fix that the design carries, and the test or run that
 covers it. Where that test belongs to a part that is not built yet, the row says so, and the part stands in the
 pending list.
 
@@ -82,9 +83,9 @@ pending list.
      - Reading the residue before the clock edge, while the next stage samples it 0.3 ns later, misses a CMFB swap
        that lands on the edge.
      - Minor
-     - The CMFB sets swap with f1 and f2, inside the non-overlap, and every bench reads the residue at the load
-       copy's own sampling instant.
-     - ``ramp``, ``convert`` and ``settle``, which read at that instant.
+     - The CMFB sets swap with f1 and f2, inside the non-overlap, and every bench reads the residue 0.2 ns before
+       the load copy's sampling edge starts to fall (F9).
+     - ``ramp``, ``convert``, ``sequence`` and ``settle``, which read there.
    * - R1
      - A plain high-value resistor across Cf brings the OTA inputs to the output level, 0.6 V, where the PMOS pair is
        starved at slow_cold. The margin then describes an OTA far from its bias.
@@ -116,3 +117,117 @@ pending list.
      - The core's layout and a configuration of kind analog that reruns ramp, settle and loop on its extracted
        netlist.
      - Not built yet: the drawn core stands in the pending list with this rule.
+   * - C1
+     - A CMFB whose sense caps drive the first stage's NMOS loads is positive feedback (two inversions) and latches
+       the outputs to a rail.
+     - Serious
+     - The second cut's CMFB drives the second stage's PMOS sources (one inversion) and sets the first stage's
+       common mode locally. Not built yet: the first cut's CMFB still drives the first stage through an
+       integrator.
+     - ``startup`` and ``cm_phase_margin`` at every corner, and the ``cm_step`` bench (row ``cm_step_margin``).
+   * - C2
+     - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
+       2 % of the residue for each 10 ps of overlap.
+     - Serious
+     - ``eq`` opens before f1 and f2 rise. At fast it opens 0.23 ns before the connect switches close, against
+       0.3 ns planned (``clock_gen_timing``, lumped loads). Not mended yet.
+     - The ``ramp`` and ``convert`` rows at every corner.
+   * - C3
+     - Reset switches at nodes near 0.6 V are in weak inversion at 1.08 V and slow_cold.
+     - Serious
+     - Boosted gates, or devices shown to reset 70 mV to 0.1 mV in the non-overlap. The OTA reset is not built
+       yet.
+     - ``memory_mv`` and ``overload_error_mv`` of ``settle`` at slow_cold (rows ``channel_memory`` and
+       ``overload_recovery``, pending).
+   * - C4
+     - A flat extracted core has no point at which to break either loop.
+     - Serious
+     - The OTA's CMFB now senses the outputs through pins of its own (``sensep``, ``sensen``), which the stage
+       joins to the outputs, and the loop bench breaks both loops outside the cell. The drawn core with its own
+       pins is not built yet.
+     - ``loop`` at every corner; on the extracted core once it is drawn (pending ``layout-core``).
+   * - C5
+     - The CPU budget does not close: about 240 CPU minutes a signoff run.
+     - Serious
+     - Trapezoidal integration with KLU and a 1 ns largest step (T1), the load copy's bias and clock on its own
+       supply, and cheaper logic (clock phases from one delay line, transmission-gate decision latches, 1,069
+       transistors with the load copy against 1,257).
+     - The CPU table and the CI wall time in the README. The run on 2 cores is not made yet.
+   * - T1
+     - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
+       'timestep too small' at ``ibias``.
+     - Serious
+     - The bench's bias sink is a plain current source with 1 pF of pin capacitance (design notes, step-size
+       collapse traced to the bias sink). The options sit in the harness and keep the residues within 11 uV of a
+       tight-tolerance run at typical.
+     - The ``sequence`` bench at every corner (row ``sequence_error``).
+   * - F1
+     - The shared OTA carries each channel's state into the next: 1.12 mV input-referred at fast after
+       opposite full-scale residues.
+     - Serious
+     - The OTA reset of the plan (first-stage and output shorts in the non-overlap). Not built yet.
+     - Rows ``channel_memory``, ``overload_recovery`` and ``sequence_error``, pending.
+   * - F2
+     - The first cut's CMFB has two integrators and one zero, so it is conditionally stable and rings after an
+       overload.
+     - Serious
+     - The CMFB of C1. Not built yet.
+     - ``cm_phase_margin`` and ``cm_step_margin`` at every corner.
+   * - F3
+     - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
+       at 10 Hz.
+     - Serious
+     - Holds that are open in ``.ac`` and ``.noise`` (an AC value of 1e15 ohm), and Tian's double injection at
+       the OTA output pins, outside the CMFB's sense pins.
+     - ``loop`` at every corner, cross-checked by ``cm_step``.
+   * - F4
+     - The noise figure read low (holds in the small-signal analysis, a planned 0.2 pF parasitic) and misses
+       180 uV at fast.
+     - Serious
+     - The holds of F3, and the summing node's parasitic taken from the simulated netlist. The scaling of the
+       plan's noise budget is not built yet.
+     - Row ``input_noise`` at every corner, pending at fast.
+   * - F5
+     - ``gain_match`` gave the two channels different histories, so memory read as mismatch.
+     - Minor
+     - Each level is held for four samples and only samples after the same input are fitted.
+     - ``gain_match`` and its post's tests.
+   * - F6
+     - ``capture_tags`` could not fail.
+     - Minor
+     - Exactly one capture rise is required in each read's amplify window.
+     - The post's tests with missing, doubled and falling capture edges.
+   * - F7
+     - The two edge-gain rows printed one figure.
+     - Minor
+     - One row, the lower of the two edges.
+     - Row ``ota_gain_edge``.
+   * - F8
+     - Mutations of the posts left every test passing.
+     - Minor
+     - Known-answer tests for each post and helper. The noise gain taken as 4 instead of 16 is still not
+       caught.
+     - ``make test``.
+   * - F9
+     - The residue was read at the mid-rail crossing of the load copy's edge, and the load copy hung on the
+       stage's phase drivers.
+     - Minor
+     - The read is 0.2 ns before the edge starts to fall, and the load copy has its own clock generator on its
+       own supply.
+     - The post's tests of the read instant.
+   * - F10
+     - The OTA had no estimated wire loads.
+     - Minor
+     - ``cparasitic`` on the first-stage outputs, the tail and the CMFB nodes.
+     - Every stage bench.
+   * - F11
+     - The clock's duty-cycle error is skew between the channels one to one.
+     - Minor
+     - The README states the duty cycle that the clock source must hold, and ``make duty-cycle`` runs convert
+       with 0.1 ns of duty-cycle error.
+     - ``make duty-cycle``, outside CI, with its result in the README.
+   * - F12
+     - The boosted gates reach 1.96 V against the bulk at fast.
+     - Minor
+     - Not checked yet against the kit's voltage rules.
+     - Nothing yet.
