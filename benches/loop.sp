@@ -21,10 +21,11 @@ alterparam hold_r = 10k
 alterparam clock_pulses = 4
 alterparam supply_start = 1
 reset
-* Straight to the transient method, with every source ramped up over 100 ns. It is set after reset, which
-* restores the defaults, and every later analysis finds its operating point again this way: Newton and gmin
-* stepping found another state of the held circuit.
-optran 0 0 0 10n 3u 100n
+* Straight to the transient method, with every source ramped up over 100 ns in steps of at most 5 ns (with
+* 10 ns it stopped at fast with 'timestep too small' at ibias). It is set after reset, which restores the
+* defaults, and every later analysis finds its operating point again this way: Newton and gmin stepping found
+* another state of the held circuit.
+optran 0 0 0 5n 3u 100n
 
 * operating point at mid-swing
 op
