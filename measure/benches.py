@@ -4,7 +4,7 @@ import numpy as np
 
 import os
 
-from . import fit, noise as noise_terms, power, stage, thresholds as comparator
+from . import cm_step, fit, noise as noise_terms, power, stage, thresholds as comparator
 from .waveform import MeasureError, at, column, crossings, from_run
 
 FULL_SCALE = 1.0
@@ -214,5 +214,5 @@ def thresholds(vdd):
     return {"worst_error_mv": worst * 1e3, "worst_comparator": index, **figures}
 
 
-POSTS = {"convert": convert, "ramp": ramp, "sequence": sequence, "settle": settle, "startup": startup, "gain_match": gain_match,
-         "noise": noise, "thresholds": thresholds}
+POSTS = {"convert": convert, "ramp": ramp, "sequence": sequence, "settle": settle, "startup": startup,
+         "gain_match": gain_match, "noise": noise, "cm_step": cm_step.figures, "thresholds": thresholds}

@@ -1,7 +1,5 @@
 """Overshoot of the output common mode after a common-mode current step, and the phase margin it implies."""
 
-import sys
-
 import numpy as np
 
 from .waveform import MeasureError, at, column, crossings, from_run, mean_over
@@ -68,24 +66,10 @@ def margin(overshoot_pct):
     return float(np.degrees(np.arctan(2 * damping / np.sqrt(np.sqrt(1 + 4 * damping ** 4) - 2 * damping ** 2))))
 
 
-def figures():
+
+def figures(vdd=None):
     wave = from_run("cm_step.txt")
     time = column(wave, "time")
     common = (column(wave, "v(outp)") + column(wave, "v(outn)")) / 2
     percent, excursion = overshoot(time, common, column(wave, "v(step)"), column(wave, "v(clk)"))
     return {"cm_step_overshoot_pct": percent, "cm_step_margin_deg": margin(percent), "cm_step_peak_mv": excursion * 1e3}
-
-
-def main():
-    try:
-        found = figures()
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -53,6 +53,15 @@ yet (pending item `layout-core`), so the schematic figures below do not yet meet
 | Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.26171 | V | slow_cold | 0.26171 | 0.6505 | met on the schematic |
 | Phase margin of the OTA alone in the amplify network, design target | at least 60 | 72.618 | deg | fast | 72.618 | 74.523 | met on the schematic |
 
+## Clock duty cycle
+
+Channel a samples on the clock's falling edge and channel b on its rising edge, so any duty-cycle error of the clock
+source is a timing skew between the two channels, one to one. The clock source must hold its duty cycle to 50
++- 0.01 % at 5 MHz, which is 20 ps on a 100 ns half period, the same as the stage's own skew budget (row
+`sampling_skew`). A skew of 100 ps alone makes about 1.3 mV of error at -1 dBFS and 4.5 MHz. For scale, `make duty-cycle` runs the convert bench at typical
+with the clock's high half 0.1 ns long. In a run of commit 35d5282 the largest deviation from the sine fit went
+from 0.240 mV to 0.791 mV, and the stage's own skew stayed at -8.0 ps.
+
 ## Running it
 
 Set up the machine and run everything that CI runs (tools, netlists, tests, the whole sign-off):
@@ -64,42 +73,24 @@ Once set up, the main job and the tests are:
     make ramp CORNER=slow      # slow differential ramp through both channels, prints the reconstruction error
     make ci                    # netlists, pytest, the whole signoff run, and the pending list
 
-Other targets: `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make test`, `make signoff`, `make
-symbols`. `make layout`, `make lvs`, `make model-check` and `make logic` stop with a message, because those parts
-are not built yet.
+Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make duty-cycle`, `make test` and
+`make signoff`. `make layout`, `make lvs`, `make model-check` and `make logic` stop with a message, because those
+parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
+keeps an existing file. The sense pins of `ota.sym` were added by hand.
 
 The project needs the machine's `signoff` command, which holds the benches' figures to the specification's limits
-at every corner. Only its last line `SIGNOFF PASS` means signed off; `SIGNOFF OPEN` means that everything that
+at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in `signoff/pending`.
 
-## Run time
-
-Time of one run of each bench on one thread, as ngspice reports it at the end of the run (`rusage time`, its
-'Total analysis time'), in the CI run named under Results, where each run shared the 8 cores with up to seven
-others. The slow corner is shown; the thresholds bench runs at typical only, once for each of its 20 seeds. The
-loop and noise benches reset the circuit after their first transient, and ngspice's count may start again there.
-
-| Bench | Run | Analysis time (s) |
-|---|---|---|
-| `convert` | slow | 1011 |
-| `ramp` | slow | 1775 |
-| `settle` | slow | 787 |
-| `startup` | slow | 549 |
-| `gain_match` | slow | 419 |
-| `loop` | slow | 288 |
-| `noise` | slow_temp_85 | 134 |
-| `thresholds` | typical_sample_1 | 77 |
-| `ota_loop` | slow | 2 |
-
-`.ci/run` took 55 minutes (3309 s) of wall time on the 8 cores, against the 30 minutes that CI should take; that target is missed.
+@@RUNTIME@@
 
 ## Contents
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | the seven leaf cells and their symbols (the symbols are made by `make symbols`, which runs xschem's make_symbol) |
+| `xschem/` | the seven leaf cells and their symbols |
 | `spice/` | `sub_adc.spice`, `front_end.spice` and `stage.spice`, the levels above the cells |
-| `benches/` | ngspice decks: the stage's benches, the shared bench surroundings and each cell's own benches |
+| `benches/` | ngspice decks: the stage's benches, the shared bench surroundings (`harness.spice`, with the integration options of every stage bench) and each cell's own benches; `make_sequence.py` writes `sequence_input.spice` |
 | `measure/` | the benches' post scripts in Python with numpy |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
