@@ -6,8 +6,9 @@
 
 .param tramp=100n period=200n tclock=200n
 
-* Integration options of every stage bench. Trapezoidal integration with a 1 ns largest step puts a step on
-* each clock edge, which gear with the step left to the error control did not, and KLU is the faster solver.
+* Integration options of every stage bench. The largest step is 1 ns, because a step of up to 10 ns landing on a
+* clock edge moved the sampled residues by up to 0.7 mV ("Simulation speed of the whole-stage benches", section
+* Accuracy of the first cut's options); trapezoidal integration with KLU is faster than gear and more accurate.
 .param tstep_max=1n
 .option method=trap klu reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 .param vrefp_level=0.7875 vrefn_level=0.4125 vcm_level=0.6
@@ -51,11 +52,11 @@ vrefnl vrefnl 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn
 ibiasl ibiasl 0 pwl(0 0 {tramp} 0 {2*tramp} {(1-supply_start)*10u})
 bibiasl ibiasl 0 i={supply_start*10u}*tanh(v(ibiasl)/0.05)
 cibiasl ibiasl 0 1p
-* The copy's bias cell sinks its OTA current (iota) from the copy's own supply.
 eclockl load_clock_source 0 vddl clock_source 1
 rclockl load_clock_source load_clk 50
 xloadclock vddl 0 load_clk load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq load_phase
 + load_capture clock_gen
+* the copy's bias cell sinks its OTA current (iota) from the copy's own supply
 xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
 + load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq
 + load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 front_end
