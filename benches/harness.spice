@@ -8,7 +8,7 @@
 
 * Integration options of every stage bench. The largest step is 1 ns, because a step of up to 10 ns landing on a
 * clock edge moved the sampled residues by up to 0.7 mV ("Simulation speed of the whole-stage benches", section
-* Accuracy of the first cut's options); trapezoidal integration with KLU is faster than gear and more accurate.
+* Accuracy of the first cut's options). Trapezoidal integration with KLU is faster than gear and more accurate.
 .param tstep_max=1n
 .option method=trap klu reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
 .param vrefp_level=0.7875 vrefn_level=0.4125 vcm_level=0.6
