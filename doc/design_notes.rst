@@ -264,16 +264,16 @@ cases.
 Common-mode margin of a loop with two integrators
 --------------------------------------------------
 With the CMFB's sense switches on pins of their own (``sensep``, ``sensen``), which the stage joins to the outputs
-and the loop bench leaves on the arrays' side of the break, the double injection at the OTA output pins sees
-every common-mode path. At typical the loop gain peaks at 500 Hz (96 dB, 25 degrees), passes the negative real
-axis near 400 kHz with about 39 dB of gain, because the CMFB's integrator and the first stage's common mode are
-two integrators, and crosses 0 dB at 8.1 MHz, 59 degrees from -1 once whole turns are removed (loop bench, scratch
-run of commit 26f1358 at typical). The bench therefore prints the margin modulo one turn and, as
+and the loop bench leaves on the arrays' side of the break, the double injection at the OTA output pins sees every
+common-mode path. At typical the loop gain peaks at 500 Hz (96 dB, 25 degrees), passes the negative real axis near
+400 kHz with about 39 dB of gain, because the CMFB's integrator and the first stage's common mode are two
+integrators, and crosses 0 dB at 8.1 MHz, 59 degrees from -1 once whole turns are removed (loop bench, scratch run
+of commit 26f1358 at typical). The bench therefore prints the margin modulo one turn and, as
 ``cm_low_gain_margin_db``, the gain at that lower passing of the negative real axis: the first cut's CMFB is
 conditionally stable and becomes unstable if its loop gain drops by that much, as in an overload. The common-mode
-current step cross-checks the figure: 3.8 % of overshoot, which a second-order loop has at 66 degrees (cm_step
-bench with the step after seven cycles, scratch run of commit 26f1358 at typical). The first step came after four cycles, when the
-common mode still drifted 4.9 mV a period from start-up, and the post rightly refused it.
+current step cross-checks the figure: 3.8 % of overshoot, which a second-order loop has at 66 degrees (cm_step bench
+with the step after seven cycles, scratch run of commit 26f1358 at typical). The first step came after four cycles,
+when the common mode still drifted 4.9 mV a period from start-up, and the post refused it.
 
 At fast, the loop bench's transient operating point stopped with 'timestep too small' at ``ibias`` after the
 load copy got its own clock generator. Steps of at most 5 ns, as in the noise bench, took it through in a scratch
