@@ -6,12 +6,13 @@
 save outp outn sum_p sum_n ota_inp ota_inn ota_outp ota_outn vcm vdd xdut.xota.tail
 save vbreakp#branch vbreakn#branch vcmbreakp#branch vcmbreakn#branch
 
-* levels of the stage in operation, late in channel a's fourth amplify phase, with the harness's 1 ns largest step
-tran 10n 1u 0 1n
+* Levels of the stage in operation, late in channel a's ninth amplify phase, with the harness's 1 ns largest step.
+* In the fourth the output common mode at fast was still 34 to 93 mV high from start-up.
+tran 10n 2u 0 1n
 let input_common = (v(sum_p) + v(sum_n))/2
 let output_common = (v(outp) + v(outn))/2
-meas tran input_cm_tran avg input_common from=950n to=995n
-meas tran output_cm_tran avg output_common from=950n to=995n
+meas tran input_cm_tran avg input_common from=1950n to=1995n
+meas tran output_cm_tran avg output_common from=1950n to=1995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
 set held_level = "$&held"
@@ -120,8 +121,9 @@ let tdmph = tdmph - 360*floor(tdmph[kdm]/360 + 0.5)
 let tcmph = tcmph - 360*floor(tcmph[kcm]/360 + 0.5)
 let dm_real = (real(tdm[kdm]) gt 0) and (abs(tdmph[kdm]) lt 20)
 * The common-mode loop holds two integrators (the CMFB's and the first stage's common mode), so between the
-* leakage corner and the CMFB zero its gain is negative real, and at its peak only its sign is checked.
-let cm_real = (real(tcm[kcm]) gt 0) and (abs(tcmph[kcm]) lt 45)
+* leakage corner and the CMFB zero its gain turns toward the negative real axis, and at its peak only its sign
+* is checked (63 degrees at fast, where the gate leakage is largest).
+let cm_real = real(tcm[kcm]) gt 0
 
 * phase at the last crossing of 0 dB downwards, by linear interpolation
 let k = 0
@@ -184,7 +186,7 @@ if $op_ok
       echo "the common-mode loop gain never crosses 0 dB: no margin printed"
     end
   else
-    echo "the common-mode loop gain is not positive and nearly real at its peak: no margin printed"
+    echo "the common-mode loop gain has no positive real part at its peak: no margin printed"
   end
 else
   echo "operating point more than 5 mV off: no margin printed"

@@ -22,12 +22,13 @@ vsensefb xsense.fb_ap 0 dc 0.2
 
 .control
 save outp outn sum_p sum_n ota_inp ota_inn vcm vdd i(vunit) i(vsensetop)
-* levels of the stage in operation, late in channel a's fourth amplify phase, with the harness's 1 ns largest step
-tran 10n 1u 0 1n
+* Levels of the stage in operation, late in channel a's ninth amplify phase, with the harness's 1 ns largest step.
+* In the fourth the output common mode at fast was still 34 to 93 mV high from start-up.
+tran 10n 2u 0 1n
 let input_common = (v(sum_p) + v(sum_n))/2
 let output_common = (v(outp) + v(outn))/2
-meas tran input_cm_tran avg input_common from=950n to=995n
-meas tran output_cm_tran avg output_common from=950n to=995n
+meas tran input_cm_tran avg input_common from=1950n to=1995n
+meas tran output_cm_tran avg output_common from=1950n to=1995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
 alterparam cf_level = $&held
