@@ -229,5 +229,6 @@ pending list.
    * - F12
      - The boosted gates reach 1.96 V against the bulk at fast.
      - Minor
-     - Not checked yet against the kit's voltage rules.
-     - Nothing yet.
+     - Not settled yet. The kit's SG13G2 Process Specification (Rev. 1.2, section 2.1) states the NMOS parameters
+       for VGS up to 1.65 V at 125 C and gives no gate-to-bulk limit. The switch's VGS stays at the supply.
+     - Nothing yet. The pairs are not in the bootstrap bench, and the item stands in the pending list.

@@ -65,8 +65,9 @@ def edge_start(time, value, fall, vdd):
 
 def read_instants(wave, vdd):
     """(time, channel) of each residue read, 0.2 ns before the load copy's sampling edge starts to fall. The copy
-    runs in antiphase, so it takes channel a's residue as the stage's f2e falls and channel b's as f1e falls.
-    Edges before the supply has reached 95 % of its level are start-up and are left out."""
+    runs on the inverted clock, so it takes channel a's residue on the clock edge where the stage's f2e falls and
+    channel b's where f1e falls, and the stage's own edges stand for the copy's. Edges before the supply has
+    reached 95 % of its level are start-up and are left out."""
     time = column(wave, "time")
     powered = np.nonzero(column(wave, "v(vdd)") >= EDGE_START * vdd)[0]
     if not powered.size:
