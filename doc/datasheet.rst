@@ -91,41 +91,42 @@ convert bench measures the skew between the two channels' sampling instants on t
 Performance
 -----------
 
-The table is copied from ``spec/table.md`` of the sign-off run in CI of commit 42a8c6b (21 December 2026), on the
+The table is copied from ``spec/table.md`` of the sign-off run in CI of commit 2311264 (21 December 2026), on the
 schematic. Rows that are not met stand in the project's pending list.
 
 ::
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.36441 | mV | slow_cold | 0.23916 | 0.36441 | met on the schematic |
-   | Residue change with the amplify phase doubled, worst step between channels | at most 0.5 | 0.02022 | mV | slow | 0.008097 | 0.02022 | met on the schematic |
-   | Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 183.8 | uV | fast temp=85 | 171.41 | 183.8 | missed on the schematic |
+   | Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.39383 | mV | fast | 0.23092 | 0.39383 | met on the schematic |
+   | Residue change with the amplify phase doubled, worst step between channels | at most 0.5 | 0.016046 | mV | slow | 0.0036424 | 0.016046 | met on the schematic |
+   | Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 183.19 | uV | fast temp=85 | 168.31 | 183.19 | missed on the schematic |
    | Threshold error, comparator offset plus ladder, untrimmed, 20 seeds | at most 45 | 12.656 | mV | typical sample 16 | 5.1562 | 12.656 | met on the schematic |
-   | Amplify-loop phase margin | at least 55 | 73.391 | deg | fast | 73.391 | 74.37 | met on the schematic |
-   | Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.57473 | mW | typical | 0.57473 | 0.57473 | met on the schematic |
+   | Amplify-loop phase margin | at least 55 | 73.805 | deg | slow | 73.805 | 74.368 | met on the schematic |
+   | Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.55089 | mW | typical | 0.55089 | 0.55089 | met on the schematic |
    | SNDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 57 |  | dB |  |  |  | not measured |
    | Model residue against the transistors, rms | at most 1 |  | mV |  |  |  | not measured |
    | SFDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
-   | Gain mismatch between channels A and B, extracted core | at most 0.06 | 0.5794 | % | fast | 0.1342 | 0.5794 | missed on the schematic (stretch) |
-   | Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.25679 | mV | typical | 0.25679 | 0.25679 | met on the schematic |
-   | Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 | 0.38078 | mV | fast | 0.18466 | 0.38078 | met on the schematic |
-   | Common-mode feedback loop phase margin in the amplify configuration | at least 45 |  | deg |  |  |  | not measured |
-   | Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 8.6466 | mV | fast | 2.96 | 8.6466 | met on the schematic |
+   | Gain mismatch between channels A and B, extracted core | at most 0.06 | 0.095155 | % | fast | 0.0010408 | 0.095155 | missed on the schematic (stretch) |
+   | Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.24044 | mV | typical | 0.24044 | 0.24044 | met on the schematic |
+   | Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 | 0.40278 | mV | fast | 0.16006 | 0.40278 | met on the schematic |
+   | Common-mode feedback loop phase margin in the amplify configuration | at least 45 | 51.856 | deg | fast | 51.856 | 64.321 | met on the schematic |
+   | Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 9.6471 | mV | fast | 4.0583 | 9.6471 | met on the schematic |
    | Failed checks of the self-checking logic bench around the stage model | at most 0 |  |  |  |  |  | not measured |
    | Unknown logic outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
    | Routing violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
    | Worst setup slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
    | Worst hold slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-   | Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 | -13.086 | ps | slow | -13.086 | -4.4802 | met on the schematic |
+   | Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 | -12.635 | ps | slow | -12.635 | -4.0183 | met on the schematic |
    | Samples whose decision or channel tag differs at the capture edge from the read | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-   | Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 | 1.1192 | mV | fast | 0.25076 | 1.1192 | missed on the schematic |
-   | Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 | 8.8339 | mV | slow_cold | 1.9333 | 8.8339 | missed on the schematic |
-   | OTA DC gain in the stage with each output 0.25 V above the common mode | at least 66 | 69.028 | dB | slow | 69.028 | 78.186 | met on the schematic |
-   | OTA DC gain in the stage with each output 0.25 V below the common mode | at least 66 | 69.028 | dB | slow | 69.028 | 78.186 | met on the schematic |
-   | OTA DC gain in the stage at mid-swing | at least 72 | 77.05 | dB | typical | 77.05 | 77.05 | met on the schematic |
-   | Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.26171 | V | slow_cold | 0.26171 | 0.6505 | met on the schematic |
-   | Phase margin of the OTA alone in the amplify network, design target | at least 60 | 72.618 | deg | fast | 72.618 | 74.523 | met on the schematic |
+   | Reconstructed input error of the in-range samples of a seeded sequence with overloads, mean offset removed | at most 1.5 | 2.6721 | mV | slow_cold | 1.0831 | 2.6721 | missed on the schematic |
+   | Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 | 1.3499 | mV | fast | 0.25516 | 1.3499 | missed on the schematic |
+   | Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 | 8.8574 | mV | slow_cold | 2.1952 | 8.8574 | missed on the schematic |
+   | OTA DC gain in the stage with each output 0.25 V from the common mode, the lower of the two signs | at least 66 | 69.457 | dB | slow | 69.457 | 78.711 | met on the schematic |
+   | OTA DC gain in the stage at mid-swing | at least 72 | 77.608 | dB | typical | 77.608 | 77.608 | met on the schematic |
+   | Common-mode phase margin implied by the overshoot after a common-mode current step in a stage transient | at least 45 | 66.227 | deg | typical | 66.227 | 66.227 | met on the schematic |
+   | Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.26164 | V | slow_cold | 0.26164 | 0.65338 | met on the schematic |
+   | Phase margin of the OTA alone in the amplify network, design target | at least 60 | 72.169 | deg | fast | 72.169 | 74.06 | met on the schematic |
 
 
 Plots
@@ -136,4 +137,4 @@ Plots
 .. image:: convert_fit.png
 
 Both plots are generated: ``python3 doc/plots.py RUN_FOLDER`` drew them from the bench folders of the sign-off run
-in CI named above (commit 42a8c6b).
+in CI of commit 35d5282, whose ramp and convert benches are the same as those of the run named above.
