@@ -205,8 +205,8 @@ pending list.
    * - F8
      - Mutations of the posts left every test passing.
      - Minor
-     - Known-answer tests for each post and helper. The noise gain taken as 4 instead of 16 is still not
-       caught.
+     - Known-answer tests for each post and helper. Each listed mutation, the noise gain taken as 4 instead of
+       16 among them, now fails a test (each applied by hand to a scratch copy).
      - ``make test``.
    * - F9
      - The residue was read at the mid-rail crossing of the load copy's edge, and the load copy hung on the
