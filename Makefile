@@ -10,7 +10,7 @@ TEMP ?=
 BENCH ?=
 
 .PHONY: all netlists symbols sim ramp noise duty-cycle convert settle loop thresholds test signoff ci \
-	layout lvs model-check logic clean
+	layout lvs model-check logic crossings clean
 
 all: netlists
 
@@ -55,6 +55,13 @@ signoff: netlists
 ci: netlists test
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
+	exit $$status
+
+# each cell's own bench where process, supply, temperature and passives pull apart, outside CI
+crossings: netlists
+	signoff run signoff/crossings.toml; status=$$?; \
+	{ echo "<!-- Written by make crossings from the table of signoff run signoff/crossings.toml. -->"; echo; \
+	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md; \
 	exit $$status
 
 layout lvs:

@@ -229,5 +229,19 @@ echo worst pair when settled $pairs[$&n] $&steady_worst
 let stress_edge_over_vdd = edge_worst - vdd_level
 let stress_steady_over_vdd = steady_worst - vdd_level
 print stress_edge_over_vdd stress_steady_over_vdd
+
+* Boosted nodes against the substrate. The thin oxide's rule (VGS at most 1.65 V) holds gate to channel, and a
+* boosted gate sits above vdd only while its channel is inverted at vin, so the depletion layer carries the rest.
+let gate_bulk_max_v = vecmax(v(x1.gate_boost))
+let pass_gate_bulk_max_v = vecmax(v(x1.pass_gate))
+let boost_well_max_v = vecmax(v(x1.boost_top))
+let oxide = vector(4)
+let oxide[0] = vecmax(v(x1.gate_boost) - v(vin))
+let oxide[1] = vecmax(v(x1.gate_boost) - v(out1))
+let oxide[2] = vecmax(v(x1.boost_top) - v(x1.pass_gate))
+let oxide[3] = vecmax(v(x1.boost_top) - v(x1.gate_boost))
+let oxide_max_v = vecmax(oxide)
+let terminal_max_v = edge_worst
+print gate_bulk_max_v pass_gate_bulk_max_v boost_well_max_v oxide_max_v terminal_max_v
 .endc
 .end
