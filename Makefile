@@ -1,7 +1,7 @@
 # Shared-OTA MDAC stage
 
 SHELL := /bin/bash
-CELLS := bootstrap_switch comparator ladder mdac ota bias clock_gen
+CELLS := bootstrap_switch comparator ladder mdac_array mdac_control ota core bias clock_gen
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CONFIG := signoff/mdac.toml
@@ -16,12 +16,18 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing
+# xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing. The project's own
+# symbols (core places ota and mdac_array) are found through XSCHEM_USER_LIBRARY_PATH.
 build/netlist/%.spice: xschem/%.sch
 	@mkdir -p build/netlist "$(HOME)/.xschem"
-	cd build && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	cd build && XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath build/netlist) $(abspath $<) > netlist_$*.log 2>&1
 	@test -s $@ || { cat build/netlist_$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+	@! grep -q "IS MISSING" $@ || { grep "IS MISSING" $@; echo "a symbol of $* was not found"; rm $@; exit 1; }
+	@# keep the cell's own subcircuit: its children are listed cells of their own
+	@awk -v cell=$* '/^\.subckt /{skip = ($$2 != cell)} !skip {print} /^\.ends/{skip = 0}' $@ > $@.own && mv $@.own $@
+
+build/netlist/core.spice: xschem/ota.sym xschem/mdac_array.sym
 
 # symbols are made by xschem from each schematic's pins
 symbols:

@@ -13,9 +13,22 @@
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
 + sum_p sum_n ota_inp ota_inn ota_outp ota_outn
 xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
-xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
-+ f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
-xota vdd vss ota_inp ota_inn ota_outp ota_outn outp outn vcm iota f1 f1b f2 f2b ota
+xfront vdd vss inp inn vrefp vrefn ibias iota vcmi f1 f1b f2 f2b strobe d5 d4 d3 d2 d1 d0
++ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
++ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0 front_end
+* the core's OTA pins sit on the break nets
+xcore vdd vss vrefp vrefn vcmi vcm iota f1 f1b f2 f2b f1e f2e eq
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0
++ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
++ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
++ sum_p sum_n outp outn ota_inp ota_inn ota_outp ota_outn outp outn core
 .ends opened_stage
 
 .include harness.spice
@@ -47,19 +60,19 @@ vcmbreakn outn ota_outn dc 0 ac 0
 icmbreakn 0 outn dc 0 ac 0
 
 * Cf of channel a holds the output level less the summing-node level
-vholdfp hold_fp xdut.xfront.xmdac.top_ap {cf_level+vdiff/2}
-rholdfp hold_fp xdut.xfront.xmdac.fb_ap {hold_r/10} ac=1e15 noisy=0
-vholdfn hold_fn xdut.xfront.xmdac.top_an {cf_level-vdiff/2}
-rholdfn hold_fn xdut.xfront.xmdac.fb_an {hold_r/10} ac=1e15 noisy=0
+vholdfp hold_fp xdut.xcore.xarray.top_ap {cf_level+vdiff/2}
+rholdfp hold_fp xdut.xcore.xarray.fb_ap {hold_r/10} ac=1e15 noisy=0
+vholdfn hold_fn xdut.xcore.xarray.top_an {cf_level-vdiff/2}
+rholdfn hold_fn xdut.xcore.xarray.fb_an {hold_r/10} ac=1e15 noisy=0
 
 * The sensing CMFB set (set 1 while f2 is high) holds vcm less the control reference, plus or minus half the
 * differential output. Both bottom plates meet at cm_control, so at the swing edges the charge that each cap
 * held at its refresh is shared that way; holding both at the same level drove the 0.5 V between the outputs
 * through the sense and control switches and loaded the outputs.
-bhold1p hold_1p xdut.xota.cm1_bottom_p v=v(vcm)-v(xdut.xota.cm_reference)+(v(outp)-v(outn))/2
-rhold1p hold_1p xdut.xota.cm1_top_p {hold_r/10} ac=1e15 noisy=0
-bhold1n hold_1n xdut.xota.cm1_bottom_n v=v(vcm)-v(xdut.xota.cm_reference)-(v(outp)-v(outn))/2
-rhold1n hold_1n xdut.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
+bhold1p hold_1p xdut.xcore.xota.cm1_bottom_p v=v(vcm)-v(xdut.xcore.xota.cm_reference)+(v(outp)-v(outn))/2
+rhold1p hold_1p xdut.xcore.xota.cm1_top_p {hold_r/10} ac=1e15 noisy=0
+bhold1n hold_1n xdut.xcore.xota.cm1_bottom_n v=v(vcm)-v(xdut.xcore.xota.cm_reference)-(v(outp)-v(outn))/2
+rhold1n hold_1n xdut.xcore.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
 
 * The OTA inputs' common mode is held at its level in operation, which removes a second DC state with the
 * outputs at vdd and the input pair off. The hold must act on the common mode alone: resistors from each input to
@@ -74,22 +87,22 @@ fanchorp ota_inn 0 vanchorsense 0.5
 fanchorn ota_inp 0 vanchorsense 0.5
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
-rcode5 xdut.xfront.xmdac.x_a[5] vdd {hold_r} ac=1e15 noisy=0
-rcode4 xdut.xfront.xmdac.x_a[4] vdd {hold_r} ac=1e15 noisy=0
-rcode3 xdut.xfront.xmdac.x_a[3] vdd {hold_r} ac=1e15 noisy=0
-rcode2 xdut.xfront.xmdac.x_a[2] 0 {hold_r} ac=1e15 noisy=0
-rcode1 xdut.xfront.xmdac.x_a[1] 0 {hold_r} ac=1e15 noisy=0
-rcode0 xdut.xfront.xmdac.x_a[0] 0 {hold_r} ac=1e15 noisy=0
+rcode5 xdut.xfront.xcontrol.x_a[5] vdd {hold_r} ac=1e15 noisy=0
+rcode4 xdut.xfront.xcontrol.x_a[4] vdd {hold_r} ac=1e15 noisy=0
+rcode3 xdut.xfront.xcontrol.x_a[3] vdd {hold_r} ac=1e15 noisy=0
+rcode2 xdut.xfront.xcontrol.x_a[2] 0 {hold_r} ac=1e15 noisy=0
+rcode1 xdut.xfront.xcontrol.x_a[1] 0 {hold_r} ac=1e15 noisy=0
+rcode0 xdut.xfront.xcontrol.x_a[0] 0 {hold_r} ac=1e15 noisy=0
 
 * the switches that sample (channel b and the load copy's channel a) keep their boost capacitors at vdd
 vboostbp boost_bp xdut.xfront.xswbp.boost_bottom dc {vdd}
 rboostbp boost_bp xdut.xfront.xswbp.boost_top {hold_r} ac=1e15 noisy=0
 vboostbn boost_bn xdut.xfront.xswbn.boost_bottom dc {vdd}
 rboostbn boost_bn xdut.xfront.xswbn.boost_top {hold_r} ac=1e15 noisy=0
-vboostlp boost_lp xload.xswap.boost_bottom dc {vdd}
-rboostlp boost_lp xload.xswap.boost_top {hold_r} ac=1e15 noisy=0
-vboostln boost_ln xload.xswan.boost_bottom dc {vdd}
-rboostln boost_ln xload.xswan.boost_top {hold_r} ac=1e15 noisy=0
+vboostlp boost_lp xload.xfront.xswap.boost_bottom dc {vdd}
+rboostlp boost_lp xload.xfront.xswap.boost_top {hold_r} ac=1e15 noisy=0
+vboostln boost_ln xload.xfront.xswan.boost_bottom dc {vdd}
+rboostln boost_ln xload.xfront.xswan.boost_top {hold_r} ac=1e15 noisy=0
 
 * zero differential input at vcm; the clock rests low, so that f2 is high and channel a amplifies
 vinp inp_source 0 dc {vcm_level} ac 0 pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})

@@ -59,4 +59,4 @@ xloadclock vddl 0 load_clk load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e l
 * the copy's bias cell sinks its OTA current (iota) from the copy's own supply
 xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
 + load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq
-+ load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 front_end
++ load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 residue_load

@@ -3,7 +3,7 @@
 .include amplify.spice
 
 .control
-save outp outn sum_p sum_n ota_inp ota_inn ota_outp ota_outn vcm vdd xdut.xota.tail
+save outp outn sum_p sum_n ota_inp ota_inn ota_outp ota_outn vcm vdd xdut.xcore.xota.tail
 save vbreakp#branch vbreakn#branch vcmbreakp#branch vcmbreakn#branch
 
 * Levels of the stage in operation, late in channel a's ninth amplify phase, with the harness's 1 ns largest step.
@@ -33,7 +33,7 @@ op
 let out_cm = (v(outp) + v(outn))/2
 let out_diff_mv = (v(outp) - v(outn))*1e3
 let in_cm = (v(ota_inp) + v(ota_inn))/2
-let tail = v(vdd) - v(xdut.xota.tail)
+let tail = v(vdd) - v(xdut.xcore.xota.tail)
 let ok = (abs(out_cm - v(vcm)) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
 set op_ok = "$&ok"
 echo "output_cm_v = $&out_cm"

@@ -2,21 +2,25 @@
 
 .include amplify.spice
 
-* one unit capacitor at the corner, measured by .ac for the kT/C terms
+* one unit capacitor of the array at the corner, measured by .ac for the kT/C terms
 vunit unit 0 dc 0 ac 1
-xunit unit 0 cap_cmim w=7.5e-6 l=7.5e-6 m=1
+xunit unit 0 cap_cmim w=9.2e-6 l=9.2e-6 m=1
 
 * A second array, on its own supplies, in the state of channel a's sampling instant: the top-plate and connect
-* switches just opened, the bottom plates and the feedback plate at AC ground. The capacitance at its top plate
-* less 12 sampling and 3 feedback units is the summing node's parasitic.
+* switches just opened, every reference switch off, the bottom plates and the feedback plate at AC ground. The
+* capacitance at its top plate less 12 sampling and 3 feedback units is the summing node's parasitic.
 vsensedd sense_vdd 0 dc {vdd}
 vsensecmi sense_cmi 0 dc 0.2
 vsensecm sense_cm 0 dc {vcm_level}
 vsenseon sense_on 0 dc {vdd}
-xsense sense_vdd 0 vrefp vrefn sense_cmi sense_on 0 0 sense_vdd 0 0 0 0 0 0 0 0 0
+xsense sense_vdd 0 vrefp vrefn sense_cmi sense_on 0 0 sense_vdd 0 0 0
++ sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd 0 0 0 0 0 0
++ sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd 0 0 0 0 0 0
++ sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd 0 0 0 0 0 0
++ sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd sense_vdd 0 0 0 0 0 0
 + sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm
 + sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm sense_cm
-+ sense_cmi sense_cmi sense_cm sense_cm sense_d5 sense_d4 sense_d3 sense_d2 sense_d1 sense_d0 mdac
++ sense_cmi sense_cmi sense_cm sense_cm mdac_array
 vsensetop xsense.top_ap 0 dc 0.2 ac 0
 vsensefb xsense.fb_ap 0 dc 0.2
 

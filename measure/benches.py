@@ -3,8 +3,9 @@
 import numpy as np
 
 import os
+from pathlib import Path
 
-from . import cm_step, fit, noise as noise_terms, power, stage, thresholds as comparator
+from . import cm_step, fit, mismatch, noise as noise_terms, power, stage, thresholds as comparator
 from .waveform import MeasureError, at, column, crossings, from_run
 
 FULL_SCALE = 1.0
@@ -214,5 +215,10 @@ def thresholds(vdd):
     return {"worst_error_mv": worst * 1e3, "worst_comparator": index, **figures}
 
 
+def mismatch_array(vdd):
+    return mismatch.figures(mismatch.read_residues(Path(os.environ.get("SIGNOFF_DIR", ".")) / "residues.txt"))
+
+
 POSTS = {"convert": convert, "ramp": ramp, "sequence": sequence, "settle": settle, "startup": startup,
-         "gain_match": gain_match, "noise": noise, "cm_step": cm_step.figures, "thresholds": thresholds}
+         "gain_match": gain_match, "noise": noise, "cm_step": cm_step.figures, "thresholds": thresholds,
+         "mismatch_array": mismatch_array}

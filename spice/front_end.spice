@@ -1,11 +1,16 @@
-* Input network of the stage: bias, sub-ADC, bootstrapped switches and both channels' arrays.
-* The stage adds the clock generator and the OTA; the benches load the residue with a second copy of this block
-* that takes the stage's phases in antiphase.
+* Input network of the stage: bias, sub-ADC, bootstrapped switches, decision latches and switch drivers.
+* The stage adds the clock generator and the core (OTA and arrays). The benches load the residue with a copy of this
+* network and its own arrays (residue_load), which takes the stage's phases in antiphase.
 
 .include sub_adc.spice
 
-.subckt front_end vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n res_p res_n
-+ f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0
+.subckt front_end vdd vss inp inn vrefp vrefn ibias iota vcmi f1 f1b f2 f2b strobe d5 d4 d3 d2 d1 d0
++ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
++ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0
 xbias vdd vss ibias iota vcmi bias
 xsub vdd vss inp inn vrefp vrefn strobe q5 q4 q3 q2 q1 q0 sub_adc
 
@@ -15,12 +20,34 @@ xswan vdd vss f1 f1b inn bot_an0 bot_an1 bot_an2 bot_an3 bot_an4 bot_an5 bootstr
 xswbp vdd vss f2 f2b inp bot_bp0 bot_bp1 bot_bp2 bot_bp3 bot_bp4 bot_bp5 bootstrap_switch
 xswbn vdd vss f2 f2b inn bot_bn0 bot_bn1 bot_bn2 bot_bn3 bot_bn4 bot_bn5 bootstrap_switch
 
-xmdac vdd vss vrefp vrefn vcmi f1 f1b f2 f2b f1e f2e eq q5 q4 q3 q2 q1 q0
-+ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
-+ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
-+ sum_p sum_n res_p res_n d5 d4 d3 d2 d1 d0 mdac
+xcontrol vdd vss f1 f1b f2 f2b q5 q4 q3 q2 q1 q0
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0
++ d5 d4 d3 d2 d1 d0 mdac_control
 
 * input pins to both channels and the comparators
 xwirep inp vss cparasitic c=40f
 xwiren inn vss cparasitic c=40f
 .ends front_end
+
+* the next stage's input network: the same front end with its own arrays and no OTA
+.subckt residue_load vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n res_p res_n
++ f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0
+xfront vdd vss inp inn vrefp vrefn ibias iota vcmi f1 f1b f2 f2b strobe d5 d4 d3 d2 d1 d0
++ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
++ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0 front_end
+xarray vdd vss vrefp vrefn vcmi f1 f1b f2 f2b f1e f2e eq
++ gp_ap5 gp_ap4 gp_ap3 gp_ap2 gp_ap1 gp_ap0 gn_ap5 gn_ap4 gn_ap3 gn_ap2 gn_ap1 gn_ap0
++ gp_an5 gp_an4 gp_an3 gp_an2 gp_an1 gp_an0 gn_an5 gn_an4 gn_an3 gn_an2 gn_an1 gn_an0
++ gp_bp5 gp_bp4 gp_bp3 gp_bp2 gp_bp1 gp_bp0 gn_bp5 gn_bp4 gn_bp3 gn_bp2 gn_bp1 gn_bp0
++ gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0
++ bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
++ bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
++ sum_p sum_n res_p res_n mdac_array
+.ends residue_load
