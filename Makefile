@@ -16,12 +16,15 @@ all: netlists
 
 netlists: $(NETLISTS)
 
-# xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing
-build/netlist/%.spice: xschem/%.sch
+# xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing. It finds the project's
+# own symbols (the ota holds two bootstrap_switch cells) through XSCHEM_USER_LIBRARY_PATH.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist "$(HOME)/.xschem"
-	cd build && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	cd build && XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath build/netlist) $(abspath $<) > netlist_$*.log 2>&1
 	@test -s $@ || { cat build/netlist_$*.log; echo "xschem wrote no netlist for $*"; exit 1; }
+
+build/netlist/ota.spice: xschem/bootstrap_switch.sch xschem/bootstrap_switch.sym
 
 # symbols are made by xschem from each schematic's pins
 symbols:

@@ -12,10 +12,10 @@
 * the stage with its loops opened at the OTA inputs and outputs
 .subckt opened_stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
 + sum_p sum_n ota_inp ota_inn ota_outp ota_outn
-xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
+xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture reset resetb clock_gen
 xfront vdd vss inp inn vrefp vrefn ibias iota vcmi sum_p sum_n outp outn
 + f1 f1b f2 f2b f1e f2e strobe eq d5 d4 d3 d2 d1 d0 front_end
-xota vdd vss ota_inp ota_inn ota_outp ota_outn outp outn vcm iota f1 f1b f2 f2b ota
+xota vdd vss ota_inp ota_inn ota_outp ota_outn outp outn vcm iota f1 f1b f2 f2b reset resetb ota
 .ends opened_stage
 
 .include harness.spice

@@ -54,8 +54,12 @@ bibiasl ibiasl 0 i={supply_start*10u}*tanh(v(ibiasl)/0.05)
 cibiasl ibiasl 0 1p
 eclockl load_clock_source 0 vddl clock_source 1
 rclockl load_clock_source load_clk 50
+* Its reset outputs carry no OTA, so they get the gate load of the stage's two boosted reset switches, to keep the
+* copy's phases as loaded as the stage's.
 xloadclock vddl 0 load_clk load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq load_phase
-+ load_capture clock_gen
++ load_capture load_reset load_resetb clock_gen
+cloadreset load_reset 0 10f
+cloadresetb load_resetb 0 25f
 * the copy's bias cell sinks its OTA current (iota) from the copy's own supply
 xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
 + load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq

@@ -14,8 +14,10 @@ Rf1 f1 0 100
 Rf1b f1b vdd 100
 Rf2 f2 vdd 100
 Rf2b f2b 0 100
+Rreset reset 0 100
+Rresetb resetb vdd 100
 
-xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b reset resetb ota
 
 * loop break at the ota inputs, voltage and current injection
 Vbreaka inn break_a dc 0 ac 0
@@ -25,17 +27,17 @@ Ibreakb 0 inp dc 0 ac 0
 
 * amplify network, side a feeds back from outp to inn
 Xswitcha break_a vdd sum_a 0 sg13_lv_nmos w=4u l=0.13u
-XCsa sum_a cs_bottom cap_cmim w=7.5e-6 l=7.5e-6 m=12
-XCfa sum_a outp cap_cmim w=7.5e-6 l=7.5e-6 m=3
+XCsa sum_a cs_bottom cap_cmim w=9.2e-6 l=9.2e-6 m=12
+XCfa sum_a outp cap_cmim w=9.2e-6 l=9.2e-6 m=3
 XCpa sum_a 0 cparasitic C=50f
 Xswitchb break_b vdd sum_b 0 sg13_lv_nmos w=4u l=0.13u
-XCsb sum_b cs_bottom cap_cmim w=7.5e-6 l=7.5e-6 m=12
-XCfb sum_b outn cap_cmim w=7.5e-6 l=7.5e-6 m=3
+XCsb sum_b cs_bottom cap_cmim w=9.2e-6 l=9.2e-6 m=12
+XCfb sum_b outn cap_cmim w=9.2e-6 l=9.2e-6 m=3
 XCpb sum_b 0 cparasitic C=50f
 
 * next-stage load
-XCloadp outp 0 cap_cmim w=27e-6 l=27e-6 m=1
-XCloadn outn 0 cap_cmim w=27e-6 l=27e-6 m=1
+XCloadp outp 0 cap_cmim w=33e-6 l=33e-6 m=1
+XCloadn outn 0 cap_cmim w=33e-6 l=33e-6 m=1
 
 * dc paths across Cf, set for 0.25 V at the inputs and vdiff at the outputs
 * The models carry gate tunnelling (about 0.4 nA out of each input at fast, tens of

@@ -17,21 +17,25 @@ Rf1b f1b_drive f1b 200
 Rf2 f2_drive f2 200
 Rf2b f2b_drive f2b 200
 
-xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
+* The OTA reset stays off: the step starts from the held -0.5 V, twice the step that follows a reset.
+Vreset reset 0 0
+Vresetb resetb 0 {vdd}
+
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b reset resetb ota
 
 * amplify network, side a feeds back from outp to inn
 Xswitcha inn vdd sum_a 0 sg13_lv_nmos w=4u l=0.13u
-XCsa sum_a cs_a cap_cmim w=7.5e-6 l=7.5e-6 m=12
-XCfa sum_a outp cap_cmim w=7.5e-6 l=7.5e-6 m=3
+XCsa sum_a cs_a cap_cmim w=9.2e-6 l=9.2e-6 m=12
+XCfa sum_a outp cap_cmim w=9.2e-6 l=9.2e-6 m=3
 XCpa sum_a 0 cparasitic C=50f
 Xswitchb inp vdd sum_b 0 sg13_lv_nmos w=4u l=0.13u
-XCsb sum_b cs_b cap_cmim w=7.5e-6 l=7.5e-6 m=12
-XCfb sum_b outn cap_cmim w=7.5e-6 l=7.5e-6 m=3
+XCsb sum_b cs_b cap_cmim w=9.2e-6 l=9.2e-6 m=12
+XCfb sum_b outn cap_cmim w=9.2e-6 l=9.2e-6 m=3
 XCpb sum_b 0 cparasitic C=50f
 
 * next-stage load
-XCloadp outp 0 cap_cmim w=27e-6 l=27e-6 m=1
-XCloadn outn 0 cap_cmim w=27e-6 l=27e-6 m=1
+XCloadp outp 0 cap_cmim w=33e-6 l=33e-6 m=1
+XCloadn outn 0 cap_cmim w=33e-6 l=33e-6 m=1
 
 * Cs bottom plates step by -+0.125 V at the start of the amplify phase, so the
 * differential output moves from -0.5 V to +0.5 V

@@ -8,10 +8,12 @@ Vf1 f1 0 0
 Vf1b f1b 0 {vdd}
 Vf2 f2 0 {vdd}
 Vf2b f2b 0 0
+Vreset reset 0 0
+Vresetb resetb 0 {vdd}
 
 Vinp inp 0 0.25
 Vinn inn 0 0.25
-xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b ota
+xdut vdd 0 inp inn outp outn outp outn vcm ibias f1 f1b f2 f2b reset resetb ota
 
 * outputs and the control node are forced, 1 uA is pushed into one plate of set 1
 Vout outp 0 0.6

@@ -64,13 +64,13 @@ rinn inn_source inn 50
 .tran 10n {t0+28*step+stretch_a+stretch_b-40n} 0 {tstep_max}
 
 .control
-save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
+save v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd) v(vcm)
 save v(xdut.f1e) v(xdut.f2e)
 run
 set wr_vecnames
 set wr_singlescale
 wrdata settle.txt v(outp) v(outn) v(d5) v(d4) v(d3) v(d2) v(d1) v(d0) v(inp_source) v(inn_source) v(vdd)
-+ v(xdut.f1e) v(xdut.f2e)
++ v(vcm) v(xdut.f1e) v(xdut.f2e)
 * CPU time of the run, for the table of bench times
 rusage time
 quit

@@ -118,10 +118,14 @@ def settle(vdd):
     if wrong:
         raise MeasureError(f"the sequence went wrong: codes {wrong} at these samples")
     residue = [one.residue for one in found]
+    time = column(wave, "time")
+    common = (column(wave, "v(outp)") + column(wave, "v(outn)")) / 2 - column(wave, "v(vcm)")
     return {
         "residue_delta_mv": max(abs(residue[24] - residue[10]), abs(residue[27] - residue[15])) * 1e3,
         "memory_mv": max(abs(residue[10] - residue[12]), abs(residue[15] - residue[17])) / stage.GAIN * 1e3,
         "overload_error_mv": abs(residue[19] - residue[21]) / stage.GAIN * 1e3,
+        # sample 19 follows the overload sample in the other channel
+        "cm_error_after_overload_mv": abs(float(at(time, common, found[19].read)[0])) * 1e3,
     }
 
 

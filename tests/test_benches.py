@@ -29,15 +29,18 @@ def coded(inputs, errors=None):
 
 # settle
 
-def settle_wave(changes=None, code_changes=None):
-    """Channel b's start-up sample, then the deck's samples 0 to 27 with the codes that it expects."""
+def settle_wave(changes=None, code_changes=None, common=None):
+    """Channel b's start-up sample, then the deck's samples 0 to 27 with the codes that it expects, and output
+    common-mode offsets from VCM."""
     code_changes = code_changes or {}
+    common = common or {}
     sequence = {9: 6, 10: 0, 12: 0, 14: 6, 15: 0, 17: 0, 18: 6, 19: 4, 21: 4, 24: 0, 27: 0}
     residues = {k: 0.01 * k - 0.1 for k in range(-1, 28)}
     residues.update({10: -0.48, 12: -0.48, 15: -0.47, 17: -0.47, 24: -0.48, 27: -0.47, 19: -0.1, 21: -0.1})
     residues.update(changes or {})
     codes = [code_changes.get(k, sequence.get(k, 3)) for k in range(-1, 28)]
-    return stage_wave.stage(codes, [residues[k] for k in range(-1, 28)], first=-1, gaps={25: 100e-9, 28: 100e-9})
+    return stage_wave.stage(codes, [residues[k] for k in range(-1, 28)], first=-1, gaps={25: 100e-9, 28: 100e-9},
+                            common=[common.get(k, 0.0) for k in range(-1, 28)])
 
 
 def test_settle_known_answer(run):
@@ -56,6 +59,20 @@ def test_settle_picks_the_worst_in_both_orders(run):
     assert figures["residue_delta_mv"] == pytest.approx(0.3, abs=1e-3)
     assert figures["memory_mv"] == pytest.approx(0.15, abs=1e-3)
     assert figures["overload_error_mv"] == pytest.approx(0.1, abs=1e-3)
+
+
+def test_settle_common_mode_after_the_overload(run):
+    stage_wave.write(settle_wave(common={18: 30e-3, 19: -4e-3, 20: 12e-3, 21: 7e-3}), run / "settle.txt")
+    assert benches.settle(VDD)["cm_error_after_overload_mv"] == pytest.approx(4.0, abs=1e-3)
+    stage_wave.write(settle_wave(common={18: -30e-3, 19: 6e-3, 20: -2e-3}), run / "settle.txt")
+    assert benches.settle(VDD)["cm_error_after_overload_mv"] == pytest.approx(6.0, abs=1e-3)
+
+
+def test_settle_fails_without_vcm(run):
+    wave = settle_wave()
+    stage_wave.write(wave, run / "settle.txt", [name for name in wave if name != "v(vcm)"])
+    with pytest.raises(MeasureError):
+        benches.settle(VDD)
 
 
 def test_settle_fails_when_the_sequence_went_wrong(run):

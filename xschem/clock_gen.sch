@@ -21,11 +21,16 @@ T {six comparator tails} 1840 1045 0 0 0.2 0.2 {}
 T {later tap next to the output} 2560 1045 0 0 0.2 0.2 {}
 T {drives TG gates and the last stage} 2560 1245 0 0 0.2 0.2 {}
 T {about 300 fF of switch gates} 400 1445 0 0 0.2 0.2 {}
+T {1.5u pull-downs delay f1 and f2 behind eq} 400 1470 0 0 0.2 0.2 {}
 T {from the unbuffered phases: opens before the connect switches close} 2560 1445 0 0 0.2 0.2 {}
+T {wide pull-down: eq falls 0.3 ns before f1 or f2 rises at fast} 2560 1470 0 0 0.2 0.2 {}
 T {beside f1: same edge} 1120 1645 0 0 0.2 0.2 {}
 T {30 kohm with 172 fF: 4 ns past d2} 1840 1645 0 0 0.2 0.2 {}
 T {select f1 or f2} 1480 1845 0 0 0.2 0.2 {}
 T {estimated clock line} 40 2045 0 0 0.2 0.2 {}
+T {reset of the OTA: high from the sampling instant until f1e or f2e rises} 40 2245 0 0 0.2 0.2 {}
+T {weak pull-down: the reset ends after the connect switches close} 760 2245 0 0 0.2 0.2 {}
+T {two boosted reset gates} 2200 2245 0 0 0.2 0.2 {}
 C {iopin.sym} -200 0 0 0 {name=p1 lab=vdd}
 C {iopin.sym} -200 30 0 0 {name=p2 lab=vss}
 C {ipin.sym} -200 60 0 0 {name=p3 lab=clk}
@@ -39,6 +44,8 @@ C {opin.sym} -200 270 0 0 {name=p10 lab=strobe}
 C {opin.sym} -200 300 0 0 {name=p11 lab=eq}
 C {opin.sym} -200 330 0 0 {name=p12 lab=phase}
 C {opin.sym} -200 360 0 0 {name=p13 lab=capture}
+C {opin.sym} -200 390 0 0 {name=p14 lab=reset}
+C {opin.sym} -200 420 0 0 {name=p15 lab=resetb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPIN w=1u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 lab=clk_b}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=clk}
@@ -309,7 +316,7 @@ C {lab_pin.sym} 2540 1230 0 1 {name=l211 lab=f1b}
 C {lab_pin.sym} 2500 1200 0 0 {name=l212 lab=f1_int}
 C {lab_pin.sym} 2540 1170 0 1 {name=l213 lab=vdd}
 C {lab_pin.sym} 2540 1200 0 1 {name=l214 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB1A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1400 0 0 {name=MNB1A w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l215 lab=f1b}
 C {lab_pin.sym} -20 1400 0 0 {name=l216 lab=f1_int}
 C {lab_pin.sym} 20 1430 0 1 {name=l217 lab=vss}
@@ -329,7 +336,7 @@ C {lab_pin.sym} 1100 1430 0 1 {name=l227 lab=f2b}
 C {lab_pin.sym} 1060 1400 0 0 {name=l228 lab=f2_int}
 C {lab_pin.sym} 1100 1370 0 1 {name=l229 lab=vdd}
 C {lab_pin.sym} 1100 1400 0 1 {name=l230 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNB2A w=2u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 1400 0 0 {name=MNB2A w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1460 1370 0 1 {name=l231 lab=f2b}
 C {lab_pin.sym} 1420 1400 0 0 {name=l232 lab=f2_int}
 C {lab_pin.sym} 1460 1430 0 1 {name=l233 lab=vss}
@@ -354,12 +361,12 @@ C {lab_pin.sym} 20 1630 0 1 {name=l247 lab=eq}
 C {lab_pin.sym} -20 1600 0 0 {name=l248 lab=f2_int}
 C {lab_pin.sym} 20 1570 0 1 {name=l249 lab=eq_x}
 C {lab_pin.sym} 20 1600 0 1 {name=l250 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MNAEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 360 1600 0 0 {name=MNAEQ w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 380 1570 0 1 {name=l251 lab=eq}
 C {lab_pin.sym} 340 1600 0 0 {name=l252 lab=f1_int}
 C {lab_pin.sym} 380 1630 0 1 {name=l253 lab=vss}
 C {lab_pin.sym} 380 1600 0 1 {name=l254 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MNBEQ w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 1600 0 0 {name=MNBEQ w=1.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 740 1570 0 1 {name=l255 lab=eq}
 C {lab_pin.sym} 700 1600 0 0 {name=l256 lab=f2_int}
 C {lab_pin.sym} 740 1630 0 1 {name=l257 lab=vss}
@@ -444,3 +451,33 @@ C {lab_pin.sym} 1800 2030 0 1 {name=l316 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 2160 2000 0 0 {name=CW_strobe C=30f model=cparasitic spiceprefix=X}
 C {lab_pin.sym} 2160 1970 0 1 {name=l317 lab=strobe}
 C {lab_pin.sym} 2160 2030 0 1 {name=l318 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2300 0 0 {name=MPARS w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} -20 2300 0 0 {name=l1001 lab=f1e}
+C {lab_pin.sym} 20 2330 0 1 {name=l1002 lab=reset_x}
+C {lab_pin.sym} 20 2270 0 1 {name=l1003 lab=vdd}
+C {lab_pin.sym} 20 2300 0 1 {name=l1004 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 360 2300 0 0 {name=MPBRS w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 2300 0 0 {name=l1005 lab=f2e}
+C {lab_pin.sym} 380 2330 0 1 {name=l1006 lab=reset}
+C {lab_pin.sym} 380 2270 0 1 {name=l1007 lab=reset_x}
+C {lab_pin.sym} 380 2300 0 1 {name=l1008 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 2300 0 0 {name=MNARS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 700 2300 0 0 {name=l1009 lab=f1e}
+C {lab_pin.sym} 740 2270 0 1 {name=l1010 lab=reset}
+C {lab_pin.sym} 740 2330 0 1 {name=l1011 lab=vss}
+C {lab_pin.sym} 740 2300 0 1 {name=l1012 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1080 2300 0 0 {name=MNBRS w=0.3u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1060 2300 0 0 {name=l1013 lab=f2e}
+C {lab_pin.sym} 1100 2270 0 1 {name=l1014 lab=reset}
+C {lab_pin.sym} 1100 2330 0 1 {name=l1015 lab=vss}
+C {lab_pin.sym} 1100 2300 0 1 {name=l1016 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 2300 0 0 {name=MPRSB w=2u l=0.13u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1780 2300 0 0 {name=l1017 lab=reset}
+C {lab_pin.sym} 1820 2330 0 1 {name=l1018 lab=resetb}
+C {lab_pin.sym} 1820 2270 0 1 {name=l1019 lab=vdd}
+C {lab_pin.sym} 1820 2300 0 1 {name=l1020 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 2300 0 0 {name=MNRSB w=1u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2140 2300 0 0 {name=l1021 lab=reset}
+C {lab_pin.sym} 2180 2270 0 1 {name=l1022 lab=resetb}
+C {lab_pin.sym} 2180 2330 0 1 {name=l1023 lab=vss}
+C {lab_pin.sym} 2180 2300 0 1 {name=l1024 lab=vss}

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -58.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -132 0 0 0.2 0.2 {}
-P 4 5 130 -120 -130 -120 -130 120 130 120 130 -120 {}
+P 4 5 130 -120 -130 -120 -130 160 130 160 130 -120 {}
 B 5 147.5 -112.5 152.5 -107.5 {name=vdd dir=inout}
 L 7 130 -110 150 -110 {}
 T {vdd} 125 -114 0 1 0.2 0.2 {}
@@ -45,3 +45,9 @@ T {phase} 125 86 0 1 0.2 0.2 {}
 B 5 147.5 107.5 152.5 112.5 {name=capture dir=out}
 L 4 130 110 150 110 {}
 T {capture} 125 106 0 1 0.2 0.2 {}
+B 5 147.5 127.5 152.5 132.5 {name=reset dir=out}
+L 4 130 130 150 130 {}
+T {reset} 125 126 0 1 0.2 0.2 {}
+B 5 147.5 147.5 152.5 152.5 {name=resetb dir=out}
+L 4 130 150 150 150 {}
+T {resetb} 125 146 0 1 0.2 0.2 {}

@@ -5,7 +5,7 @@ template="name=x1"
 }
 T {@symname} -31.5 -6 0 0 0.3 0.3 {}
 T {@name} 135 -82 0 0 0.2 0.2 {}
-P 4 5 130 -70 -130 -70 -130 70 130 70 130 -70 {}
+P 4 5 130 -70 -130 -70 -130 110 130 110 130 -70 {}
 B 5 147.5 -62.5 152.5 -57.5 {name=vdd dir=inout}
 L 7 130 -60 150 -60 {}
 T {vdd} 125 -64 0 1 0.2 0.2 {}
@@ -48,3 +48,9 @@ T {f2} -125 36 0 0 0.2 0.2 {}
 B 5 -152.5 57.5 -147.5 62.5 {name=f2b dir=in}
 L 4 -150 60 -130 60 {}
 T {f2b} -125 56 0 0 0.2 0.2 {}
+B 5 -152.5 77.5 -147.5 82.5 {name=reset dir=in}
+L 4 -150 80 -130 80 {}
+T {reset} -125 76 0 0 0.2 0.2 {}
+B 5 -152.5 97.5 -147.5 102.5 {name=resetb dir=in}
+L 4 -150 100 -130 100 {}
+T {resetb} -125 96 0 0 0.2 0.2 {}
