@@ -17,8 +17,9 @@ all: netlists
 netlists: $(NETLISTS)
 
 # xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing. The project's own
-# symbols (core places ota and mdac_array) are found through XSCHEM_USER_LIBRARY_PATH.
-build/netlist/%.spice: xschem/%.sch
+# symbols (core places ota and mdac_array, the ota two bootstrap_switch cells) are found through
+# XSCHEM_USER_LIBRARY_PATH.
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
 	@mkdir -p build/netlist "$(HOME)/.xschem"
 	cd build && XSCHEM_USER_LIBRARY_PATH=$(abspath xschem) xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
 		-o $(abspath build/netlist) $(abspath $<) > netlist_$*.log 2>&1
@@ -28,6 +29,8 @@ build/netlist/%.spice: xschem/%.sch
 	@awk -v cell=$* '/^\.subckt /{skip = ($$2 != cell)} !skip {print} /^\.ends/{skip = 0}' $@ > $@.own && mv $@.own $@
 
 build/netlist/core.spice: xschem/ota.sym xschem/mdac_array.sym
+
+build/netlist/ota.spice: xschem/bootstrap_switch.sch xschem/bootstrap_switch.sym
 
 # symbols are made by xschem from each schematic's pins
 symbols:

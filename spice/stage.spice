@@ -3,7 +3,7 @@
 .include front_end.spice
 
 .subckt stage vdd vss inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture
-xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
+xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture reset resetb clock_gen
 xfront vdd vss inp inn vrefp vrefn ibias iota vcmi f1 f1b f2 f2b strobe d5 d4 d3 d2 d1 d0
 + bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
 + bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
@@ -21,5 +21,5 @@ xcore vdd vss vrefp vrefn vcmi vcm iota f1 f1b f2 f2b f1e f2e eq
 + gp_bn5 gp_bn4 gp_bn3 gp_bn2 gp_bn1 gp_bn0 gn_bn5 gn_bn4 gn_bn3 gn_bn2 gn_bn1 gn_bn0
 + bot_ap5 bot_ap4 bot_ap3 bot_ap2 bot_ap1 bot_ap0 bot_an5 bot_an4 bot_an3 bot_an2 bot_an1 bot_an0
 + bot_bp5 bot_bp4 bot_bp3 bot_bp2 bot_bp1 bot_bp0 bot_bn5 bot_bn4 bot_bn3 bot_bn2 bot_bn1 bot_bn0
-+ sum_p sum_n outp outn sum_n sum_p outp outn outp outn core
++ sum_p sum_n outp outn sum_n sum_p outp outn outp outn reset resetb core
 .ends stage

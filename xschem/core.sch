@@ -44,6 +44,8 @@ C {opin.sym} -200 960 0 0 {name=p33 lab=ota_outp}
 C {opin.sym} -200 990 0 0 {name=p34 lab=ota_outn}
 C {ipin.sym} -200 1020 0 0 {name=p35 lab=sensep}
 C {ipin.sym} -200 1050 0 0 {name=p36 lab=sensen}
+C {ipin.sym} -200 1080 0 0 {name=p37 lab=reset}
+C {ipin.sym} -200 1110 0 0 {name=p38 lab=resetb}
 C {ota.sym} 600 0 0 0 {name=xota}
 C {lab_pin.sym} 750 -60 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} 750 -40 0 1 {name=l2 lab=vss}
@@ -59,6 +61,8 @@ C {lab_pin.sym} 450 0 0 0 {name=l11 lab=f1}
 C {lab_pin.sym} 450 20 0 0 {name=l12 lab=f1b}
 C {lab_pin.sym} 450 40 0 0 {name=l13 lab=f2}
 C {lab_pin.sym} 450 60 0 0 {name=l14 lab=f2b}
+C {lab_pin.sym} 450 80 0 0 {name=l80 lab=reset}
+C {lab_pin.sym} 450 100 0 0 {name=l81 lab=resetb}
 C {mdac_array.sym} 600 600 0 0 {name=xarray}
 C {lab_pin.sym} 750 460 0 1 {name=l15 lab=vdd}
 C {lab_pin.sym} 750 480 0 1 {name=l16 lab=vss}

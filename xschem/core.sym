@@ -114,3 +114,9 @@ T {sensep} -125 166 0 0 0.2 0.2 {}
 B 5 -152.5 187.5 -147.5 192.5 {name=sensen dir=in}
 L 4 -150 190 -130 190 {}
 T {sensen} -125 186 0 0 0.2 0.2 {}
+B 5 147.5 127.5 152.5 132.5 {name=reset dir=in}
+L 4 130 130 150 130 {}
+T {reset} 125 126 0 1 0.2 0.2 {}
+B 5 147.5 147.5 152.5 152.5 {name=resetb dir=in}
+L 4 130 150 150 150 {}
+T {resetb} 125 146 0 1 0.2 0.2 {}
