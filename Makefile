@@ -10,7 +10,7 @@ TEMP ?=
 BENCH ?=
 
 .PHONY: all netlists symbols sim ramp noise duty-cycle convert settle loop thresholds test signoff ci \
-	layout lvs model-check logic clean
+	layout lvs drc-core model-check logic clean build/netlist/core_lvs.spice
 
 all: netlists
 
@@ -63,8 +63,35 @@ ci: netlists test
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
 
-layout lvs:
-	@echo "make $@: the core's Magic layout is not drawn yet (listed in signoff/pending)"; exit 1
+# The core is drawn by one Magic script. Until the OTA is drawn, LVS compares the arrays and their
+# switches alone (LVS_PART=array); LVS_PART= compares the whole core.
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+CORE_CONFIG := signoff/core.toml
+LVS_PART ?= array
+
+layout: build/layout/core.gds
+
+build/layout/core.gds: layout/core.tcl
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+
+build/netlist/core_lvs.spice: build/netlist/core.spice build/netlist/mdac_array.spice build/netlist/ota.spice \
+		layout/lvs_netlist.py
+	python3 layout/lvs_netlist.py $@ build/netlist/core.spice build/netlist/mdac_array.spice \
+		build/netlist/ota.spice $(if $(LVS_PART),--part $(LVS_PART))
+
+
+lvs: layout build/netlist/core_lvs.spice
+	signoff extract $(CORE_CONFIG) core
+	signoff run $(CORE_CONFIG) --only lvs
+
+drc-core: layout
+	signoff run $(CORE_CONFIG) --only drc
+
+doc/core_layout.png: build/layout/core.gds doc/core_layout.py
+	$(PYTHON_EXE) doc/core_layout.py $< $@
 
 model-check:
 	@echo "make model-check: the real-number model and its check are not built yet (listed in signoff/pending)"; exit 1

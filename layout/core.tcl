@@ -1,0 +1,503 @@
+# Core of the shared-OTA MDAC stage: capacitor arrays, their switches and the OTA in one cell.
+# Run by make layout: magic -dnull -noconsole -rcfile <kit magicrc> layout/core.tcl
+
+# Sizes, each with the schematic device it draws (um)
+set unit_cap 9.2            ;# mdac_array CS1*, CS2*, CF*: cap_cmim w = l
+# MOS switches of mdac_array: total width, length and fingers. Each finger is drawn w/nf wide.
+set switch(MRP) {pmos 4.5 0.3 1}     ;# MRP*: segment bottom plate to vrefp
+set switch(MRN) {nmos 3.0 0.3 1}     ;# MRN*: segment bottom plate to vrefn
+set switch(MT) {nmos 3.0 0.13 1}     ;# MT*: top plate to vcmi, opens at the sampling instant
+set switch(MR) {nmos 1.5 0.13 1}     ;# MR*: feedback plate to vcmi
+set switch(MC) {nmos 16.0 0.13 1}    ;# MC*: top plate to the summing node, drawn as four in parallel
+set switch(MNF) {nmos 24.0 0.3 8}    ;# MNF*: feedback plate to the output, NMOS half
+set switch(MPF) {pmos 24.0 0.3 6}    ;# MPF*: feedback plate to the output, PMOS half
+set switch(MEQ) {nmos 3.0 0.13 1}    ;# MEQ: summing-node equaliser
+# At 0.13 um the generator's gate contacts of neighbouring fingers are closer than the Metal1
+# spacing, so a wide short-channel switch is drawn as single fingers in parallel.
+set parallel(MC) 4
+
+# Array pitch and wiring (um)
+set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
+set bus_width 1.8           ;# TopMetal1 top-plate buses
+set bus_space 1.7           ;# TopMetal1 spacing, rule 1.64
+set stub_width 2.0          ;# top plate to its bus
+set line_width 0.3          ;# Metal4 and Metal3 bottom-plate lines
+set line_pitch 0.6
+set trunk_width 2.0
+set slot_pitch 4.6          ;# one segment's PMOS and NMOS switch
+set device_gap 1.0          ;# between guard rings
+
+# Floorplan of the active units, top row first. apN is a unit of channel a, positive side, whose bottom
+# plate is bot_ap[N]; apf is one of its feedback units. Channel b is the left-right mirror of channel a
+# and the negative side is the top-bottom mirror of the positive side. Each side's three feedback units
+# share the centroid of its twelve sampling units to within 0.13 of a column.
+set floorplan {
+    {bp1 ap2 ap3 bp0 bpf apf ap0 bp3 bp2 ap1}
+    {an2 bn1 bn0 an3 anf bnf bn3 an0 an1 bn2}
+    {bn5 an5 an4 bn4 bnf anf an4 bn4 bn5 an5}
+    {ap5 bp5 bp4 ap4 apf bpf bp4 ap4 ap5 bp5}
+    {bp2 ap1 ap0 bp3 bpf apf ap3 bp0 bp1 ap2}
+    {an1 bn2 bn3 an0 anf bnf bn0 an3 an2 bn1}
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    label $name c $layer
+    port make
+}
+
+proc place {cell name x y} {
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    identify $name
+}
+
+proc net_of {tag} {
+    set group [string range $tag 0 1]
+    set index [string range $tag 2 end]
+    if {$index eq "f"} {return fb_$group}
+    return "bot_${group}\[$index\]"
+}
+
+proc copies {kind} {
+    global parallel
+    return [expr {[info exists parallel($kind)] ? $parallel($kind) : 1}]
+}
+
+drc off
+load core
+box values 0 0 0 0
+
+# Unit cell
+magic::gencell sg13g2::cap_cmim unit_probe w $unit_cap l $unit_cap
+set unit_def [instance list celldef unit_probe]
+select cell unit_probe
+delete
+set plate_half [expr {$unit_cap / 2.0 + 0.6}]   ;# Metal5 bottom plate
+set top_half [expr {$unit_cap / 2.0 - 0.2}]     ;# TopMetal1 over the top plate
+
+set rows [llength $floorplan]
+set columns [llength [lindex $floorplan 0]]
+set channel [expr {3 * $bus_space + 2 * $bus_width}]
+set pitch_x [expr {2 * $plate_half + $column_gap}]
+set pitch_y [expr {2 * $top_half + $channel}]
+
+# cell centre of row r, column c; the dummy ring is row -1 and $rows, column -1 and $columns
+proc centre_x {c} {global pitch_x; return [expr {($c + 1) * $pitch_x}]}
+proc centre_y {r} {global pitch_y rows; return [expr {($rows - $r) * $pitch_y}]}
+
+# Units and dummies
+for {set r -1} {$r <= $rows} {incr r} {
+    for {set c -1} {$c <= $columns} {incr c} {
+        set x [centre_x $c]
+        set y [centre_y $r]
+        set active [expr {$r >= 0 && $r < $rows && $c >= 0 && $c < $columns}]
+        if {$active} {
+            set name C_[lindex $floorplan $r $c]_r${r}c${c}
+        } else {
+            set name D_r${r}c${c}
+        }
+        place $unit_def $name [expr {$x - $plate_half}] [expr {$y - $plate_half}]
+    }
+}
+
+# Dummy ring: bottom plates joined in Metal5 and tied to vss, each top plate shorted to its bottom
+# plate by a tab on the outer side, so that the extracted dummies drop out of the comparison
+set ring_left [expr {[centre_x -1] - $plate_half}]
+set ring_right [expr {[centre_x $columns] + $plate_half}]
+set ring_top [expr {[centre_y -1] + $plate_half}]
+set ring_bottom [expr {[centre_y $rows] - $plate_half}]
+foreach c [list -1 $columns] {
+    set x [centre_x $c]
+    rect metal5 [expr {$x - $plate_half}] $ring_bottom [expr {$x + $plate_half}] $ring_top
+}
+foreach r [list -1 $rows] {
+    set y [centre_y $r]
+    rect metal5 $ring_left [expr {$y - $plate_half}] $ring_right [expr {$y + $plate_half}]
+}
+set tab 2.4
+for {set r -1} {$r <= $rows} {incr r} {
+    for {set c -1} {$c <= $columns} {incr c} {
+        set x [centre_x $c]
+        set y [centre_y $r]
+        if {$r == -1 || $r == $rows} {
+            set sign [expr {$r == -1 ? 1 : -1}]
+            set y1 [expr {$y + $sign * $top_half}]
+            set y2 [expr {$y + $sign * ($plate_half + $tab)}]
+            set ylo [expr {min($y1, $y2)}]
+            set yhi [expr {max($y1, $y2)}]
+            rect metal6 [expr {$x - 1.0}] $ylo [expr {$x + 1.0}] $yhi
+            rect metal5 [expr {$x - 1.0}] [expr {min($y2, $y + $sign * $plate_half)}] \
+                [expr {$x + 1.0}] [expr {max($y2, $y + $sign * $plate_half)}]
+            set yv [expr {$y + $sign * ($plate_half + $tab - 1.0)}]
+            rect via5 [expr {$x - 0.7}] [expr {$yv - 0.7}] [expr {$x + 0.7}] [expr {$yv + 0.7}]
+        } elseif {$c == -1 || $c == $columns} {
+            set sign [expr {$c == -1 ? -1 : 1}]
+            set x1 [expr {$x + $sign * $top_half}]
+            set x2 [expr {$x + $sign * ($plate_half + $tab)}]
+            rect metal6 [expr {min($x1, $x2)}] [expr {$y - 1.0}] [expr {max($x1, $x2)}] [expr {$y + 1.0}]
+            set x3 [expr {$x + $sign * $plate_half}]
+            rect metal5 [expr {min($x3, $x2)}] [expr {$y - 1.0}] [expr {max($x3, $x2)}] [expr {$y + 1.0}]
+            set xv [expr {$x + $sign * ($plate_half + $tab - 1.0)}]
+            rect via5 [expr {$xv - 0.7}] [expr {$y - 0.7}] [expr {$xv + 0.7}] [expr {$y + 0.7}]
+        }
+    }
+}
+pin vss metal5 $ring_left [expr {[centre_y 0] - 1.0}] [expr {$ring_left + 2 * $plate_half}] [expr {[centre_y 0] + 1.0}]
+
+# Top plates: channel a's units reach the bus above their row, channel b's the bus below, so that
+# every channel between rows holds one bus of each and both channels see the same bus lengths.
+# In each channel the lower slot belongs to the row below and the upper slot to the row above.
+set trunk_a_metal5 [expr {$ring_left - $tab - 1.8 - $trunk_width}]
+set trunk_a_top [expr {$trunk_a_metal5 - 2.0 - $trunk_width}]
+set trunk_b_metal5 [expr {$ring_right + $tab + 1.8 + $trunk_width}]
+set trunk_b_top [expr {$trunk_b_metal5 + 2.0 + $trunk_width}]
+set trunk_low [expr {[centre_y $rows] - $plate_half}]
+set trunk_high [expr {[centre_y -1] + $plate_half}]
+
+for {set r 0} {$r < $rows} {incr r} {
+    set y [centre_y $r]
+    set bus_a_low [expr {$y + $top_half + $bus_space}]
+    set bus_a_high [expr {$bus_a_low + $bus_width}]
+    set bus_b_high [expr {$y - $top_half - $bus_space}]
+    set bus_b_low [expr {$bus_b_high - $bus_width}]
+    set row [lindex $floorplan $r]
+    set side_a [string index [lindex $row [lsearch -glob $row a*]] 1]
+    set side_b [string index [lindex $row [lsearch -glob $row b*]] 1]
+    for {set c 0} {$c < $columns} {incr c} {
+        set x [centre_x $c]
+        set x1 [expr {$x - $stub_width / 2.0}]
+        set x2 [expr {$x + $stub_width / 2.0}]
+        if {[string index [lindex $row $c] 0] eq "a"} {
+            rect metal6 $x1 [expr {$y + $top_half - 0.2}] $x2 $bus_a_high
+        } else {
+            rect metal6 $x1 $bus_b_low $x2 [expr {$y - $top_half + 0.2}]
+        }
+    }
+
+    # channel a's bus to the left trunks, channel b's to the right ones; the p side lands on the
+    # Metal5 trunk through TopVia1, the n side runs on to the TopMetal1 trunk beyond it
+    if {$side_a eq "p"} {
+        set end_a $trunk_a_metal5
+        set via_x [expr {$trunk_a_metal5 + $trunk_width / 2.0}]
+        set via_y [expr {($bus_a_low + $bus_a_high) / 2.0}]
+        rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
+    } else {
+        set end_a [expr {$trunk_a_top - $trunk_width}]
+    }
+    rect metal6 $end_a $bus_a_low [expr {[centre_x [expr {$columns - 1}]] + $stub_width / 2.0}] $bus_a_high
+    if {$side_b eq "p"} {
+        set end_b $trunk_b_metal5
+        set via_x [expr {$trunk_b_metal5 - $trunk_width / 2.0}]
+        set via_y [expr {($bus_b_low + $bus_b_high) / 2.0}]
+        rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
+    } else {
+        set end_b [expr {$trunk_b_top + $trunk_width}]
+    }
+    rect metal6 [expr {[centre_x 0] - $stub_width / 2.0}] $bus_b_low $end_b $bus_b_high
+}
+
+rect metal5 $trunk_a_metal5 $trunk_low [expr {$trunk_a_metal5 + $trunk_width}] $trunk_high
+rect metal6 [expr {$trunk_a_top - $trunk_width}] $trunk_low $trunk_a_top $trunk_high
+rect metal5 [expr {$trunk_b_metal5 - $trunk_width}] $trunk_low $trunk_b_metal5 $trunk_high
+rect metal6 $trunk_b_top $trunk_low [expr {$trunk_b_top + $trunk_width}] $trunk_high
+
+# Horizontal lines below the array: every wire that reaches one is recorded first, and the line is
+# drawn afterwards over the span of its wires
+proc line {name layer y width {label ""}} {
+    global lines
+    dict set lines $name [dict create layer $layer y $y width $width lo 1e9 hi -1e9 label $label]
+}
+proc touch {name x} {
+    global lines
+    dict set lines $name lo [expr {min([dict get $lines $name lo], $x - 0.3)}]
+    dict set lines $name hi [expr {max([dict get $lines $name hi], $x + 0.3)}]
+}
+proc line_y {name} {global lines; return [dict get $lines $name y]}
+
+proc via {type x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Bottom plates: a Metal5 tab from each unit into the gap on its right, down to a Metal4 line of its
+# own, and down the gap to a Metal3 line for each net below the array
+set lines [dict create]
+set groups {ap an bp bn}
+set nets {}
+foreach group $groups {
+    foreach index {0 1 2 3 4 5 f} {lappend nets ${group}${index}}
+}
+set crossbar_top [expr {$ring_bottom - $tab - 2.0}]
+for {set n 0} {$n < [llength $nets]} {incr n} {
+    set tag [lindex $nets $n]
+    line $tag metal3 [expr {$crossbar_top - $n * $line_pitch}] $line_width [net_of $tag]
+}
+for {set r 0} {$r < $rows} {incr r} {
+    set y [centre_y $r]
+    for {set c 0} {$c < $columns} {incr c} {
+        set tag [lindex $floorplan $r $c]
+        set x [centre_x $c]
+        set line_x [expr {$x + $plate_half + 0.45 + $r * $line_pitch}]
+        rect metal5 [expr {$x + $plate_half - 0.1}] [expr {$y - 0.25}] [expr {$line_x + 0.25}] [expr {$y + 0.25}]
+        rect via4 [expr {$line_x - 0.15}] [expr {$y - 0.25}] [expr {$line_x + 0.15}] [expr {$y + 0.25}]
+        set bottom [expr {[line_y $tag] - $line_width / 2.0}]
+        rect metal4 [expr {$line_x - $line_width / 2.0}] $bottom [expr {$line_x + $line_width / 2.0}] [expr {$y + 0.25}]
+        via via3 $line_x [line_y $tag] 0.3
+        touch $tag $line_x
+    }
+}
+set crossbar_bottom [expr {[line_y [lindex $nets end]] - $line_width / 2.0}]
+
+# Switch rows under the crossbar, from the top: the top-plate lines of the end regions, the vrefp
+# rail, the PMOS row hanging from the vdd rail, the NMOS row hanging from the vss rail, the gate
+# lines in Metal1 and the source rails in Metal4
+line top_ap metal3 [expr {$crossbar_bottom - 0.8}] 0.5 top_ap
+line top_an metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_an
+line top_bp metal3 [expr {$crossbar_bottom - 0.8}] 0.5 top_bp
+line top_bn metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_bn
+line vrefp metal3 [expr {$crossbar_bottom - 2.6}] 1.0 vrefp
+set pmos_rail [expr {$crossbar_bottom - 4.8}]
+line vdd metal1 [expr {$pmos_rail + 0.25}] 0.5 vdd
+set tallest_pmos 0
+foreach kind {MRP MPF} {
+    set tallest_pmos [expr {max($tallest_pmos, [lindex $switch($kind) 1] / [lindex $switch($kind) 3])}]
+}
+set nmos_rail [expr {$pmos_rail - $tallest_pmos - 3.6}]
+line vss_rail metal1 [expr {$nmos_rail + 0.25}] 0.5
+set tallest_nmos 0
+foreach kind {MRN MT MR MC MNF MEQ} {
+        set tallest_nmos [expr {max($tallest_nmos, [lindex $switch($kind) 1] / [lindex $switch($kind) 3] / [copies $kind])}]
+}
+set gate_top [expr {$nmos_rail - $tallest_nmos - 1.6}]
+foreach name {a_connect a_reset a_feedback_p b_connect b_reset b_feedback_p} \
+        number {0 1 2 0 1 2} label {f2 f1e f2b f1 f2e f1b} {
+    line $name metal1 [expr {$gate_top - $number * 0.7}] 0.3 $label
+}
+set rail_top [expr {$gate_top - 2.8}]
+foreach name {vrefn vcmi res_p res_n sum_p sum_n} number {0 1 2 3 4 5} {
+    line $name metal4 [expr {$rail_top - $number * 1.2}] [expr {$name eq "vrefn" ? 0.8 : 0.6}] $name
+}
+
+# MOS switches from the kit's generator with a guard ring, gate contacts below the channel only.
+# The generated cell is centred on its origin, and its drains and sources are Metal2 strips, even
+# strips first.
+set device_defs [dict create]
+proc device {name kind x y} {
+    global switch device_defs
+    lassign $switch($kind) type width length fingers
+    set finger [expr {$width / $fingers / [copies $kind]}]
+    set key "$type $finger $length $fingers"
+    if {![dict exists $device_defs $key]} {
+        box values 0 0 0 0
+        magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard 1
+        dict set device_defs $key [instance list celldef probe_$kind]
+        select cell probe_$kind
+        delete
+    }
+    set pitch [expr {$length + 0.38}]
+    set half_width [expr {$fingers * $pitch / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1)}]
+    set half_height [expr {$finger / 2.0 + ($type eq "pmos" ? 1.05 : 0.77)}]
+    # getcell puts the lower-left corner of the cell's boundary layer at the box, and that boundary
+    # lies inside the guard ring's implant (and the n-well of a PMOS)
+    set inset [expr {$type eq "pmos" ? 0.46 : 0.18}]
+    place [dict get $device_defs $key] $name [expr {$x - $half_width + $inset}] [expr {$y - $half_height + $inset}]
+
+    # each upper gate contact is a Metal2 island below the minimum area, so it grows upwards
+    for {set k 0} {$k < $fingers} {incr k} {
+        set gate_x [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pitch}]
+        rect metal2 [expr {$gate_x - 0.1}] [expr {$y + $finger / 2.0 + 0.075}] [expr {$gate_x + 0.1}] [expr {$y + $finger / 2.0 + 0.9}]
+    }
+    return [dict create x $x y $y finger $finger pitch $pitch fingers $fingers half_width $half_width]
+}
+proc width_of {kind} {
+    global switch
+    lassign $switch($kind) type width length fingers
+    return [expr {2 * ($fingers * ($length + 0.38) / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1))}]
+}
+
+# a device hung from a rail: its guard ring's top side lies under the rail
+proc hang {name kind x rail} {
+    global switch
+    lassign $switch($kind) type width length fingers
+    return [device $name $kind $x [expr {$rail - $width / $fingers / [copies $kind] / 2.0 - 0.51}]]
+}
+
+# strips: even or odd; up to a line, hopping the top gate contacts in Metal3 and going on in
+# Metal2, or down to a line in Metal3 over the bottom gate contacts
+proc strips {d parity direction target} {
+    set x0 [dict get $d x]
+    set y0 [dict get $d y]
+    set finger [dict get $d finger]
+    set top [expr {$y0 + $finger / 2.0 - 0.135}]
+    set bottom [expr {$y0 - $finger / 2.0 + 0.135}]
+    set hop [expr {$y0 + $finger / 2.0 + 1.3}]
+    set y [line_y $target]
+    for {set k $parity} {$k <= [dict get $d fingers]} {incr k 2} {
+        set x [expr {$x0 + ($k - [dict get $d fingers] / 2.0) * [dict get $d pitch]}]
+        if {$direction eq "up"} {
+            via via2 $x [expr {$top - 0.15}]
+            rect metal3 [expr {$x - 0.1}] [expr {$top - 0.3}] [expr {$x + 0.1}] [expr {$hop + 0.15}]
+            via via2 $x $hop
+            rect metal2 [expr {$x - 0.1}] $hop [expr {$x + 0.1}] [expr {$y + 0.15}]
+            via via2 $x $y
+        } else {
+            via via2 $x [expr {$bottom + 0.15}]
+            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.3}]
+            via via3 $x $y
+        }
+        touch $target $x
+    }
+}
+
+# gate contacts joined under the channel, then a Metal2 stub down to a gate line or to a pin
+proc gate {d target} {
+    set x0 [dict get $d x]
+    set fingers [dict get $d fingers]
+    set pitch [dict get $d pitch]
+    set pad_low [expr {[dict get $d y] - [dict get $d finger] / 2.0 - 0.365}]
+    set pad_high [expr {$pad_low + 0.29}]
+    if {$fingers > 1} {
+        set first [expr {$x0 + (0.5 - $fingers / 2.0) * $pitch}]
+        rect metal2 [expr {$first - 0.1}] $pad_low [expr {2 * $x0 - $first + 0.1}] $pad_high
+    }
+    if {[string match "pin:*" $target]} {
+        set end [expr {$pad_low - 1.0}]
+        rect metal2 [expr {$x0 - 0.1}] $end [expr {$x0 + 0.1}] $pad_high
+        pin [string range $target 4 end] metal2 [expr {$x0 - 0.1}] $end [expr {$x0 + 0.1}] [expr {$end + 0.4}]
+    } else {
+        set y [line_y $target]
+        rect metal2 [expr {$x0 - 0.1}] [expr {$y - 0.15}] [expr {$x0 + 0.1}] $pad_high
+        via via1 $x0 $y
+        touch $target $x0
+    }
+}
+
+# Segment switches: channel a on the left half, channel b mirrored on the right, the equaliser
+# between them. The NMOS sits left of its PMOS so that its drain riser clears the PMOS.
+set middle [expr {([centre_x 0] + [centre_x [expr {$columns - 1}]]) / 2.0}]
+set middle_gap 8.0
+set slots {}
+foreach group {ap an} {foreach index {0 1 2 3 4 5} {lappend slots $group$index}}
+foreach group {bn bp} {foreach index {5 4 3 2 1 0} {lappend slots $group$index}}
+set slot_count [llength $slots]
+for {set s 0} {$s < $slot_count} {incr s} {
+    set tag [lindex $slots $s]
+    set group [string range $tag 0 1]
+    set index [string index $tag 2]
+    set offset [expr {($s - ($slot_count - 1) / 2.0) * $slot_pitch}]
+    set x [expr {$middle + $offset + ($s < $slot_count / 2 ? -1 : 1) * $middle_gap / 2.0}]
+    set upper [string toupper $group]
+    set p [hang MRP${upper}_$index MRP $x $pmos_rail]
+    strips $p 0 up $tag
+    strips $p 1 up vrefp
+    gate $p "pin:gp_${group}\[$index\]"
+    touch vdd $x
+    set n [hang MRN${upper}_$index MRN [expr {$x - 1.2}] $nmos_rail]
+    strips $n 0 up $tag
+    strips $n 1 down vrefn
+    gate $n "pin:gn_${group}\[$index\]"
+    touch vss_rail [expr {$x - 1.2}]
+    if {$s == 0} {set block_left [expr {$x - 1.2 - [width_of MRN] / 2.0}]}
+    if {$s == $slot_count - 1} {set block_right [expr {$x + [width_of MRP] / 2.0}]}
+}
+set equaliser [hang MEQ MEQ $middle $nmos_rail]
+strips $equaliser 0 down sum_p
+strips $equaliser 1 down sum_n
+gate $equaliser pin:eq
+touch vss_rail $middle
+
+# Top-plate and feedback switches at the ends, channel a left and channel b right, in the same order
+# outwards from the segment switches
+foreach channel {a b} sign {-1 1} connect {f2 f1} {
+    set cursor [expr {$channel eq "a" ? $block_left : $block_right}]
+    foreach kind {MC MT MR MNF MPF} {
+        foreach side {p n} {
+          for {set copy 0} {$copy < [copies $kind]} {incr copy} {
+            set group $channel$side
+            set name ${kind}[string toupper $group]
+            if {[copies $kind] > 1} {append name _$copy}
+            set width [width_of $kind]
+            set x [expr {$cursor + $sign * ($device_gap + $width / 2.0)}]
+            set cursor [expr {$cursor + $sign * ($device_gap + $width)}]
+            if {$kind eq "MPF"} {
+                set d [hang $name $kind $x $pmos_rail]
+                touch vdd $x
+            } else {
+                set d [hang $name $kind $x $nmos_rail]
+                touch vss_rail $x
+            }
+            switch $kind {
+                MC {strips $d 0 up top_$group; strips $d 1 down sum_$side; gate $d ${channel}_connect}
+                MT {strips $d 0 up top_$group; strips $d 1 down vcmi; gate $d ${channel}_reset}
+                MR {strips $d 0 up ${group}f; strips $d 1 down vcmi; gate $d ${channel}_reset}
+                MNF {strips $d 0 up ${group}f; strips $d 1 down res_$side; gate $d ${channel}_connect}
+                MPF {strips $d 0 up ${group}f; strips $d 1 down res_$side; gate $d ${channel}_feedback_p}
+            }
+          }
+        }
+    }
+    set far_end($channel) $cursor
+}
+
+# Top-plate trunks down to their lines
+foreach channel {a b} sign {-1 1} {
+    set metal5_x [expr {[set trunk_${channel}_metal5] - $sign * $trunk_width / 2.0}]
+    set top_x [expr {[set trunk_${channel}_top] + $sign * $trunk_width / 2.0}]
+    set y [line_y top_${channel}p]
+    rect metal5 [expr {$metal5_x - 1.0}] [expr {$y - 0.5}] [expr {$metal5_x + 1.0}] $trunk_low
+    via via4 $metal5_x $y 0.5
+    via via3 $metal5_x $y 0.5
+    touch top_${channel}p $metal5_x
+    set y [line_y top_${channel}n]
+    rect metal6 [expr {$top_x - 1.0}] [expr {$y - 1.0}] [expr {$top_x + 1.0}] $trunk_low
+    via via5 $top_x $y 1.4
+    rect metal5 [expr {$top_x - 0.9}] [expr {$y - 0.9}] [expr {$top_x + 0.9}] [expr {$y + 0.9}]
+    via via4 $top_x $y 0.5
+    via via3 $top_x $y 0.5
+    touch top_${channel}n $top_x
+}
+
+# vss: the Metal1 rail of the NMOS row climbs to the dummy ring under the middle of the array, beside
+# the equaliser
+set riser_x [expr {$middle + 2.2}]
+set riser_y [expr {$crossbar_top + 1.2}]
+set landing [expr {[centre_x [expr {$columns / 2}]] - 2.5}]
+rect metal2 [expr {$riser_x - 0.15}] [expr {[line_y vss_rail] - 0.15}] [expr {$riser_x + 0.15}] [expr {$riser_y + 0.15}]
+via via1 $riser_x [line_y vss_rail] 0.3
+via via2 $riser_x $riser_y 0.3
+rect metal3 [expr {$riser_x - 0.15}] [expr {$riser_y - 0.15}] [expr {$landing + 0.15}] [expr {$riser_y + 0.15}]
+via via3 $landing $riser_y 0.6
+via via4 $landing $riser_y 0.6
+rect metal5 [expr {$landing - 0.3}] [expr {$riser_y - 0.3}] [expr {$landing + 0.3}] $ring_bottom
+
+# Lines, with a pin at the left end of each
+dict for {name info} $lines {
+    dict with info {
+        if {$lo > $hi} {continue}
+        set y1 [expr {$y - $width / 2.0}]
+        set y2 [expr {$y + $width / 2.0}]
+        rect $layer $lo $y1 $hi $y2
+        if {$label ne ""} {pin $label $layer $lo $y1 [expr {$lo + 0.6}] $y2}
+    }
+}
+
+# Top-plate pins
+foreach {name layer x1 x2} [list \
+        top_ap metal5 $trunk_a_metal5 [expr {$trunk_a_metal5 + $trunk_width}] \
+        top_an metal6 [expr {$trunk_a_top - $trunk_width}] $trunk_a_top \
+        top_bp metal5 [expr {$trunk_b_metal5 - $trunk_width}] $trunk_b_metal5 \
+        top_bn metal6 $trunk_b_top [expr {$trunk_b_top + $trunk_width}]] {
+    pin $name $layer $x1 [expr {$trunk_high - 2.0}] $x2 $trunk_high
+}
+
+select top cell
+puts "core bounding box (um): [box values]"
+file mkdir build/layout
+gds write build/layout/core.gds
+quit -noprompt
