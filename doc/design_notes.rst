@@ -291,3 +291,38 @@ its peak (631 Hz), where the gate leakage is largest, against a check that asked
 loop has two integrators, only the sign of its gain at the peak is checked now. In the sign-off run in CI of commit
 2311264 the common-mode margin was 51.9 degrees at fast, 58.8 at typical, 60.1 at slow_cold and 64.3 at slow, with
 38 to 42 dB of gain margin below the crossing, and the noise at fast and 85 C was 183.2 uV.
+
+Drawing the core in Magic
+-------------------------
+``layout/core.tcl`` draws the capacitor arrays and their switches with the kit's generators and straight wires.
+The 60 units sit in six rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of channel a and
+the negative side the top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column
+of the array's centre. Each side's three feedback units share the centroid of its twelve sampling units to within
+0.13 of a column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so
+that both channels see the same bus lengths. The bottom plates drop in Metal4 to a Metal3 line for each net under the
+array, where the segment switches hang from the supply rails. The OTA is not drawn yet. Until it is, ``make lvs``
+compares the layout with ``mdac_array`` alone (``LVS_PART=array``). The failures met on the way follow.
+
+Devices were placed 0.18 um (NMOS) and 0.46 um (PMOS) off, and every drain riser missed its strip, which left the
+switches' terminals open in the extraction. Magic's ``getcell`` puts the lower-left corner of a generated cell's
+boundary layer at the box, not that of the cell's outline, and the boundary lies inside the guard ring's implant and
+the PMOS n-well. The script now adds that inset when it places a device.
+
+Gate contacts on the lower side only (``topc 0``) left the guard ring's implant too close to the gate ends. The
+kit's deck gave pSD.i and pSD.j on every finger, so the generator keeps both gate contacts. The drain risers hop
+over the upper contacts in Metal3. Each upper contact is then a Metal2 island of 0.058 um², under the 0.144 um²
+minimum (M2.d), so the script grows each one upwards.
+
+At 0.13 um length the generator's gate contacts of neighbouring fingers are 0.08 um apart in Metal1 (M1.b). Its
+``conn_gates`` option joins them but leaves the joined bar 0.185 um from the guard ring, under the 0.22 um that a
+long parallel run needs (M1.e). The connect switches (``MC*``, 16 um at 0.13 um) are therefore drawn as four single
+fingers in parallel, which LVS merges.
+
+Vias drawn 0.28 um square left 0.045 um of metal around the 0.19 um cut, under the 0.05 um end enclosure (V2.c1,
+V3.c1, M2.c1, M3.c1). Every via is now 0.3 um square. The stacked via that ties the switch rows' vss rail to the
+dummy ring had too little Metal4 (M4.d) and got a larger landing.
+
+With the terminals still open, the extraction that ``signoff run`` makes of the flattened GDS ran over 12 minutes
+before it was stopped, while a short on the feedback PMOS (drain, gate and source on one net) had merged large
+nets. A hierarchical extraction in Magic of the same GDS took seconds and showed the shorts. Once the wiring was
+right, ``signoff run signoff/core.toml --only drc,lvs`` took about 16 s.

@@ -1,11 +1,9 @@
-"""Writes the core's LVS netlist from the xschem netlists, without the estimated wire loads.
-
-usage: lvs_netlist.py OUT CORE ARRAY OTA [--part array]
-
-With --part array the netlist holds the capacitor arrays and their switches alone, as a subcircuit
-named core with the ports of mdac_array, for checking the layout before the OTA is drawn.
-"""
+"""Writes the core's LVS netlist from the xschem netlists, without the estimated wire loads."""
 import sys
+
+# --part array keeps the capacitor arrays and their switches alone, named core with the ports of
+# mdac_array, for checking the layout before the OTA is drawn
+USAGE = "usage: lvs_netlist.py OUT CORE ARRAY OTA [--part array]"
 
 
 def cards(path):
@@ -41,11 +39,11 @@ def subckt(path, name):
 
 def main(argv):
     if len(argv) not in (5, 7):
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     out, core, array, ota = argv[1:5]
     part = argv[6] if len(argv) == 7 and argv[5] == "--part" else None
     if len(argv) == 7 and part != "array":
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
     if part == "array":
         body = subckt(array, "mdac_array")
         body[0] = body[0].replace(".subckt mdac_array", ".subckt core", 1)

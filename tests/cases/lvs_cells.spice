@@ -1,0 +1,15 @@
+** small stand-ins for the core, its array and its OTA
+.subckt core vdd vss top bottom
++ out
+xarray vdd vss top bottom mdac_array
+xota vdd vss top out ota
+.ends
+.subckt mdac_array vdd vss top bottom
+XC1 top bottom cap_cmim w=9.2e-6 l=9.2e-6 m=1
+XCW1 top vss cparasitic C=45f
+XM1 bottom vdd vss vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
+.ends
+.subckt ota vdd vss in out
+XM2 out in vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1
+XCW2 out vss cparasitic C=30f
+.ends

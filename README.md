@@ -77,7 +77,9 @@ Once set up, the main job and the tests are:
     make ci                    # netlists, pytest, the whole signoff run, and the pending list
 
 Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make duty-cycle`, `make test` and
-`make signoff`. `make layout`, `make lvs`, `make model-check` and `make logic` stop with a message, because those
+`make signoff`. `make layout` draws the core into `build/layout/core.gds`, and `make lvs` extracts it and runs
+signoff's LVS (`make drc-core` its DRC) through `signoff/core.toml`. The OTA is not drawn yet, so LVS compares the
+capacitor arrays and their switches alone. `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
 keeps an existing file. The sense pins of `ota.sym` were added by hand.
 
@@ -119,5 +121,6 @@ so that target is missed. The run on 2 cores (`taskset -c 0,1`, budget 100 minut
 | `benches/` | ngspice decks: the stage's benches, the shared bench surroundings (`harness.spice`, with the integration options of every stage bench) and each cell's own benches; `make_sequence.py` writes `sequence_input.spice` |
 | `measure/` | the benches' post scripts in Python with numpy |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | the design review table, design notes and the datasheet |
+| `signoff/` | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
+| `layout/` | `core.tcl`, the Magic script that draws the core, and the writer of its LVS netlist |
+| `doc/` | the design review table, design notes, the datasheet and the core's layout plot (`core_layout.py`) |
