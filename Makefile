@@ -64,10 +64,12 @@ ci: netlists test
 	exit $$status
 
 # The core is drawn by one Magic script. Until the OTA is drawn, LVS compares the arrays and their
-# switches alone (LVS_PART=array); LVS_PART= compares the whole core.
+# switches (LVS_PART=array) with the part of the OTA drawn so far (LVS_EXTRA); LVS_PART= compares the
+# whole core.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml
 LVS_PART ?= array
+LVS_EXTRA ?= tests/cases/ota_first_stage.spice
 
 layout: build/layout/core.gds
 
@@ -78,9 +80,9 @@ build/layout/core.gds: layout/core.tcl
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
 
 build/netlist/core_lvs.spice: build/netlist/core.spice build/netlist/mdac_array.spice build/netlist/ota.spice \
-		layout/lvs_netlist.py
+		layout/lvs_netlist.py $(LVS_EXTRA)
 	python3 layout/lvs_netlist.py $@ build/netlist/core.spice build/netlist/mdac_array.spice \
-		build/netlist/ota.spice $(if $(LVS_PART),--part $(LVS_PART))
+		build/netlist/ota.spice $(if $(LVS_PART),--part $(LVS_PART) $(if $(LVS_EXTRA),--extra $(LVS_EXTRA)))
 
 
 lvs: layout build/netlist/core_lvs.spice

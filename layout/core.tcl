@@ -16,6 +16,13 @@ set switch(MEQ) {nmos 3.0 0.13 1}    ;# MEQ: summing-node equaliser
 # spacing, so a wide short-channel switch is drawn as single fingers in parallel.
 set parallel(MC) 4
 
+# OTA first stage (ota). Each device is split in two halves placed in common centroid.
+set switch(Minp) {pmos 150.0 0.3 15}        ;# Minp, Minn: input pair
+set switch(Mloadcasc) {nmos 75.0 0.5 5}     ;# Mloadcascp, Mloadcascn: load cascodes
+set switch(Mloadfix) {nmos 50.0 1.0 5}      ;# Mloadfixp, Mloadfixn: load mirrors
+set switch(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode loads
+foreach kind {Minp Mloadcasc Mloadfix} {set parallel($kind) 2}
+
 # Array pitch and wiring (um)
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
 set bus_width 1.8           ;# TopMetal1 top-plate buses
@@ -344,12 +351,23 @@ proc strips {d parity direction target} {
             via via2 $x [expr {$top - 0.15}]
             rect metal3 [expr {$x - 0.1}] [expr {$top - 0.3}] [expr {$x + 0.1}] [expr {$hop + 0.15}]
             via via2 $x $hop
-            rect metal2 [expr {$x - 0.1}] $hop [expr {$x + 0.1}] [expr {$y + 0.15}]
-            via via2 $x $y
+            if {[dict get $::lines $target layer] eq "metal4"} {
+                # risers land on the lower half of a Metal4 rail and descents on the upper half,
+                # so that their cuts never crowd each other
+                set land [expr {$y - 0.3}]
+                rect metal2 [expr {$x - 0.1}] $hop [expr {$x + 0.1}] [expr {$land + 0.15}]
+                via via2 $x $land
+                via via3 $x $land
+                rect metal3 [expr {$x - 0.15}] [expr {$land - 0.35}] [expr {$x + 0.15}] [expr {$land + 0.15}]
+            } else {
+                rect metal2 [expr {$x - 0.1}] $hop [expr {$x + 0.1}] [expr {$y + 0.15}]
+                via via2 $x $y
+            }
         } else {
+            set land [expr {[dict get $::lines $target width] >= 1.2 ? $y + 0.3 : $y}]
             via via2 $x [expr {$bottom + 0.15}]
-            rect metal3 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.3}]
-            via via3 $x $y
+            rect metal3 [expr {$x - 0.1}] [expr {$land - 0.15}] [expr {$x + 0.1}] [expr {$bottom + 0.3}]
+            via via3 $x $land
         }
         touch $target $x
     }
@@ -362,17 +380,21 @@ proc gate {d target} {
     set pitch [dict get $d pitch]
     set pad_low [expr {[dict get $d y] - [dict get $d finger] / 2.0 - 0.365}]
     set pad_high [expr {$pad_low + 0.29}]
+    # the strap runs along the contacts' lower edge, because longer channels bring the drain and
+    # source strips down beside the contacts
     if {$fingers > 1} {
         set first [expr {$x0 + (0.5 - $fingers / 2.0) * $pitch}]
-        rect metal2 [expr {$first - 0.1}] $pad_low [expr {2 * $x0 - $first + 0.1}] $pad_high
+        rect metal2 [expr {$first - 0.1}] [expr {$pad_low - 0.25}] [expr {2 * $x0 - $first + 0.1}] [expr {$pad_low + 0.05}]
     }
+    # with several fingers the centre is a drain or source strip, so the stub starts at the strap
+    set stub_top [expr {$fingers > 1 ? $pad_low + 0.05 : $pad_high}]
     if {[string match "pin:*" $target]} {
         set end [expr {$pad_low - 1.0}]
-        rect metal2 [expr {$x0 - 0.1}] $end [expr {$x0 + 0.1}] $pad_high
+        rect metal2 [expr {$x0 - 0.1}] $end [expr {$x0 + 0.1}] $stub_top
         pin [string range $target 4 end] metal2 [expr {$x0 - 0.1}] $end [expr {$x0 + 0.1}] [expr {$end + 0.4}]
     } else {
         set y [line_y $target]
-        rect metal2 [expr {$x0 - 0.1}] [expr {$y - 0.15}] [expr {$x0 + 0.1}] $pad_high
+        rect metal2 [expr {$x0 - 0.1}] [expr {$y - 0.15}] [expr {$x0 + 0.1}] $stub_top
         via via1 $x0 $y
         touch $target $x0
     }
@@ -475,6 +497,92 @@ rect metal3 [expr {$riser_x - 0.15}] [expr {$riser_y - 0.15}] [expr {$landing + 
 via via3 $landing $riser_y 0.6
 via via4 $landing $riser_y 0.6
 rect metal5 [expr {$landing - 0.3}] [expr {$riser_y - 0.3}] [expr {$landing + 0.3}] $ring_bottom
+
+# OTA first stage under the switch rows, in three rows hung from their rails: the input pair from
+# the tail, the load cascodes and the load mirrors from vss. Each row is p n n p (common-mode loads
+# at its ends), so that both sides share one centroid.
+proc row {rail names kinds gap} {
+    global middle
+    set widths {}
+    foreach kind $kinds {lappend widths [width_of $kind]}
+    set total [expr {[tcl::mathop::+ {*}$widths] + $gap * ([llength $kinds] - 1)}]
+    set cursor [expr {$middle - $total / 2.0}]
+    set ::row_left($rail) $cursor
+    set placed {}
+    foreach name $names kind $kinds width $widths {
+        lappend placed [hang $name $kind [expr {$cursor + $width / 2.0}] $rail]
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+    return $placed
+}
+
+set ota_pitch 1.8
+set pair_rail [expr {[line_y sum_n] - 3.0}]
+line tail metal3 [expr {$pair_rail + 1.4}] 0.5
+line tail_rail metal1 [expr {$pair_rail + 0.25}] 0.5
+set pair_height [expr {[lindex $switch(Minp) 1] / [lindex $switch(Minp) 3] / 2}]
+set pair_gates [expr {$pair_rail - $pair_height - 2.6}]
+line pair_inp metal1 $pair_gates 0.3 ota_inp
+line pair_inn metal1 [expr {$pair_gates - 0.7}] 0.3 ota_inn
+line first_outn metal4 [expr {$pair_gates - 2.4}] 1.2
+line first_outp metal4 [expr {$pair_gates - 2.4 - $ota_pitch}] 1.2
+
+set cascode_rail [expr {[line_y first_outp] - 2.0}]
+line cascode_vss metal1 [expr {$cascode_rail + 0.25}] 0.5
+set cascode_gates [expr {$cascode_rail - 7.5 - 2.6}]
+line cascode_bias metal1 $cascode_gates 0.3
+line load_mid_p metal4 [expr {$cascode_gates - 1.7}] 1.2
+line load_mid_n metal4 [expr {$cascode_gates - 1.7 - $ota_pitch}] 1.2
+
+set mirror_rail [expr {[line_y load_mid_n] - 2.0}]
+line mirror_vss metal1 [expr {$mirror_rail + 0.25}] 0.5
+set mirror_gates [expr {$mirror_rail - 5.0 - 2.6}]
+line load_bias metal1 $mirror_gates 0.3
+line first_cm metal1 [expr {$mirror_gates - 0.7}] 0.3
+line mirror_source metal4 [expr {$mirror_gates - 2.2}] 1.2
+
+set pair [row $pair_rail {Minp_0 Minn_0 Minn_1 Minp_1} {Minp Minp Minp Minp} $device_gap]
+foreach d $pair side {p n n p} {
+    strips $d 0 down first_out$side
+    strips $d 1 up tail
+    gate $d pair_in$side
+    touch tail_rail [dict get $d x]
+}
+set cascodes [row $cascode_rail {Mloadcascp_0 Mloadcascn_0 Mloadcascn_1 Mloadcascp_1} \
+    {Mloadcasc Mloadcasc Mloadcasc Mloadcasc} $device_gap]
+foreach d $cascodes side {p n n p} {
+    strips $d 0 up first_out$side
+    strips $d 1 down load_mid_$side
+    gate $d cascode_bias
+    touch cascode_vss [dict get $d x]
+}
+set mirrors [row $mirror_rail {Mloadcmp Mloadfixp_0 Mloadfixn_0 Mloadfixn_1 Mloadfixp_1 Mloadcmn} \
+    {Mloadcm Mloadfix Mloadfix Mloadfix Mloadfix Mloadcm} $device_gap]
+foreach d $mirrors side {p p n n p n} kind {cm fix fix fix fix cm} {
+    strips $d 0 up load_mid_$side
+    strips $d 1 down mirror_source
+    gate $d [expr {$kind eq "cm" ? "first_cm" : "load_bias"}]
+    touch mirror_vss [dict get $d x]
+}
+
+# The pair's guard rings are its bulk, tied to the sources. The vss rails of the rows join the
+# switch rows' vss rail through one Metal2 drop left of the OTA.
+set tail_x [expr {$row_left($pair_rail) - 1.0}]
+touch tail_rail $tail_x
+touch tail $tail_x
+via via1 $tail_x [line_y tail_rail]
+rect metal2 [expr {$tail_x - 0.15}] [line_y tail_rail] [expr {$tail_x + 0.15}] [line_y tail]
+via via2 $tail_x [line_y tail]
+set drop_x [expr {min($row_left($mirror_rail), $row_left($pair_rail)) - 2.5}]
+foreach name {vss_rail cascode_vss mirror_vss} {
+    touch $name $drop_x
+    via via1 $drop_x [line_y $name]
+}
+touch mirror_source $drop_x
+via via2 $drop_x [line_y mirror_source]
+via via3 $drop_x [line_y mirror_source]
+rect metal3 [expr {$drop_x - 0.15}] [expr {[line_y mirror_source] - 0.35}] [expr {$drop_x + 0.15}] [expr {[line_y mirror_source] + 0.15}]
+rect metal2 [expr {$drop_x - 0.15}] [line_y mirror_source] [expr {$drop_x + 0.15}] [line_y vss_rail]
 
 # Lines, with a pin at the left end of each
 dict for {name info} $lines {

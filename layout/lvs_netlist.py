@@ -2,8 +2,9 @@
 import sys
 
 # --part array keeps the capacitor arrays and their switches alone, named core with the ports of
-# mdac_array, for checking the layout before the OTA is drawn
-USAGE = "usage: lvs_netlist.py OUT CORE ARRAY OTA [--part array]"
+# mdac_array, for checking the layout before the OTA is drawn. --extra FILE adds the devices and
+# ports of FILE's one subcircuit, the part of the OTA drawn so far.
+USAGE = "usage: lvs_netlist.py OUT CORE ARRAY OTA [--part array [--extra FILE]]"
 
 
 def cards(path):
@@ -38,15 +39,25 @@ def subckt(path, name):
 
 
 def main(argv):
-    if len(argv) not in (5, 7):
+    if len(argv) not in (5, 7, 9):
         raise SystemExit(USAGE)
     out, core, array, ota = argv[1:5]
-    part = argv[6] if len(argv) == 7 and argv[5] == "--part" else None
-    if len(argv) == 7 and part != "array":
+    options = dict(zip(argv[5::2], argv[6::2]))
+    if set(options) - {"--part", "--extra"} or options.get("--part", "array") != "array":
         raise SystemExit(USAGE)
-    if part == "array":
+    if "--extra" in options and "--part" not in options:
+        raise SystemExit(USAGE)
+    if "--part" in options:
         body = subckt(array, "mdac_array")
         body[0] = body[0].replace(".subckt mdac_array", ".subckt core", 1)
+        if "--extra" in options:
+            path = options["--extra"]
+            names = [card.split()[1] for card in cards(path) if card.split()[0].lower() == ".subckt"]
+            if len(names) != 1:
+                raise SystemExit(f"{path} must hold exactly one subcircuit")
+            extra = subckt(path, names[0])
+            body[0] += " " + " ".join(extra[0].split()[2:])
+            body[-1:-1] = extra[1:-1]
     else:
         body = subckt(core, "core") + subckt(array, "mdac_array") + subckt(ota, "ota")
     with open(out, "w") as handle:

@@ -42,3 +42,16 @@ def test_missing_subcircuit_fails(tmp_path):
 def test_unknown_part_fails(tmp_path):
     with pytest.raises(SystemExit):
         run(tmp_path, "--part", "ota")
+
+
+def test_extra_part_adds_its_ports_and_devices(tmp_path):
+    lines = run(tmp_path, "--part", "array", "--extra", str(CASES / "ota_first_stage.spice"))
+    assert lines[0] == ".subckt core vdd vss top bottom ota_inp ota_inn"
+    assert lines[-1] == ".ends"
+    assert lines[-2].startswith("XMloadcmn ")
+    assert sum(line.startswith("XMinp ") for line in lines) == 1
+
+
+def test_extra_file_with_two_subcircuits_fails(tmp_path):
+    with pytest.raises(SystemExit, match="exactly one subcircuit"):
+        run(tmp_path, "--part", "array", "--extra", str(CASES / "lvs_cells.spice"))
