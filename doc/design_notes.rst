@@ -294,14 +294,33 @@ loop has two integrators, only the sign of its gain at the peak is checked now. 
 
 Drawing the core in Magic
 -------------------------
-``layout/core.tcl`` draws the capacitor arrays and their switches with the kit's generators and straight wires.
-The 60 units sit in six rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of channel a and
-the negative side the top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column
-of the array's centre. Each side's three feedback units share the centroid of its twelve sampling units to within
-0.13 of a column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so
-that both channels see the same bus lengths. The bottom plates drop in Metal4 to a Metal3 line for each net under the
-array, where the segment switches hang from the supply rails. The OTA is not drawn yet. Until it is, ``make lvs``
-compares the layout with ``mdac_array`` alone (``LVS_PART=array``). The failures met on the way follow.
+``layout/core.tcl`` draws the core with the kit's generators and straight wires. The 60 capacitor units sit in six
+rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of channel a and the negative side the
+top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column of the array's
+centre. Each side's three feedback units share the centroid of its twelve sampling units to within 0.13 of a
+column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so that both
+channels see the same bus lengths. The bottom plates drop in Metal4 to a Metal3 line for each net under the array,
+where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
+end and channel b's at the right, in the same order outwards.
+
+Under the switches are the OTA's input pair, load cascodes and load mirrors, each device split in two halves and
+placed p n n p, so that both sides share one centroid. They carry the second-cut sizes of the OTA. The rest of the
+OTA (tail, bias, second stage, compensation, CMFB and reset switches) is not drawn yet. Until it is, ``make lvs``
+compares the layout with ``mdac_array`` plus the drawn devices listed in ``tests/cases/ota_first_stage.spice``.
+
+The extraction of commit 22955c2 (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
+the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the 45 fF
+that the schematic estimates for the top-plate wiring.
+
+========================= ========= ========= ========= =========
+Net                       ap        an        bp        bn
+========================= ========= ========= ========= =========
+top plate (fF)            135.5     144.7     145.1     140.4
+feedback plate (fF)       117.5     124.3     117.0     118.2
+========================= ========= ========= ========= =========
+
+The summing nodes carry 47.4 fF (``sum_p``) and 42.1 fF (``sum_n``), and the arrays' output nodes 63.2 fF
+(``res_p``) and 62.3 fF (``res_n``). The failures met on the way follow.
 
 Devices were placed 0.18 um (NMOS) and 0.46 um (PMOS) off, and every drain riser missed its strip, which left the
 switches' terminals open in the extraction. Magic's ``getcell`` puts the lower-left corner of a generated cell's
@@ -326,3 +345,13 @@ With the terminals still open, the extraction that ``signoff run`` makes of the 
 before it was stopped, while a short on the feedback PMOS (drain, gate and source on one net) had merged large
 nets. A hierarchical extraction in Magic of the same GDS took seconds and showed the shorts. Once the wiring was
 right, ``signoff run signoff/core.toml --only drc,lvs`` took about 16 s.
+
+In the OTA rows, risers from one row and descents from the next land on the same Metal4 rail, and where they met
+within 0.2 um their cuts broke the via spacing (V3.b). Risers now land on the lower half of a 1.2 um rail and
+descents on the upper half. The rails were first ordered so that the n side's descents crossed the p side's rail
+where the p side's risers land; the rail of the side whose devices sit outside now lies above the other. At 0.5 um
+length and longer, the generator brings the drain and source strips down beside the lower gate contacts, 0.105 um
+above them, so the strap that joins those contacts runs along their lower edge, and the gate stub of a device with
+several fingers starts at the strap (M2.b). The Metal2 drops that tie the rows' rails together were first placed from
+the span of the rails, which ends at the device centres, and one ran through the first input device and shorted
+``ota_inp`` to vss. They are now placed from the rows' outer edges.

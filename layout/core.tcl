@@ -3,24 +3,24 @@
 
 # Sizes, each with the schematic device it draws (um)
 set unit_cap 9.2            ;# mdac_array CS1*, CS2*, CF*: cap_cmim w = l
-# MOS switches of mdac_array: total width, length and fingers. Each finger is drawn w/nf wide.
-set switch(MRP) {pmos 4.5 0.3 1}     ;# MRP*: segment bottom plate to vrefp
-set switch(MRN) {nmos 3.0 0.3 1}     ;# MRN*: segment bottom plate to vrefn
-set switch(MT) {nmos 3.0 0.13 1}     ;# MT*: top plate to vcmi, opens at the sampling instant
-set switch(MR) {nmos 1.5 0.13 1}     ;# MR*: feedback plate to vcmi
-set switch(MC) {nmos 16.0 0.13 1}    ;# MC*: top plate to the summing node, drawn as four in parallel
-set switch(MNF) {nmos 24.0 0.3 8}    ;# MNF*: feedback plate to the output, NMOS half
-set switch(MPF) {pmos 24.0 0.3 6}    ;# MPF*: feedback plate to the output, PMOS half
-set switch(MEQ) {nmos 3.0 0.13 1}    ;# MEQ: summing-node equaliser
+# MOS devices: type, total width, length and fingers; each finger is drawn w/nf wide. mdac_array first.
+set mos(MRP) {pmos 4.5 0.3 1}     ;# MRP*: segment bottom plate to vrefp
+set mos(MRN) {nmos 3.0 0.3 1}     ;# MRN*: segment bottom plate to vrefn
+set mos(MT) {nmos 3.0 0.13 1}     ;# MT*: top plate to vcmi, opens at the sampling instant
+set mos(MR) {nmos 1.5 0.13 1}     ;# MR*: feedback plate to vcmi
+set mos(MC) {nmos 16.0 0.13 1}    ;# MC*: top plate to the summing node, drawn as four in parallel
+set mos(MNF) {nmos 24.0 0.3 8}    ;# MNF*: feedback plate to the output, NMOS half
+set mos(MPF) {pmos 24.0 0.3 6}    ;# MPF*: feedback plate to the output, PMOS half
+set mos(MEQ) {nmos 3.0 0.13 1}    ;# MEQ: summing-node equaliser
 # At 0.13 um the generator's gate contacts of neighbouring fingers are closer than the Metal1
 # spacing, so a wide short-channel switch is drawn as single fingers in parallel.
 set parallel(MC) 4
 
-# OTA first stage (ota). Each device is split in two halves placed in common centroid.
-set switch(Minp) {pmos 150.0 0.3 15}        ;# Minp, Minn: input pair
-set switch(Mloadcasc) {nmos 75.0 0.5 5}     ;# Mloadcascp, Mloadcascn: load cascodes
-set switch(Mloadfix) {nmos 50.0 1.0 5}      ;# Mloadfixp, Mloadfixn: load mirrors
-set switch(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode loads
+# OTA first stage (ota, second cut). Each device is split in two halves placed in common centroid.
+set mos(Minp) {pmos 150.0 0.3 15}        ;# Minp, Minn: input pair
+set mos(Mloadcasc) {nmos 75.0 0.5 5}     ;# Mloadcascp, Mloadcascn: load cascodes
+set mos(Mloadfix) {nmos 50.0 1.0 5}      ;# Mloadfixp, Mloadfixn: load mirrors
+set mos(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode loads
 foreach kind {Minp Mloadcasc Mloadfix} {set parallel($kind) 2}
 
 # Array pitch and wiring (um)
@@ -273,13 +273,13 @@ set pmos_rail [expr {$crossbar_bottom - 4.8}]
 line vdd metal1 [expr {$pmos_rail + 0.25}] 0.5 vdd
 set tallest_pmos 0
 foreach kind {MRP MPF} {
-    set tallest_pmos [expr {max($tallest_pmos, [lindex $switch($kind) 1] / [lindex $switch($kind) 3])}]
+    set tallest_pmos [expr {max($tallest_pmos, [lindex $mos($kind) 1] / [lindex $mos($kind) 3])}]
 }
 set nmos_rail [expr {$pmos_rail - $tallest_pmos - 3.6}]
 line vss_rail metal1 [expr {$nmos_rail + 0.25}] 0.5
 set tallest_nmos 0
 foreach kind {MRN MT MR MC MNF MEQ} {
-        set tallest_nmos [expr {max($tallest_nmos, [lindex $switch($kind) 1] / [lindex $switch($kind) 3] / [copies $kind])}]
+        set tallest_nmos [expr {max($tallest_nmos, [lindex $mos($kind) 1] / [lindex $mos($kind) 3] / [copies $kind])}]
 }
 set gate_top [expr {$nmos_rail - $tallest_nmos - 1.6}]
 foreach name {a_connect a_reset a_feedback_p b_connect b_reset b_feedback_p} \
@@ -291,13 +291,13 @@ foreach name {vrefn vcmi res_p res_n sum_p sum_n} number {0 1 2 3 4 5} {
     line $name metal4 [expr {$rail_top - $number * 1.2}] [expr {$name eq "vrefn" ? 0.8 : 0.6}] $name
 }
 
-# MOS switches from the kit's generator with a guard ring, gate contacts below the channel only.
+# MOS devices from the kit's generator with a guard ring and gate contacts at both ends.
 # The generated cell is centred on its origin, and its drains and sources are Metal2 strips, even
 # strips first.
 set device_defs [dict create]
 proc device {name kind x y} {
-    global switch device_defs
-    lassign $switch($kind) type width length fingers
+    global mos device_defs
+    lassign $mos($kind) type width length fingers
     set finger [expr {$width / $fingers / [copies $kind]}]
     set key "$type $finger $length $fingers"
     if {![dict exists $device_defs $key]} {
@@ -323,15 +323,15 @@ proc device {name kind x y} {
     return [dict create x $x y $y finger $finger pitch $pitch fingers $fingers half_width $half_width]
 }
 proc width_of {kind} {
-    global switch
-    lassign $switch($kind) type width length fingers
+    global mos
+    lassign $mos($kind) type width length fingers
     return [expr {2 * ($fingers * ($length + 0.38) / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1))}]
 }
 
 # a device hung from a rail: its guard ring's top side lies under the rail
 proc hang {name kind x rail} {
-    global switch
-    lassign $switch($kind) type width length fingers
+    global mos
+    lassign $mos($kind) type width length fingers
     return [device $name $kind $x [expr {$rail - $width / $fingers / [copies $kind] / 2.0 - 0.51}]]
 }
 
@@ -520,7 +520,7 @@ set ota_pitch 1.8
 set pair_rail [expr {[line_y sum_n] - 3.0}]
 line tail metal3 [expr {$pair_rail + 1.4}] 0.5
 line tail_rail metal1 [expr {$pair_rail + 0.25}] 0.5
-set pair_height [expr {[lindex $switch(Minp) 1] / [lindex $switch(Minp) 3] / 2}]
+set pair_height [expr {[lindex $mos(Minp) 1] / [lindex $mos(Minp) 3] / 2}]
 set pair_gates [expr {$pair_rail - $pair_height - 2.6}]
 line pair_inp metal1 $pair_gates 0.3 ota_inp
 line pair_inn metal1 [expr {$pair_gates - 0.7}] 0.3 ota_inn
