@@ -69,7 +69,7 @@ ci: netlists test
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml
 LVS_PART ?= array
-LVS_EXTRA ?= tests/cases/ota_first_stage.spice
+LVS_EXTRA ?= tests/cases/ota_drawn.spice
 
 layout: build/layout/core.gds
 

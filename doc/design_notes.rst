@@ -306,7 +306,7 @@ end and channel b's at the right, in the same order outwards.
 Under the switches are the OTA's input pair, load cascodes and load mirrors, each device split in two halves and
 placed p n n p, so that both sides share one centroid. They carry the second-cut sizes of the OTA. The rest of the
 OTA (tail, bias, second stage, compensation, CMFB and reset switches) is not drawn yet. Until it is, ``make lvs``
-compares the layout with ``mdac_array`` plus the drawn devices listed in ``tests/cases/ota_first_stage.spice``.
+compares the layout with ``mdac_array`` plus the drawn devices listed in ``tests/cases/ota_drawn.spice``.
 
 The extraction of commit 22955c2 (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
 the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the 45 fF

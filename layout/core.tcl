@@ -21,7 +21,16 @@ set mos(Minp) {pmos 150.0 0.3 15}        ;# Minp, Minn: input pair
 set mos(Mloadcasc) {nmos 75.0 0.5 5}     ;# Mloadcascp, Mloadcascn: load cascodes
 set mos(Mloadfix) {nmos 50.0 1.0 5}      ;# Mloadfixp, Mloadfixn: load mirrors
 set mos(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode loads
-foreach kind {Minp Mloadcasc Mloadfix} {set parallel($kind) 2}
+# Second stage and tail (ota, second cut), halves again, the p side left and the n side right
+set mos(Mtail) {pmos 150.0 1.0 10}          ;# Mtail
+set mos(Msource) {pmos 280.0 3.0 8}         ;# Msourcep, Msourcen: output current sources
+set mos(Mcontrol) {pmos 32.0 0.6 8}         ;# Mcontrolp, Mcontroln: CMFB control of the sources
+set mos(Mdrivecasc) {nmos 160.0 0.5 8}      ;# Mdrivecascp, Mdrivecascn: output cascodes
+set mos(Mdrive) {nmos 64.0 0.3 4}           ;# Mdrivep, Mdriven: second-stage drivers
+foreach kind {Minp Mloadcasc Mloadfix Mtail Msource Mdrivecasc Mdrive} {set parallel($kind) 2}
+# At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
+# (M1.e), so the output sources get no ring and a tap of their own above the channel.
+set no_ring(Msource) 1
 
 # Array pitch and wiring (um)
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
@@ -296,24 +305,43 @@ foreach name {vrefn vcmi res_p res_n sum_p sum_n} number {0 1 2 3 4 5} {
 # strips first.
 set device_defs [dict create]
 proc device {name kind x y} {
-    global mos device_defs
+    global mos device_defs no_ring
     lassign $mos($kind) type width length fingers
     set finger [expr {$width / $fingers / [copies $kind]}]
-    set key "$type $finger $length $fingers"
+    set ring [expr {![info exists no_ring($kind)]}]
+    set key "$type $finger $length $fingers $ring"
     if {![dict exists $device_defs $key]} {
         box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard 1
+        magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard $ring
         dict set device_defs $key [instance list celldef probe_$kind]
         select cell probe_$kind
         delete
     }
     set pitch [expr {$length + 0.38}]
-    set half_width [expr {$fingers * $pitch / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1)}]
-    set half_height [expr {$finger / 2.0 + ($type eq "pmos" ? 1.05 : 0.77)}]
-    # getcell puts the lower-left corner of the cell's boundary layer at the box, and that boundary
-    # lies inside the guard ring's implant (and the n-well of a PMOS)
-    set inset [expr {$type eq "pmos" ? 0.46 : 0.18}]
+    if {$ring} {
+        set half_width [expr {$fingers * $pitch / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1)}]
+        set half_height [expr {$finger / 2.0 + ($type eq "pmos" ? 1.05 : 0.77)}]
+        # getcell puts the lower-left corner of the cell's boundary layer at the box, and that
+        # boundary lies inside the guard ring's implant (and the n-well of a PMOS)
+        set inset [expr {$type eq "pmos" ? 0.46 : 0.18}]
+    } else {
+        set half_width [expr {$fingers * $pitch / 2.0 + 0.46}]
+        set half_height [expr {$finger / 2.0 + 0.37}]
+        set inset 0
+    }
     place [dict get $device_defs $key] $name [expr {$x - $half_width + $inset}] [expr {$y - $half_height + $inset}]
+
+    # a PMOS without a ring gets an n-well tap along its top, under the rail it hangs from. The kit's
+    # ntap type is the isolated tap over a buried layer, so this is the plain n-well contact (nsc).
+    if {!$ring} {
+        set tap [expr {$y + $finger / 2.0 + 0.625}]
+        set left [expr {$x - $half_width}]
+        set right [expr {$x + $half_width}]
+        rect nwell $left [expr {$y + $finger / 2.0}] $right [expr {$tap + 0.9}]
+        rect nsd [expr {$left + 0.35}] [expr {$tap - 0.05}] [expr {$right - 0.35}] [expr {$tap + 0.55}]
+        rect nsc [expr {$left + 0.45}] [expr {$tap + 0.05}] [expr {$right - 0.45}] [expr {$tap + 0.45}]
+        rect metal1 [expr {$left + 0.35}] $tap [expr {$right - 0.35}] [expr {$tap + 0.5}]
+    }
 
     # each upper gate contact is a Metal2 island below the minimum area, so it grows upwards
     for {set k 0} {$k < $fingers} {incr k} {
@@ -323,16 +351,18 @@ proc device {name kind x y} {
     return [dict create x $x y $y finger $finger pitch $pitch fingers $fingers half_width $half_width]
 }
 proc width_of {kind} {
-    global mos
+    global mos no_ring
     lassign $mos($kind) type width length fingers
+    if {[info exists no_ring($kind)]} {return [expr {$fingers * ($length + 0.38) + 0.92}]}
     return [expr {2 * ($fingers * ($length + 0.38) / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1))}]
 }
 
 # a device hung from a rail: its guard ring's top side lies under the rail
 proc hang {name kind x rail} {
-    global mos
+    global mos no_ring
     lassign $mos($kind) type width length fingers
-    return [device $name $kind $x [expr {$rail - $width / $fingers / [copies $kind] / 2.0 - 0.51}]]
+    set drop [expr {[info exists no_ring($kind)] ? 0.625 : 0.51}]
+    return [device $name $kind $x [expr {$rail - $width / $fingers / [copies $kind] / 2.0 - $drop}]]
 }
 
 # strips: even or odd; up to a line, hopping the top gate contacts in Metal3 and going on in
@@ -448,6 +478,7 @@ foreach channel {a b} sign {-1 1} connect {f2 f1} {
             set x [expr {$cursor + $sign * ($device_gap + $width / 2.0)}]
             set cursor [expr {$cursor + $sign * ($device_gap + $width)}]
             if {$kind eq "MPF"} {
+                set feedback_x($name) $x
                 set d [hang $name $kind $x $pmos_rail]
                 touch vdd $x
             } else {
@@ -583,6 +614,94 @@ via via2 $drop_x [line_y mirror_source]
 via via3 $drop_x [line_y mirror_source]
 rect metal3 [expr {$drop_x - 0.15}] [expr {[line_y mirror_source] - 0.35}] [expr {$drop_x + 0.15}] [expr {[line_y mirror_source] + 0.15}]
 rect metal2 [expr {$drop_x - 0.15}] [line_y mirror_source] [expr {$drop_x + 0.15}] [line_y vss_rail]
+
+# Second stage and tail under the first stage: output sources, control devices and tail hung from
+# vdd, output cascodes and drivers from vss
+set source_rail [expr {[line_y mirror_source] - 3.0}]
+line source_vdd metal3 [expr {$source_rail + 1.4}] 0.5
+line source_vdd_rail metal1 [expr {$source_rail + 0.25}] 0.5
+set source_gates [expr {$source_rail - [lindex $mos(Msource) 1] / [lindex $mos(Msource) 3] / 2 - 2.6}]
+line iota metal1 $source_gates 0.3 iota
+line cm_control metal1 [expr {$source_gates - 0.7}] 0.3
+line tail_bus metal4 [expr {$source_gates - 2.4}] 1.2
+line outn metal4 [expr {$source_gates - 2.4 - $ota_pitch}] 1.2 ota_outn
+line outp metal4 [expr {$source_gates - 2.4 - 2 * $ota_pitch}] 1.2 ota_outp
+
+set drive_cascode_rail [expr {[line_y outp] - 2.0}]
+line drive_cascode_vss metal1 [expr {$drive_cascode_rail + 0.25}] 0.5
+set drive_cascode_gates [expr {$drive_cascode_rail - [lindex $mos(Mdrivecasc) 1] / [lindex $mos(Mdrivecasc) 3] / 2 - 2.6}]
+line drive_cascode_bias metal1 $drive_cascode_gates 0.3
+line drive_mid_p metal4 [expr {$drive_cascode_gates - 1.7}] 1.2
+line drive_mid_n metal4 [expr {$drive_cascode_gates - 1.7 - $ota_pitch}] 1.2
+
+set drive_rail [expr {[line_y drive_mid_n] - 2.0}]
+line drive_vss metal1 [expr {$drive_rail + 0.25}] 0.5
+set drive_gates [expr {$drive_rail - [lindex $mos(Mdrive) 1] / [lindex $mos(Mdrive) 3] / 2 - 2.6}]
+line drive_gate_p metal1 $drive_gates 0.3
+line drive_gate_n metal1 [expr {$drive_gates - 0.7}] 0.3
+line drive_source metal4 [expr {$drive_gates - 2.2}] 1.2
+
+set sources [row $source_rail \
+    {Msourcep_0 Msourcep_1 Mcontrolp Mtail_0 Mtail_1 Mcontroln Msourcen_1 Msourcen_0} \
+    {Msource Msource Mcontrol Mtail Mtail Mcontrol Msource Msource} $device_gap]
+foreach d $sources kind {Msource Msource Mcontrol Mtail Mtail Mcontrol Msource Msource} side {p p p - - n n n} {
+    if {$kind eq "Mtail"} {strips $d 0 down tail_bus} else {strips $d 0 down out$side}
+    strips $d 1 up source_vdd
+    gate $d [expr {$kind eq "Mcontrol" ? "cm_control" : "iota"}]
+    touch source_vdd_rail [dict get $d x]
+}
+set drive_cascodes [row $drive_cascode_rail {Mdrivecascp_0 Mdrivecascp_1 Mdrivecascn_1 Mdrivecascn_0} \
+    {Mdrivecasc Mdrivecasc Mdrivecasc Mdrivecasc} $device_gap]
+foreach d $drive_cascodes side {p p n n} {
+    strips $d 0 up out$side
+    strips $d 1 down drive_mid_$side
+    gate $d drive_cascode_bias
+    touch drive_cascode_vss [dict get $d x]
+}
+set drives [row $drive_rail {Mdrivep_0 Mdrivep_1 Mdriven_1 Mdriven_0} {Mdrive Mdrive Mdrive Mdrive} $device_gap]
+foreach d $drives side {p p n n} {
+    strips $d 0 up drive_mid_$side
+    strips $d 1 down drive_source
+    gate $d drive_gate_$side
+    touch drive_vss [dict get $d x]
+}
+
+# Nets shared between the OTA's blocks meet on Metal2 lanes left of every row
+proc join {x names} {
+    set ys {}
+    foreach name $names {
+        set y [line_y $name]
+        lappend ys $y
+        touch $name $x
+        switch [dict get $::lines $name layer] {
+            metal1 {via via1 $x $y}
+            metal3 {via via2 $x $y}
+            metal4 {
+                via via2 $x $y
+                via via3 $x $y
+                rect metal3 [expr {$x - 0.15}] [expr {$y - 0.35}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+            }
+        }
+    }
+    set low [tcl::mathfunc::min {*}$ys]
+    set high [tcl::mathfunc::max {*}$ys]
+    rect metal2 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
+}
+set lane [expr {$row_left($source_rail) - 3.0}]
+foreach names {
+    {mirror_vss drive_cascode_vss drive_vss drive_source}
+    {cascode_bias drive_cascode_bias}
+    {first_outp drive_gate_p}
+    {first_outn drive_gate_n}
+    {tail tail_bus}
+} {
+    join $lane $names
+    set lane [expr {$lane - 1.0}]
+}
+
+# vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
+# where no NMOS sits under them
+join [expr {($feedback_x(MPFAP) + $feedback_x(MPFAN)) / 2.0}] {vdd source_vdd source_vdd_rail}
 
 # Lines, with a pin at the left end of each
 dict for {name info} $lines {

@@ -1,0 +1,20 @@
+* OTA devices drawn in the core so far, net names as in the core; sizes of the second-cut OTA
+.subckt ota_drawn ota_inp ota_inn ota_outp ota_outn iota
+XMinp first_outp ota_inp tail tail sg13_lv_pmos w=150u l=0.3u ng=30 m=1
+XMinn first_outn ota_inn tail tail sg13_lv_pmos w=150u l=0.3u ng=30 m=1
+XMloadcascp first_outp cascode_bias load_mid_p vss sg13_lv_nmos w=75u l=0.5u ng=15 m=1
+XMloadcascn first_outn cascode_bias load_mid_n vss sg13_lv_nmos w=75u l=0.5u ng=15 m=1
+XMloadfixp load_mid_p load_bias vss vss sg13_lv_nmos w=50u l=1.0u ng=10 m=1
+XMloadfixn load_mid_n load_bias vss vss sg13_lv_nmos w=50u l=1.0u ng=10 m=1
+XMloadcmp load_mid_p first_cm vss vss sg13_lv_nmos w=10u l=0.3u ng=2 m=1
+XMloadcmn load_mid_n first_cm vss vss sg13_lv_nmos w=10u l=0.3u ng=2 m=1
+XMtail tail iota vdd vdd sg13_lv_pmos w=150u l=1.0u ng=30 m=1
+XMsourcep ota_outp iota vdd vdd sg13_lv_pmos w=280u l=3.0u ng=56 m=1
+XMsourcen ota_outn iota vdd vdd sg13_lv_pmos w=280u l=3.0u ng=56 m=1
+XMcontrolp ota_outp cm_control vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 m=1
+XMcontroln ota_outn cm_control vdd vdd sg13_lv_pmos w=32u l=0.6u ng=16 m=1
+XMdrivecascp ota_outp cascode_bias drive_mid_p vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1
+XMdrivecascn ota_outn cascode_bias drive_mid_n vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1
+XMdrivep drive_mid_p first_outp vss vss sg13_lv_nmos w=64u l=0.3u ng=16 m=1
+XMdriven drive_mid_n first_outn vss vss sg13_lv_nmos w=64u l=0.3u ng=16 m=1
+.ends

@@ -1,11 +1,0 @@
-* OTA first stage as drawn in the core so far, net names as in the core; sizes of the second-cut OTA
-.subckt ota_first_stage ota_inp ota_inn
-XMinp first_outp ota_inp tail tail sg13_lv_pmos w=150u l=0.3u ng=30 m=1
-XMinn first_outn ota_inn tail tail sg13_lv_pmos w=150u l=0.3u ng=30 m=1
-XMloadcascp first_outp cascode_bias load_mid_p vss sg13_lv_nmos w=75u l=0.5u ng=15 m=1
-XMloadcascn first_outn cascode_bias load_mid_n vss sg13_lv_nmos w=75u l=0.5u ng=15 m=1
-XMloadfixp load_mid_p load_bias vss vss sg13_lv_nmos w=50u l=1.0u ng=10 m=1
-XMloadfixn load_mid_n load_bias vss vss sg13_lv_nmos w=50u l=1.0u ng=10 m=1
-XMloadcmp load_mid_p first_cm vss vss sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-XMloadcmn load_mid_n first_cm vss vss sg13_lv_nmos w=10u l=0.3u ng=2 m=1
-.ends
