@@ -63,7 +63,8 @@ ci: netlists test
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
 
-# The core is drawn by one Magic script. Until the OTA is drawn, LVS compares the arrays and their
+# The core is drawn by one Magic script. Magic leaves EXTBlock out of the rppd resistors it writes, so
+# extblock.py adds it to the GDS. Until the OTA is drawn, LVS compares the arrays and their
 # switches (LVS_PART=array) with the part of the OTA drawn so far (LVS_EXTRA); LVS_PART= compares the
 # whole core.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -73,11 +74,12 @@ LVS_EXTRA ?= tests/cases/ota_drawn.spice
 
 layout: build/layout/core.gds
 
-build/layout/core.gds: layout/core.tcl
+build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
 
 build/netlist/core_lvs.spice: build/netlist/core.spice build/netlist/mdac_array.spice build/netlist/ota.spice \
 		layout/lvs_netlist.py $(LVS_EXTRA)

@@ -28,6 +28,8 @@ set mos(Mcontrol) {pmos 32.0 0.6 8}         ;# Mcontrolp, Mcontroln: CMFB contro
 set mos(Mdrivecasc) {nmos 160.0 0.5 8}      ;# Mdrivecascp, Mdrivecascn: output cascodes
 set mos(Mdrive) {nmos 64.0 0.3 4}           ;# Mdrivep, Mdriven: second-stage drivers
 foreach kind {Minp Mloadcasc Mloadfix Mtail Msource Mdrivecasc Mdrive} {set parallel($kind) 2}
+set zero_resistor {1.5 2.5}                 ;# Rzerop, Rzeron: rppd w, l
+set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = l
 # At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
 # (M1.e), so the output sources get no ring and a tap of their own above the channel.
 set no_ring(Msource) 1
@@ -687,17 +689,70 @@ proc join {x names} {
     set high [tcl::mathfunc::max {*}$ys]
     rect metal2 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
 }
+# Miller compensation beside the second stage: the zero resistor hangs from the output cascodes'
+# vss rail, and its far end climbs to the capacitor's top plate, whose bottom plate sits on the
+# output rail
+proc miller {side x_resistor x_cap} {
+    global zero_resistor miller_cap
+    lassign $zero_resistor width length
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd Rzero$side w $width l $length bar 0
+    set resistor_def [instance list celldef Rzero$side]
+    select cell Rzero$side
+    delete
+    set rail [line_y drive_cascode_vss]
+    set y [expr {$rail - $length / 2.0 - 0.91}]
+    set half_width [expr {$width / 2.0 + 0.74}]
+    set half_height [expr {$length / 2.0 + 1.17}]
+    place $resistor_def Rzero$side [expr {$x_resistor - $half_width + 0.18}] [expr {$y - $half_height + 0.18}]
+    touch drive_cascode_vss $x_resistor
+
+    # near end to the first stage's output, on a Metal3 line to its lane
+    set near [expr {$y + $length / 2.0 + 0.24}]
+    line zero_in_$side metal3 $near 0.3
+    via via2 $x_resistor $near
+    touch zero_in_$side $x_resistor
+
+    # far end up to TopMetal1 and across to the capacitor's top plate
+    set far [expr {$y - $length / 2.0 - 0.24}]
+    via via2 $x_resistor $far
+    via via3 $x_resistor $far 0.5
+    via via4 $x_resistor $far 0.5
+    rect metal5 [expr {$x_resistor - 0.5}] [expr {$far - 0.5}] [expr {$x_resistor + 0.5}] [expr {$far + 0.5}]
+    via via5 $x_resistor $far 1.4
+    rect metal6 [expr {min($x_resistor - 0.9, $x_cap)}] [expr {$far - 0.9}] [expr {max($x_resistor + 0.9, $x_cap)}] [expr {$far + 0.9}]
+
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim Cmiller$side w $miller_cap l $miller_cap
+    set cap_def [instance list celldef Cmiller$side]
+    select cell Cmiller$side
+    delete
+    set half [expr {$miller_cap / 2.0 + 0.6}]
+    set y_cap [expr {[line_y out$side] + 4.0 - $half}]
+    place $cap_def Cmiller$side [expr {$x_cap - $half}] [expr {$y_cap - $half}]
+    for {set x [expr {$x_cap - $half + 0.8}]} {$x < $x_cap + $half - 0.8} {set x [expr {$x + 0.8}]} {
+        via via4 $x [line_y out$side]
+        touch out$side $x
+    }
+}
+
+set resistor_p [expr {$row_left($source_rail) - 10.0}]
+miller p $resistor_p [expr {$resistor_p - 4.0 - $miller_cap / 2.0 - 0.6}]
+set source_right [expr {2 * $middle - $row_left($source_rail)}]
+set resistor_n [expr {$source_right + 6.0}]
+miller n $resistor_n [expr {$resistor_n + 4.0 + $miller_cap / 2.0 + 0.6}]
+
 set lane [expr {$row_left($source_rail) - 3.0}]
 foreach names {
     {mirror_vss drive_cascode_vss drive_vss drive_source}
     {cascode_bias drive_cascode_bias}
-    {first_outp drive_gate_p}
-    {first_outn drive_gate_n}
+    {first_outp drive_gate_p zero_in_p}
     {tail tail_bus}
 } {
     join $lane $names
     set lane [expr {$lane - 1.0}]
 }
+join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n}
 
 # vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
 # where no NMOS sits under them

@@ -17,4 +17,8 @@ XMdrivecascp ota_outp cascode_bias drive_mid_p vss sg13_lv_nmos w=160u l=0.5u ng
 XMdrivecascn ota_outn cascode_bias drive_mid_n vss sg13_lv_nmos w=160u l=0.5u ng=32 m=1
 XMdrivep drive_mid_p first_outp vss vss sg13_lv_nmos w=64u l=0.3u ng=16 m=1
 XMdriven drive_mid_n first_outn vss vss sg13_lv_nmos w=64u l=0.3u ng=16 m=1
+XRzerop first_outp miller_p vss rppd w=1.5e-6 l=2.5e-6 m=1 b=0
+XRzeron first_outn miller_n vss rppd w=1.5e-6 l=2.5e-6 m=1 b=0
+XCmillerp miller_p ota_outp cap_cmim w=23.6e-6 l=23.6e-6 m=1
+XCmillern miller_n ota_outn cap_cmim w=23.6e-6 l=23.6e-6 m=1
 .ends
