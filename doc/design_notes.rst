@@ -303,24 +303,50 @@ channels see the same bus lengths. The bottom plates drop in Metal4 to a Metal3 
 where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
 end and channel b's at the right, in the same order outwards.
 
-Under the switches are the OTA's input pair, load cascodes and load mirrors, each device split in two halves and
-placed p n n p, so that both sides share one centroid. They carry the second-cut sizes of the OTA. The rest of the
-OTA (tail, bias, second stage, compensation, CMFB and reset switches) is not drawn yet. Until it is, ``make lvs``
-compares the layout with ``mdac_array`` plus the drawn devices listed in ``tests/cases/ota_drawn.spice``.
+Under the switches are the OTA's devices at the second-cut sizes. The input pair, the load cascodes and the load
+mirrors are each split in two halves and placed p n n p, so that both sides share one centroid. Below them, the
+tail, the output current sources and their CMFB control devices hang from vdd, and the output cascodes and drivers
+from vss, the p side on the left and the n side on the right. Each half of the second stage has its zero resistor
+and Miller capacitor beside it, with the capacitor's bottom plate on the output rail. Nets that two blocks share
+meet on Metal2 lanes beside the rows. Not drawn yet are the bias network, the first stage's common-mode sense
+(``Rfirst*``, ``Cfirst*``), the CMFB reference replica, the two reset switches and the switched-capacitor CMFB.
+Until they are, ``make lvs`` compares the layout with ``mdac_array`` plus the drawn OTA devices listed in
+``tests/cases/ota_drawn.spice``, and the OTA's internal bias nets are unconnected gates in both.
 
-The extraction of commit 22955c2 (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
+The extraction of commit 683841c (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
 the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the 45 fF
-that the schematic estimates for the top-plate wiring.
+that the schematic estimates for the top-plate wiring, and channels a and b differ by up to 9.6 fF on the p side,
+which is not traced yet.
 
 ========================= ========= ========= ========= =========
 Net                       ap        an        bp        bn
 ========================= ========= ========= ========= =========
 top plate (fF)            135.5     144.7     145.1     140.4
-feedback plate (fF)       117.5     124.3     117.0     118.2
+feedback plate (fF)       117.6     124.3     117.0     118.2
 ========================= ========= ========= ========= =========
 
-The summing nodes carry 47.4 fF (``sum_p``) and 42.1 fF (``sum_n``), and the arrays' output nodes 63.2 fF
-(``res_p``) and 62.3 fF (``res_n``). The failures met on the way follow.
+========================= ========= =========
+Net                       p         n
+========================= ========= =========
+summing node (fF)         47.4      42.6
+array output (fF)         63.3      62.4
+OTA input (fF)            27.4      24.9
+first-stage output (fF)   88.4      82.7
+OTA output (fF)           98.3      96.6
+========================= ========= =========
+
+Channel a's and channel b's top-plate buses share the channels between rows, so the extraction also shows
+coupling between the two channels' top plates: 34.7 fF between ``top_ap`` and ``top_bp``, 34.2 fF between
+``top_an`` and ``top_bn``, but 22.0 fF between ``top_an`` and ``top_bp`` against 11.0 fF between ``top_ap`` and
+``top_bn``. A channel's top plate floats from its sampling instant to the end of its amplify phase, while the
+other channel's top plate moves from its summing-node level to VCMI. The residue-dependent part of that move is
+about the residue over the OTA's gain (0.12 mV), which through 35 fF into about 1.9 pF is a few microvolts. The
+common-mode step of about 50 mV between the sampling and amplify levels of VCMI meets the unequal cross terms
+(11 fF of difference) and gives an offset of about 0.3 mV on the summing nodes, the same in every cycle. These are
+hand estimates, not a simulation. A Metal5-tied vss line between the two buses of each channel would remove the
+coupling, at 3.5 um more row pitch.
+
+The failures met on the way follow.
 
 Devices were placed 0.18 um (NMOS) and 0.46 um (PMOS) off, and every drain riser missed its strip, which left the
 switches' terminals open in the extraction. Magic's ``getcell`` puts the lower-left corner of a generated cell's
@@ -355,3 +381,14 @@ above them, so the strap that joins those contacts runs along their lower edge, 
 several fingers starts at the strap (M2.b). The Metal2 drops that tie the rows' rails together were first placed from
 the span of the rails, which ends at the device centres, and one ran through the first input device and shorted
 ``ota_inp`` to vss. They are now placed from the rows' outer edges.
+
+At 3 um length the generator's gate contacts run 0.185 um from the guard ring over more than 1 um, under the
+0.22 um that M1.e asks for there, and no option of the generator moves them. The output sources are therefore
+drawn without a ring, with an n-well tap of their own along the top. The kit's Magic type ``ntap`` is the isolated
+tap over a buried layer, and the first try with it gave nBuLay (NBL.b) and contacts without enough Activ around
+them (Cnt.c). The tap is now the plain n-well contact (``nsd``, ``nsc``).
+
+The zero resistors came out of LVS as no device, because Magic writes rppd without EXTBlock (111/0).
+``layout/extblock.py`` adds EXTBlock over each rppd body after Magic has written the GDS, as part of ``make
+layout``. The TopMetal1 bar from a zero resistor to its Miller capacitor first ended at the centre of the TopVia1
+landing and left a notch under the 1.64 um width (TM1.a). It now covers the landing.
