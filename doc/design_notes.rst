@@ -341,10 +341,13 @@ coupling between the two channels' top plates: 34.7 fF between ``top_ap`` and ``
 ``top_bn``. A channel's top plate floats from its sampling instant to the end of its amplify phase, while the
 other channel's top plate moves from its summing-node level to VCMI. The residue-dependent part of that move is
 about the residue over the OTA's gain (0.12 mV), which through 35 fF into about 1.9 pF is a few microvolts. The
-common-mode step of about 50 mV between the sampling and amplify levels of VCMI meets the unequal cross terms
-(11 fF of difference) and gives an offset of about 0.3 mV on the summing nodes, the same in every cycle. These are
-hand estimates, not a simulation. A Metal5-tied vss line between the two buses of each channel would remove the
-coupling, at 3.5 um more row pitch.
+common-mode step of about 50 mV between the amplify and sampling levels of the top plates meets the unequal cross
+terms. Channel b's p side gathers 56.7 fF from channel a and its n side 45.2 fF, so about 0.6 fC of differential
+charge lands on channel b, which is 1.5 mV at the residue over Cf (0.38 pF) or 0.4 mV input-referred. Channel a
+gathers the same with the opposite sign, so the two channels' offsets differ by about 0.8 mV input-referred, the
+same in every cycle, which the ramp and convert benches do not remove. These are hand estimates from the
+extracted capacitances, not a simulation. A vss line tied to the Metal5 ring between the two buses of each channel
+would remove the coupling, at 3.5 um more row pitch.
 
 The failures met on the way follow.
 
