@@ -38,6 +38,7 @@ set no_ring(Msource) 1
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
 set bus_width 1.8           ;# TopMetal1 top-plate buses
 set bus_space 1.7           ;# TopMetal1 spacing, rule 1.64
+set shield_width 1.7        ;# TopMetal1 vss line between the two channels' buses
 set stub_width 2.0          ;# top plate to its bus
 set line_width 0.3          ;# Metal4 and Metal3 bottom-plate lines
 set line_pitch 0.6
@@ -101,7 +102,7 @@ set top_half [expr {$unit_cap / 2.0 - 0.2}]     ;# TopMetal1 over the top plate
 
 set rows [llength $floorplan]
 set columns [llength [lindex $floorplan 0]]
-set channel [expr {3 * $bus_space + 2 * $bus_width}]
+set channel [expr {4 * $bus_space + 2 * $bus_width + $shield_width}]
 set pitch_x [expr {2 * $plate_half + $column_gap}]
 set pitch_y [expr {2 * $top_half + $channel}]
 
@@ -218,6 +219,19 @@ for {set r 0} {$r < $rows} {incr r} {
         set end_b [expr {$trunk_b_top + $trunk_width}]
     }
     rect metal6 [expr {[centre_x 0] - $stub_width / 2.0}] $bus_b_low $end_b $bus_b_high
+}
+
+# A vss line down the middle of every channel keeps the two channels' top plates apart. It lands on
+# the dummy ring's Metal5 at both ends.
+for {set r 0} {$r <= $rows} {incr r} {
+    set low [expr {[centre_y $r] + $top_half + 2 * $bus_space + $bus_width}]
+    set high [expr {$low + $shield_width}]
+    set middle_y [expr {($low + $high) / 2.0}]
+    rect metal6 [expr {[centre_x -1] - 1.0}] $low [expr {[centre_x $columns] + 1.0}] $high
+    foreach c [list -1 $columns] {
+        set x [centre_x $c]
+        rect via5 [expr {$x - 0.7}] [expr {$middle_y - 0.7}] [expr {$x + 0.7}] [expr {$middle_y + 0.7}]
+    }
 }
 
 rect metal5 $trunk_a_metal5 $trunk_low [expr {$trunk_a_metal5 + $trunk_width}] $trunk_high
