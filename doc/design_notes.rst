@@ -299,7 +299,7 @@ rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of c
 top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column of the array's
 centre. Each side's three feedback units share the centroid of its twelve sampling units to within 0.13 of a
 column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so that both
-channels see the same bus lengths. The bottom plates drop in Metal4 to a Metal3 line for each net under the array,
+channels see the same bus lengths, and a vss line runs between the two buses of each channel. The bottom plates drop in Metal4 to a Metal3 line for each net under the array,
 where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
 end and channel b's at the right, in the same order outwards.
 
@@ -313,16 +313,15 @@ meet on Metal2 lanes beside the rows. Not drawn yet are the bias network, the fi
 Until they are, ``make lvs`` compares the layout with ``mdac_array`` plus the drawn OTA devices listed in
 ``tests/cases/ota_drawn.spice``, and the OTA's internal bias nets are unconnected gates in both.
 
-The extraction of commit 683841c (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
+The extraction of commit 02ea379 (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
 the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the 45 fF
-that the schematic estimates for the top-plate wiring, and channels a and b differ by up to 9.6 fF on the p side,
-which is not traced yet.
+that the schematic estimates for the top-plate wiring.
 
 ========================= ========= ========= ========= =========
 Net                       ap        an        bp        bn
 ========================= ========= ========= ========= =========
-top plate (fF)            135.5     144.7     145.1     140.4
-feedback plate (fF)       117.6     124.3     117.0     118.2
+top plate (fF)            144.7     148.2     148.0     149.6
+feedback plate (fF)       126.9     135.1     126.3     128.9
 ========================= ========= ========= ========= =========
 
 ========================= ========= =========
@@ -335,19 +334,13 @@ first-stage output (fF)   88.4      82.7
 OTA output (fF)           98.3      96.6
 ========================= ========= =========
 
-Channel a's and channel b's top-plate buses share the channels between rows, so the extraction also shows
-coupling between the two channels' top plates: 34.7 fF between ``top_ap`` and ``top_bp``, 34.2 fF between
-``top_an`` and ``top_bn``, but 22.0 fF between ``top_an`` and ``top_bp`` against 11.0 fF between ``top_ap`` and
-``top_bn``. A channel's top plate floats from its sampling instant to the end of its amplify phase, while the
-other channel's top plate moves from its summing-node level to VCMI. The residue-dependent part of that move is
-about the residue over the OTA's gain (0.12 mV), which through 35 fF into about 1.9 pF is a few microvolts. The
-common-mode step of about 50 mV between the amplify and sampling levels of the top plates meets the unequal cross
-terms. Channel b's p side gathers 56.7 fF from channel a and its n side 45.2 fF, so about 0.6 fC of differential
-charge lands on channel b, which is 1.5 mV at the residue over Cf (0.38 pF) or 0.4 mV input-referred. Channel a
-gathers the same with the opposite sign, so the two channels' offsets differ by about 0.8 mV input-referred, the
-same in every cycle, which the ramp and convert benches do not remove. These are hand estimates from the
-extracted capacitances, not a simulation. A vss line tied to the Metal5 ring between the two buses of each channel
-would remove the coupling, at 3.5 um more row pitch.
+Each channel's top plate still couples to the other channel's on the same side, 23.7 fF between ``top_ap`` and
+``top_bp`` and 23.2 fF between ``top_an`` and ``top_bn``, mostly where a bus passes the other channel's units in its
+own row, and not at all across sides. A channel's top plate floats from its sampling instant to the end of its
+amplify phase, while the other channel's top plate moves from its summing-node level to VCMI. The
+residue-dependent part of that move is about the residue over the OTA's gain (0.12 mV), a few microvolts through
+24 fF into about 1.9 pF. The common-mode step of about 50 mV between the two levels couples 0.5 fF apart on the two
+sides, 0.07 mV at the residue. These are hand estimates from the extracted capacitances, not a simulation.
 
 The failures met on the way follow.
 
@@ -395,3 +388,10 @@ The zero resistors came out of LVS as no device, because Magic writes rppd witho
 ``layout/extblock.py`` adds EXTBlock over each rppd body after Magic has written the GDS, as part of ``make
 layout``. The TopMetal1 bar from a zero resistor to its Miller capacitor first ended at the centre of the TopVia1
 landing and left a notch under the 1.64 um width (TM1.a). It now covers the landing.
+
+The first array had the two channels' buses side by side in each channel between rows, and its extraction (commit
+683841c) showed 22.0 fF between ``top_an`` and ``top_bp`` against 11.0 fF between ``top_ap`` and ``top_bn``. With
+the common-mode step above, that left about 0.6 fC of differential charge on each channel with opposite signs, an
+offset difference between the channels of about 0.8 mV input-referred, which the ramp and convert benches would not
+remove. A vss line down the middle of every channel, tied to the dummy ring's Metal5 at both ends, removed the cross
+terms at 3.5 um more row pitch.
