@@ -28,11 +28,21 @@ set mos(Mcontrol) {pmos 32.0 0.6 8}         ;# Mcontrolp, Mcontroln: CMFB contro
 set mos(Mdrivecasc) {nmos 160.0 0.5 8}      ;# Mdrivecascp, Mdrivecascn: output cascodes
 set mos(Mdrive) {nmos 64.0 0.3 4}           ;# Mdrivep, Mdriven: second-stage drivers
 foreach kind {Minp Mloadcasc Mloadfix Mtail Msource Mdrivecasc Mdrive} {set parallel($kind) 2}
+# Bias network and CMFB reference replica (ota, second cut), whole devices
+set mos(Mbias) {pmos 10.0 1.0 2}            ;# Mbias: diode of the bias input
+set mos(Mfeed) {pmos 5.0 1.0 1}             ;# Mcascodefeed, Mloadfeed
+set mos(Mreplicafixed) {pmos 17.6 3.0 4}    ;# Mreplicafixed
+set mos(Mreplicacontrol) {pmos 2.0 0.6 1}   ;# Mreplicacontrol
+set mos(Mcascodediode) {nmos 5.0 0.5 1}     ;# Mcascodediode, Mloadreplicacasc
+set mos(Mloadreplica) {nmos 5.0 1.0 1}      ;# Mloadreplica
+set mos(Mreplicacasc) {nmos 10.0 0.5 2}     ;# Mreplicacasc
+set mos(Mreplicadrive) {nmos 4.0 0.3 1}     ;# Mreplicadrive
 set zero_resistor {1.5 2.5}                 ;# Rzerop, Rzeron: rppd w, l
 set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = l
 # At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
 # (M1.e), so the output sources get no ring and a tap of their own above the channel.
 set no_ring(Msource) 1
+set no_ring(Mreplicafixed) 1
 
 # Array pitch and wiring (um)
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
@@ -750,7 +760,59 @@ proc miller {side x_resistor x_cap} {
     }
 }
 
-set resistor_p [expr {$row_left($source_rail) - 10.0}]
+# Bias network and replica under the second stage
+set bias_rail [expr {[line_y drive_source] - 3.0}]
+line bias_vdd metal3 [expr {$bias_rail + 1.4}] 0.5
+line bias_vdd_rail metal1 [expr {$bias_rail + 0.25}] 0.5
+proc tallest {kinds} {
+    set height 0
+    foreach kind $kinds {
+        lassign $::mos($kind) type width length fingers
+        set height [expr {max($height, $width / $fingers / [copies $kind])}]
+    }
+    return $height
+}
+set bias_gates [expr {$bias_rail - [tallest {Mbias Mfeed Mreplicafixed Mreplicacontrol}] - 2.6}]
+line bias_iota metal1 $bias_gates 0.3
+line reference_gate metal1 [expr {$bias_gates - 0.7}] 0.3
+line iota_bus metal4 [expr {$bias_gates - 2.4}] 1.2
+line cascode_bias_bus metal4 [expr {$bias_gates - 2.4 - $ota_pitch}] 1.2
+line load_bias_bus metal4 [expr {$bias_gates - 2.4 - 2 * $ota_pitch}] 1.2
+line cm_reference metal4 [expr {$bias_gates - 2.4 - 3 * $ota_pitch}] 1.2
+line cascode_ref metal4 [expr {$bias_gates - 2.4 - 4 * $ota_pitch}] 1.2
+
+set replica_rail [expr {[line_y cascode_ref] - 2.0}]
+line replica_vss metal1 [expr {$replica_rail + 0.25}] 0.5
+set replica_gates [expr {$replica_rail - [tallest {Mcascodediode Mloadreplica Mreplicacasc Mreplicadrive}] - 2.6}]
+line replica_cascode_ref metal1 $replica_gates 0.3
+line replica_cascode_bias metal1 [expr {$replica_gates - 0.7}] 0.3
+line replica_load_bias metal1 [expr {$replica_gates - 1.4}] 0.3
+line replica_first_cm metal1 [expr {$replica_gates - 2.1}] 0.3
+line replica_mid metal4 [expr {$replica_gates - 3.8}] 1.2
+line reference_mid metal4 [expr {$replica_gates - 3.8 - $ota_pitch}] 1.2
+line replica_source metal4 [expr {$replica_gates - 3.8 - 2 * $ota_pitch}] 1.2
+
+set feeds [row $bias_rail {Mbias Mcascodefeed Mloadfeed Mreplicafixed Mreplicacontrol} \
+    {Mbias Mfeed Mfeed Mreplicafixed Mreplicacontrol} $device_gap]
+foreach d $feeds drain {iota_bus cascode_bias_bus load_bias_bus cm_reference cm_reference} \
+        gate {bias_iota bias_iota bias_iota bias_iota reference_gate} {
+    strips $d 0 down $drain
+    strips $d 1 up bias_vdd
+    gate $d $gate
+    touch bias_vdd_rail [dict get $d x]
+}
+set replicas [row $replica_rail {Mcascodediode Mloadreplicacasc Mloadreplica Mreplicacasc Mreplicadrive} \
+    {Mcascodediode Mcascodediode Mloadreplica Mreplicacasc Mreplicadrive} $device_gap]
+foreach d $replicas even {{up cascode_ref} {up load_bias_bus} {down replica_mid} {up cm_reference} {down reference_mid}} \
+        odd {replica_source replica_mid replica_source reference_mid replica_source} \
+        gate {replica_cascode_ref replica_cascode_bias replica_load_bias replica_cascode_bias replica_first_cm} {
+    strips $d 0 {*}$even
+    strips $d 1 down $odd
+    gate $d $gate
+    touch replica_vss [dict get $d x]
+}
+
+set resistor_p [expr {$row_left($source_rail) - 16.0}]
 miller p $resistor_p [expr {$resistor_p - 4.0 - $miller_cap / 2.0 - 0.6}]
 set source_right [expr {2 * $middle - $row_left($source_rail)}]
 set resistor_n [expr {$source_right + 6.0}]
@@ -758,10 +820,15 @@ miller n $resistor_n [expr {$resistor_n + 4.0 + $miller_cap / 2.0 + 0.6}]
 
 set lane [expr {$row_left($source_rail) - 3.0}]
 foreach names {
-    {mirror_vss drive_cascode_vss drive_vss drive_source}
-    {cascode_bias drive_cascode_bias}
+    {mirror_vss drive_cascode_vss drive_vss drive_source replica_vss replica_source}
+    {cascode_bias drive_cascode_bias cascode_bias_bus replica_cascode_bias}
     {first_outp drive_gate_p zero_in_p}
     {tail tail_bus}
+    {load_bias load_bias_bus replica_load_bias}
+    {first_cm replica_first_cm}
+    {iota bias_iota iota_bus}
+    {cm_reference reference_gate}
+    {cascode_ref replica_cascode_ref}
 } {
     join $lane $names
     set lane [expr {$lane - 1.0}]
@@ -770,7 +837,8 @@ join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n}
 
 # vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
 # where no NMOS sits under them
-join [expr {($feedback_x(MPFAP) + $feedback_x(MPFAN)) / 2.0}] {vdd source_vdd source_vdd_rail}
+join [expr {($feedback_x(MPFAP) + $feedback_x(MPFAN)) / 2.0}] \
+    {vdd source_vdd source_vdd_rail bias_vdd bias_vdd_rail}
 
 # Lines, with a pin at the left end of each
 dict for {name info} $lines {

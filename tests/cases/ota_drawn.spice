@@ -21,4 +21,14 @@ XRzerop first_outp miller_p vss rppd w=1.5e-6 l=2.5e-6 m=1 b=0
 XRzeron first_outn miller_n vss rppd w=1.5e-6 l=2.5e-6 m=1 b=0
 XCmillerp miller_p ota_outp cap_cmim w=23.6e-6 l=23.6e-6 m=1
 XCmillern miller_n ota_outn cap_cmim w=23.6e-6 l=23.6e-6 m=1
+XMbias iota iota vdd vdd sg13_lv_pmos w=10u l=1.0u ng=2 m=1
+XMcascodefeed cascode_bias iota vdd vdd sg13_lv_pmos w=5u l=1.0u ng=1 m=1
+XMcascodediode cascode_ref cascode_ref vss vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XMloadfeed load_bias iota vdd vdd sg13_lv_pmos w=5u l=1.0u ng=1 m=1
+XMloadreplicacasc load_bias cascode_bias replica_mid vss sg13_lv_nmos w=5u l=0.5u ng=1 m=1
+XMloadreplica replica_mid load_bias vss vss sg13_lv_nmos w=5u l=1.0u ng=1 m=1
+XMreplicafixed cm_reference iota vdd vdd sg13_lv_pmos w=17.6u l=3.0u ng=4 m=1
+XMreplicacontrol cm_reference cm_reference vdd vdd sg13_lv_pmos w=2u l=0.6u ng=1 m=1
+XMreplicacasc cm_reference cascode_bias reference_mid vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1
+XMreplicadrive reference_mid first_cm vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
 .ends
