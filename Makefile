@@ -63,7 +63,8 @@ ci: netlists test
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
 
-# The core is drawn by one Magic script. Magic leaves EXTBlock out of the rppd resistors it writes, so
+# The core is drawn by one Magic script, which exits 0 even when it stops on an error, so the old GDS
+# is removed first. Magic leaves EXTBlock out of the rppd resistors it writes, so
 # extblock.py adds it to the GDS. Until the OTA is drawn, LVS compares the arrays and their
 # switches (LVS_PART=array) with the part of the OTA drawn so far (LVS_EXTRA); LVS_PART= compares the
 # whole core.
@@ -76,6 +77,7 @@ layout: build/layout/core.gds
 
 build/layout/core.gds: layout/core.tcl layout/extblock.py
 	@mkdir -p build/layout
+	@rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout/magic.log 2>&1 \
 		|| { tail -20 build/layout/magic.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/magic.log; echo "magic wrote no GDS"; exit 1; }

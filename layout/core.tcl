@@ -38,6 +38,10 @@ set mos(Mloadreplica) {nmos 5.0 1.0 1}      ;# Mloadreplica
 set mos(Mreplicacasc) {nmos 10.0 0.5 2}     ;# Mreplicacasc
 set mos(Mreplicadrive) {nmos 4.0 0.3 1}     ;# Mreplicadrive
 set zero_resistor {1.5 2.5}                 ;# Rzerop, Rzeron: rppd w, l
+# Long resistors as straight segments in series: type, w, total l, segments
+set resistor(Rcascode) {rppd 0.5 57.0 6}    ;# Rcascode: cascode bias drop
+set resistor(Rfirst) {rhigh 0.5 150.0 10}   ;# Rfirstp, Rfirstn: first stage's common-mode sense
+set first_cap 5.0                           ;# Cfirstp, Cfirstn: cap_cmim w = l
 set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = l
 # At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
 # (M1.e), so the output sources get no ring and a tap of their own above the channel.
@@ -812,6 +816,85 @@ foreach d $replicas even {{up cascode_ref} {up load_bias_bus} {down replica_mid}
     touch replica_vss [dict get $d x]
 }
 
+# Long resistors and the common-mode sense capacitors under the replica, each resistor a chain of
+# segments hung from a vss rail, joined alternately at their top and bottom ends
+set chain_rail [expr {[line_y replica_source] - 5.6}]
+line chain_vss metal1 [expr {$chain_rail + 0.25}] 0.5
+foreach name {cascode_top cascode_end sense_p sense_n sense_cm} number {0 1 2 3 4} {
+    line $name metal3 [expr {$chain_rail + 1.2 + $number * 0.6}] 0.3
+}
+
+proc chain {name kind x rail start end} {
+    global resistor
+    lassign $resistor($kind) type width length segments
+    set segment [expr {$length / $segments}]
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type ${name}_probe w $width l $segment bar 0
+    set def [instance list celldef ${name}_probe]
+    select cell ${name}_probe
+    delete
+    set half_width [expr {$width / 2.0 + 0.74}]
+    set half_height [expr {$segment / 2.0 + 1.17}]
+    set y [expr {$rail - $segment / 2.0 - 0.91}]
+    set top [expr {$y + $segment / 2.0 + 0.24}]
+    set bottom [expr {$y - $segment / 2.0 - 0.24}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set xk [expr {$x + $k * (2 * $half_width + 1.0)}]
+        place $def ${name}_$k [expr {$xk - $half_width + 0.18}] [expr {$y - $half_height + 0.18}]
+        touch chain_vss $xk
+        if {$k > 0} {
+            set link [expr {$k % 2 ? $bottom : $top}]
+            rect metal2 [expr {$previous - 0.15}] [expr {$link - 0.15}] [expr {$xk + 0.15}] [expr {$link + 0.15}]
+        }
+        set previous $xk
+    }
+    # both ends are upper terminals, with an even number of segments
+    foreach xk [list $x $previous] target [list $start $end] {
+        set y_line [line_y $target]
+        rect metal2 [expr {$xk - 0.15}] [expr {$top - 0.15}] [expr {$xk + 0.15}] [expr {$y_line + 0.15}]
+        via via2 $xk $y_line
+        touch $target $xk
+    }
+    return [expr {$previous + $half_width}]
+}
+
+# a small capacitor with its top plate and bottom plate each climbing to a Metal3 line
+proc sense_cap {name x y top_line bottom_line} {
+    global first_cap
+    box values 0 0 0 0
+    magic::gencell sg13g2::cap_cmim $name w $first_cap l $first_cap
+    set def [instance list celldef $name]
+    select cell $name
+    delete
+    set half [expr {$first_cap / 2.0 + 0.6}]
+    place $def $name [expr {$x - $half}] [expr {$y - $half}]
+    set plate [expr {$first_cap / 2.0 - 0.2}]
+
+    set x_top [expr {$x + $half + 1.6}]
+    rect metal6 [expr {$x + $plate - 0.2}] [expr {$y - 0.9}] [expr {$x_top + 0.9}] [expr {$y + 0.9}]
+    via via5 $x_top $y 1.4
+    rect metal5 [expr {$x_top - 0.5}] [expr {$y - 0.5}] [expr {$x_top + 0.5}] [expr {$y + 0.5}]
+    set x_bottom [expr {$x - $half - 1.0}]
+    rect metal5 [expr {$x_bottom - 0.5}] [expr {$y - 0.5}] [expr {$x - $half + 0.1}] [expr {$y + 0.5}]
+    foreach xs [list $x_top $x_bottom] target [list $top_line $bottom_line] {
+        via via4 $xs $y 0.5
+        via via3 $xs $y 0.5
+        via via2 $xs $y 0.3
+        set y_line [line_y $target]
+        rect metal2 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y_line + 0.15}]
+        via via2 $xs $y_line
+        touch $target $xs
+    }
+}
+
+set cursor [expr {$middle - 45.0}]
+set cursor [expr {[chain Rcascode Rcascode $cursor $chain_rail cascode_top cascode_end] + 3.0}]
+set cursor [expr {[chain Rfirstp Rfirst $cursor $chain_rail sense_p sense_cm] + 3.0}]
+set cursor [expr {[chain Rfirstn Rfirst $cursor $chain_rail sense_n sense_cm] + 3.0}]
+set cap_y [expr {$chain_rail - 4.5}]
+sense_cap Cfirstp [expr {$cursor + 4.0}] $cap_y sense_p sense_cm
+sense_cap Cfirstn [expr {$cursor + 15.0}] $cap_y sense_n sense_cm
+
 set resistor_p [expr {$row_left($source_rail) - 16.0}]
 miller p $resistor_p [expr {$resistor_p - 4.0 - $miller_cap / 2.0 - 0.6}]
 set source_right [expr {2 * $middle - $row_left($source_rail)}]
@@ -820,20 +903,20 @@ miller n $resistor_n [expr {$resistor_n + 4.0 + $miller_cap / 2.0 + 0.6}]
 
 set lane [expr {$row_left($source_rail) - 3.0}]
 foreach names {
-    {mirror_vss drive_cascode_vss drive_vss drive_source replica_vss replica_source}
-    {cascode_bias drive_cascode_bias cascode_bias_bus replica_cascode_bias}
-    {first_outp drive_gate_p zero_in_p}
+    {mirror_vss drive_cascode_vss drive_vss drive_source replica_vss replica_source chain_vss}
+    {cascode_bias drive_cascode_bias cascode_bias_bus replica_cascode_bias cascode_top}
+    {first_outp drive_gate_p zero_in_p sense_p}
     {tail tail_bus}
     {load_bias load_bias_bus replica_load_bias}
-    {first_cm replica_first_cm}
+    {first_cm replica_first_cm sense_cm}
     {iota bias_iota iota_bus}
     {cm_reference reference_gate}
-    {cascode_ref replica_cascode_ref}
+    {cascode_ref replica_cascode_ref cascode_end}
 } {
     join $lane $names
     set lane [expr {$lane - 1.0}]
 }
-join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n}
+join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n sense_n}
 
 # vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
 # where no NMOS sits under them

@@ -48,7 +48,7 @@ def test_extra_part_adds_its_ports_and_devices(tmp_path):
     lines = run(tmp_path, "--part", "array", "--extra", str(CASES / "ota_drawn.spice"))
     assert lines[0] == ".subckt core vdd vss top bottom ota_inp ota_inn ota_outp ota_outn iota"
     assert lines[-1] == ".ends"
-    assert lines[-2].startswith("XMreplicadrive ")
+    assert lines[-2].startswith("XCfirstn ")
     assert sum(line.startswith("XMinp ") for line in lines) == 1
 
 

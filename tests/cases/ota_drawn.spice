@@ -31,4 +31,9 @@ XMreplicafixed cm_reference iota vdd vdd sg13_lv_pmos w=17.6u l=3.0u ng=4 m=1
 XMreplicacontrol cm_reference cm_reference vdd vdd sg13_lv_pmos w=2u l=0.6u ng=1 m=1
 XMreplicacasc cm_reference cascode_bias reference_mid vss sg13_lv_nmos w=10u l=0.5u ng=2 m=1
 XMreplicadrive reference_mid first_cm vss vss sg13_lv_nmos w=4u l=0.3u ng=1 m=1
+XRcascode cascode_bias cascode_ref vss rppd w=0.5e-6 l=57.0e-6 m=1 b=0
+XRfirstp first_outp first_cm vss rhigh w=0.5e-6 l=150e-6 m=1 b=0
+XRfirstn first_outn first_cm vss rhigh w=0.5e-6 l=150e-6 m=1 b=0
+XCfirstp first_outp first_cm cap_cmim w=5e-6 l=5e-6 m=1
+XCfirstn first_outn first_cm cap_cmim w=5e-6 l=5e-6 m=1
 .ends
