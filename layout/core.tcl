@@ -42,6 +42,10 @@ set zero_resistor {1.5 2.5}                 ;# Rzerop, Rzeron: rppd w, l
 set resistor(Rcascode) {rppd 0.5 57.0 6}    ;# Rcascode: cascode bias drop
 set resistor(Rfirst) {rhigh 0.5 150.0 10}   ;# Rfirstp, Rfirstn: first stage's common-mode sense
 set first_cap 5.0                           ;# Cfirstp, Cfirstn: cap_cmim w = l
+# Switched-capacitor CMFB
+set mos(Scmfbn) {nmos 2.0 0.3 1}            ;# Ssense*n, Sctrl*n, Svcm*n, Sref*n
+set mos(Scmfbp) {pmos 2.0 0.3 1}            ;# Ssense*p, Sctrl*p, Svcm*p, Sref*p
+set cmfb_cap {7.5 3}                        ;# Ccm1p, Ccm1n, Ccm2p, Ccm2n: cap_cmim w = l, units
 set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = l
 # At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
 # (M1.e), so the output sources get no ring and a tap of their own above the channel.
@@ -474,6 +478,7 @@ for {set s 0} {$s < $slot_count} {incr s} {
     set index [string index $tag 2]
     set offset [expr {($s - ($slot_count - 1) / 2.0) * $slot_pitch}]
     set x [expr {$middle + $offset + ($s < $slot_count / 2 ? -1 : 1) * $middle_gap / 2.0}]
+    lappend corridors [expr {$x + 1.84}]
     set upper [string toupper $group]
     set p [hang MRP${upper}_$index MRP $x $pmos_rail]
     strips $p 0 up $tag
@@ -505,6 +510,7 @@ foreach channel {a b} sign {-1 1} connect {f2 f1} {
             set name ${kind}[string toupper $group]
             if {[copies $kind] > 1} {append name _$copy}
             set width [width_of $kind]
+            lappend end_gaps($channel) [expr {$cursor + $sign * $device_gap / 2.0}]
             set x [expr {$cursor + $sign * ($device_gap + $width / 2.0)}]
             set cursor [expr {$cursor + $sign * ($device_gap + $width)}]
             if {$kind eq "MPF"} {
@@ -578,7 +584,96 @@ proc row {rail names kinds gap} {
 }
 
 set ota_pitch 1.8
-set pair_rail [expr {[line_y sum_n] - 3.0}]
+# Switched-capacitor CMFB under the switch rows: transmission gates as in the segment slots, the
+# caps' plates on Metal4 rails below them and the caps under those. The gate lines reach the end
+# regions' lines of the same phases through the gaps between the end switches.
+set cmfb_top [expr {[line_y sum_n] - 2.0}]
+foreach name {sensep sensen vcm cmfb_control cmfb_reference} number {0 1 2 3 4} {
+    line $name metal3 [expr {$cmfb_top - $number * 0.6}] 0.3 [expr {$number < 3 ? $name : ""}]
+}
+set cmfb_pmos_rail [expr {[line_y cmfb_reference] - 2.0}]
+line cmfb_vdd metal1 [expr {$cmfb_pmos_rail + 0.25}] 0.5
+set cmfb_nmos_rail [expr {$cmfb_pmos_rail - 2.0 - 4.2}]
+foreach name {cmfb_f1b cmfb_f2b} number {0 1} {
+    line $name metal1 [expr {$cmfb_nmos_rail + 1.4 + $number * 0.6}] 0.3
+}
+line cmfb_vss metal1 [expr {$cmfb_nmos_rail + 0.25}] 0.5
+set cmfb_gates [expr {$cmfb_nmos_rail - 2.0 - 2.4}]
+foreach name {cmfb_f1 cmfb_f2} number {0 1} {
+    line $name metal1 [expr {$cmfb_gates - $number * 0.6}] 0.3
+}
+set cmfb_plates {}
+foreach set {1 2} {foreach side {p n} {lappend cmfb_plates cm${set}_top_$side cm${set}_bottom_$side}}
+set number 0
+foreach name $cmfb_plates {
+    line $name metal4 [expr {$cmfb_gates - 2.4 - $number * $ota_pitch}] 1.2
+    incr number
+}
+
+set slot 0
+foreach set {1 2} sense_phase {2 1} hold_phase {1 2} {
+    foreach side {p n} {
+        foreach kind {sense vcm ctrl ref} {
+            switch $kind {
+                sense {set up sense$side; set down cm${set}_top_$side; set phase $sense_phase}
+                vcm {set up vcm; set down cm${set}_top_$side; set phase $hold_phase}
+                ctrl {set up cmfb_control; set down cm${set}_bottom_$side; set phase $sense_phase}
+                ref {set up cmfb_reference; set down cm${set}_bottom_$side; set phase $hold_phase}
+            }
+            set x [expr {$middle + ($slot - 7.5) * $slot_pitch}]
+            set p [hang S${kind}${set}${side}p Scmfbp $x $cmfb_pmos_rail]
+            strips $p 0 up $up
+            strips $p 1 down $down
+            gate $p cmfb_f${phase}b
+            touch cmfb_vdd $x
+            set n [hang S${kind}${set}${side}n Scmfbn [expr {$x - 1.2}] $cmfb_nmos_rail]
+            strips $n 0 up $up
+            strips $n 1 down $down
+            gate $n cmfb_f$phase
+            touch cmfb_vss [expr {$x - 1.2}]
+            incr slot
+        }
+    }
+}
+set cmfb_left [expr {$middle - 8 * $slot_pitch - 1.2}]
+
+# The CMFB capacitors, each three units, sit over the plates' rails: each unit's bottom plate lands
+# on its rail through Via4, and its top plate reaches the next rail up through a TopMetal1 tab
+lassign $cmfb_cap cap_size cap_units
+box values 0 0 0 0
+magic::gencell sg13g2::cap_cmim cmfb_probe w $cap_size l $cap_size
+set cmfb_cap_def [instance list celldef cmfb_probe]
+select cell cmfb_probe
+delete
+set cap_half [expr {$cap_size / 2.0 + 0.6}]
+set cap_pitch [expr {2 * $cap_half + 4.0}]
+set unit 0
+set cap_bottom 1e9
+foreach set {1 2} {
+    foreach side {p n} {
+        set bottom_rail [line_y cm${set}_bottom_$side]
+        set top_rail [line_y cm${set}_top_$side]
+        for {set k 0} {$k < $cap_units} {incr k} {
+            set x [expr {$middle + ($unit - 5.5) * $cap_pitch}]
+            place $cmfb_cap_def Ccm$set${side}_$k [expr {$x - $cap_half}] [expr {$bottom_rail - $cap_half}]
+            set cap_bottom [expr {min($cap_bottom, $bottom_rail - $cap_half)}]
+            for {set xv [expr {$x - $cap_half + 0.6}]} {$xv < $x + $cap_half - 0.5} {set xv [expr {$xv + 0.8}]} {
+                via via4 $xv $bottom_rail
+            }
+            touch cm${set}_bottom_$side [expr {$x - $cap_half + 0.6}]
+            touch cm${set}_bottom_$side [expr {$x + $cap_half - 0.6}]
+            set x_top [expr {$x + $cap_half + 1.6}]
+            rect metal6 [expr {$x + $cap_size / 2.0 - 0.4}] [expr {$top_rail - 0.9}] [expr {$x_top + 0.9}] [expr {$top_rail + 0.9}]
+            via via5 $x_top $top_rail 1.4
+            rect metal5 [expr {$x_top - 0.5}] [expr {$top_rail - 0.5}] [expr {$x_top + 0.5}] [expr {$top_rail + 0.5}]
+            via via4 $x_top $top_rail 0.5
+            touch cm${set}_top_$side $x_top
+            incr unit
+        }
+    }
+}
+
+set pair_rail [expr {min($cap_bottom, [line_y [lindex $cmfb_plates end]] - 1.0) - 4.0}]
 line tail metal3 [expr {$pair_rail + 1.4}] 0.5
 line tail_rail metal1 [expr {$pair_rail + 0.25}] 0.5
 set pair_height [expr {[lindex $mos(Minp) 1] / [lindex $mos(Minp) 3] / 2}]
@@ -634,8 +729,10 @@ touch tail $tail_x
 via via1 $tail_x [line_y tail_rail]
 rect metal2 [expr {$tail_x - 0.15}] [line_y tail_rail] [expr {$tail_x + 0.15}] [line_y tail]
 via via2 $tail_x [line_y tail]
-set drop_x [expr {min($row_left($mirror_rail), $row_left($pair_rail)) - 2.5}]
-foreach name {vss_rail cascode_vss mirror_vss} {
+# the drop passes the segment switches in the corridor between two slots, left of the OTA's rows
+set drop_limit [expr {min($row_left($mirror_rail), $row_left($pair_rail), $cmfb_left) - 1.0}]
+set drop_x [lindex [lsort -real [lmap x $corridors {expr {$x < $drop_limit ? $x : -1e9}}]] end]
+foreach name {vss_rail cmfb_vss cascode_vss mirror_vss} {
     touch $name $drop_x
     via via1 $drop_x [line_y $name]
 }
@@ -910,7 +1007,8 @@ foreach names {
     {load_bias load_bias_bus replica_load_bias}
     {first_cm replica_first_cm sense_cm}
     {iota bias_iota iota_bus}
-    {cm_reference reference_gate}
+    {cm_reference reference_gate cmfb_reference}
+    {cm_control cmfb_control}
     {cascode_ref replica_cascode_ref cascode_end}
 } {
     join $lane $names
@@ -921,7 +1019,14 @@ join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n sense_n}
 # vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
 # where no NMOS sits under them
 join [expr {($feedback_x(MPFAP) + $feedback_x(MPFAN)) / 2.0}] \
-    {vdd source_vdd source_vdd_rail bias_vdd bias_vdd_rail}
+    {vdd source_vdd source_vdd_rail bias_vdd bias_vdd_rail cmfb_vdd}
+
+# the CMFB's clock lines meet the end switches' lines of the same phase in the gaps next to the
+# segment switches
+join [lindex $end_gaps(a) 0] {a_connect cmfb_f2}
+join [lindex $end_gaps(a) 1] {a_feedback_p cmfb_f2b}
+join [lindex $end_gaps(b) 0] {b_connect cmfb_f1}
+join [lindex $end_gaps(b) 1] {b_feedback_p cmfb_f1b}
 
 # Lines, with a pin at the left end of each
 dict for {name info} $lines {

@@ -46,9 +46,9 @@ def test_unknown_part_fails(tmp_path):
 
 def test_extra_part_adds_its_ports_and_devices(tmp_path):
     lines = run(tmp_path, "--part", "array", "--extra", str(CASES / "ota_drawn.spice"))
-    assert lines[0] == ".subckt core vdd vss top bottom ota_inp ota_inn ota_outp ota_outn iota"
+    assert lines[0] == ".subckt core vdd vss top bottom ota_inp ota_inn ota_outp ota_outn iota sensep sensen vcm"
     assert lines[-1] == ".ends"
-    assert lines[-2].startswith("XCfirstn ")
+    assert lines[-2].startswith("XSref2np ")
     assert sum(line.startswith("XMinp ") for line in lines) == 1
 
 
