@@ -303,19 +303,21 @@ channels see the same bus lengths, and a vss line runs between the two buses of 
 where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
 end and channel b's at the right, in the same order outwards.
 
-Under the switches are the OTA's devices at the second-cut sizes. The input pair, the load cascodes and the load
-mirrors are each split in two halves and placed p n n p, so that both sides share one centroid. Below them, the
-tail, the output current sources and their CMFB control devices hang from vdd, and the output cascodes and drivers
-from vss, the p side on the left and the n side on the right. Each half of the second stage has its zero resistor
-and Miller capacitor beside it, with the capacitor's bottom plate on the output rail. Nets that two blocks share
-meet on Metal2 lanes beside the rows. Not drawn yet are the bias network, the first stage's common-mode sense
-(``Rfirst*``, ``Cfirst*``), the CMFB reference replica, the two reset switches and the switched-capacitor CMFB.
-Until they are, ``make lvs`` compares the layout with ``mdac_array`` plus the drawn OTA devices listed in
-``tests/cases/ota_drawn.spice``, and the OTA's internal bias nets are unconnected gates in both.
+Under the switches are the OTA's devices at the second-cut sizes. First come the switched-capacitor CMFB's
+transmission gates, laid out like the segment switches, with the twelve CMFB capacitor units sitting over the
+Metal4 rails of their plates. Then the input pair, the load cascodes and the load mirrors, each device split in two
+halves and placed p n n p, so that both sides share one centroid. Below them, the tail, the output current sources
+and their CMFB control devices hang from vdd, and the output cascodes and drivers from vss, the p side on the left
+and the n side on the right, with each half's zero resistor and Miller capacitor beside it. The bias network and
+the CMFB reference replica follow, and at the bottom the cascode bias resistor and the common-mode sense resistors
+as chains of straight segments, with the sense capacitors. Nets that two blocks share meet on Metal2 lanes beside
+the rows. The two reset switches (``xresetfirst``, ``xresetout``) are not drawn yet. Until they are, ``make lvs``
+compares the layout with ``mdac_array`` plus the drawn OTA devices listed in ``tests/cases/ota_drawn.spice``.
 
-The extraction of commit 02ea379 (``signoff extract signoff/core.toml core``) gives these wiring capacitances, each
-the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the 45 fF
-that the schematic estimates for the top-plate wiring.
+The extraction of commit bfcfa5c (``signoff extract signoff/core.toml core``) gives these wiring capacitances,
+each the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the
+45 fF that the schematic estimates for the top-plate wiring, and the first-stage outputs carry three to four times
+the 30 fF estimated, with 16 fF more on the p side, whose lane runs to more blocks.
 
 ========================= ========= ========= ========= =========
 Net                       ap        an        bp        bn
@@ -327,11 +329,11 @@ feedback plate (fF)       126.9     135.1     126.3     128.9
 ========================= ========= =========
 Net                       p         n
 ========================= ========= =========
-summing node (fF)         47.4      42.6
-array output (fF)         63.3      62.4
-OTA input (fF)            27.4      24.9
-first-stage output (fF)   88.4      82.7
-OTA output (fF)           98.3      96.6
+summing node (fF)         47.6      41.9
+array output (fF)         63.4      62.5
+OTA input (fF)            27.3      24.7
+first-stage output (fF)   120.2     103.9
+OTA output (fF)           99.7      96.6
 ========================= ========= =========
 
 Each channel's top plate still couples to the other channel's on the same side, 23.7 fF between ``top_ap`` and
@@ -395,3 +397,10 @@ the common-mode step above, that left about 0.6 fC of differential charge on eac
 offset difference between the channels of about 0.8 mV input-referred, which the ramp and convert benches would not
 remove. A vss line down the middle of every channel, tied to the dummy ring's Metal5 at both ends, removed the cross
 terms at 3.5 um more row pitch.
+
+An rhigh resistor needs nSD as well as EXTBlock, and nSD drawn only over the body left the poly heads without
+the 0.18 um enclosure (Rhi.c); ``layout/extblock.py`` now puts nSD over the whole poly of each rhigh segment. Once,
+the script stopped on an error, Magic still exited 0, and ``make layout`` went on with the previous GDS, so the
+target now removes the GDS before Magic runs. The Metal2 drop that ties the OTA's vss rails to the switch rows'
+passed 0.1 um from a segment switch once the CMFB had moved it left (M2.b); it now takes the corridor between two
+segment slots.

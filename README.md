@@ -78,9 +78,9 @@ Once set up, the main job and the tests are:
 
 Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make duty-cycle`, `make test` and
 `make signoff`. `make layout` draws the core into `build/layout/core.gds`, and `make lvs` extracts it and runs
-signoff's LVS (`make drc-core` its DRC) through `signoff/core.toml`. The OTA is drawn in part (input pair, loads,
-tail, second stage and Miller compensation), so LVS compares the capacitor arrays and their switches with those
-devices (`tests/cases/ota_drawn.spice`). `make model-check` and `make logic` stop with a message, because those
+signoff's LVS (`make drc-core` its DRC) through `signoff/core.toml`. The OTA is drawn except its two reset
+switches, so LVS compares the capacitor arrays and their switches with the drawn OTA devices
+(`tests/cases/ota_drawn.spice`). `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
 keeps an existing file. The sense pins of `ota.sym` were added by hand.
 
