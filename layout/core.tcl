@@ -531,7 +531,6 @@ foreach channel {a b} sign {-1 1} connect {f2 f1} {
           }
         }
     }
-    set far_end($channel) $cursor
 }
 
 # Top-plate trunks down to their lines
