@@ -291,3 +291,116 @@ its peak (631 Hz), where the gate leakage is largest, against a check that asked
 loop has two integrators, only the sign of its gain at the peak is checked now. In the sign-off run in CI of commit
 2311264 the common-mode margin was 51.9 degrees at fast, 58.8 at typical, 60.1 at slow_cold and 64.3 at slow, with
 38 to 42 dB of gain margin below the crossing, and the noise at fast and 85 C was 183.2 uV.
+
+Drawing the core in Magic
+-------------------------
+``layout/core.tcl`` draws the core with the kit's generators and straight wires. The 60 capacitor units sit in six
+rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of channel a and the negative side the
+top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column of the array's
+centre. Each side's three feedback units share the centroid of its twelve sampling units to within 0.13 of a
+column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so that both
+channels see the same bus lengths, and a vss line runs between the two buses of each channel. The bottom plates drop in Metal4 to a Metal3 line for each net under the array,
+where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
+end and channel b's at the right, in the same order outwards.
+
+Under the switches are the OTA's devices at the second-cut sizes. First come the switched-capacitor CMFB's
+transmission gates, laid out like the segment switches, with the twelve CMFB capacitor units sitting over the
+Metal4 rails of their plates. Then the input pair, the load cascodes and the load mirrors, each device split in two
+halves and placed p n n p, so that both sides share one centroid. Below them, the tail, the output current sources
+and their CMFB control devices hang from vdd, and the output cascodes and drivers from vss, the p side on the left
+and the n side on the right, with each half's zero resistor and Miller capacitor beside it. The bias network and
+the CMFB reference replica follow, and at the bottom the cascode bias resistor and the common-mode sense resistors
+as chains of straight segments, with the sense capacitors. Nets that two blocks share meet on Metal2 lanes beside
+the rows. The two reset switches (``xresetfirst``, ``xresetout``) are not drawn yet. Until they are, ``make lvs``
+compares the layout with ``mdac_array`` plus the drawn OTA devices listed in ``tests/cases/ota_drawn.spice``.
+
+The extraction of commit bfcfa5c (``signoff extract signoff/core.toml core``) gives these wiring capacitances,
+each the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the
+45 fF that the schematic estimates for the top-plate wiring, and the first-stage outputs carry three to four times
+the 30 fF estimated, with 16 fF more on the p side, whose lane runs to more blocks.
+
+========================= ========= ========= ========= =========
+Net                       ap        an        bp        bn
+========================= ========= ========= ========= =========
+top plate (fF)            144.7     148.2     148.0     149.6
+feedback plate (fF)       126.9     135.1     126.3     128.9
+========================= ========= ========= ========= =========
+
+========================= ========= =========
+Net                       p         n
+========================= ========= =========
+summing node (fF)         47.6      41.9
+array output (fF)         63.4      62.5
+OTA input (fF)            27.3      24.7
+first-stage output (fF)   120.2     103.9
+OTA output (fF)           99.7      96.6
+========================= ========= =========
+
+Each channel's top plate still couples to the other channel's on the same side, 23.7 fF between ``top_ap`` and
+``top_bp`` and 23.2 fF between ``top_an`` and ``top_bn``, mostly where a bus passes the other channel's units in its
+own row, and not at all across sides. A channel's top plate floats from its sampling instant to the end of its
+amplify phase, while the other channel's top plate moves from its summing-node level to VCMI. The
+residue-dependent part of that move is about the residue over the OTA's gain (0.12 mV), a few microvolts through
+24 fF into about 1.9 pF. The common-mode step of about 50 mV between the two levels couples 0.5 fF apart on the two
+sides, 0.07 mV at the residue. These are hand estimates from the extracted capacitances, not a simulation.
+
+The failures met on the way follow.
+
+Devices were placed 0.18 um (NMOS) and 0.46 um (PMOS) off, and every drain riser missed its strip, which left the
+switches' terminals open in the extraction. Magic's ``getcell`` puts the lower-left corner of a generated cell's
+boundary layer at the box, not that of the cell's outline, and the boundary lies inside the guard ring's implant and
+the PMOS n-well. The script now adds that inset when it places a device.
+
+Gate contacts on the lower side only (``topc 0``) left the guard ring's implant too close to the gate ends. The
+kit's deck gave pSD.i and pSD.j on every finger, so the generator keeps both gate contacts. The drain risers hop
+over the upper contacts in Metal3. Each upper contact is then a Metal2 island of 0.058 um², under the 0.144 um²
+minimum (M2.d), so the script grows each one upwards.
+
+At 0.13 um length the generator's gate contacts of neighbouring fingers are 0.08 um apart in Metal1 (M1.b). Its
+``conn_gates`` option joins them but leaves the joined bar 0.185 um from the guard ring, under the 0.22 um that a
+long parallel run needs (M1.e). The connect switches (``MC*``, 16 um at 0.13 um) are therefore drawn as four single
+fingers in parallel, which LVS merges.
+
+Vias drawn 0.28 um square left 0.045 um of metal around the 0.19 um cut, under the 0.05 um end enclosure (V2.c1,
+V3.c1, M2.c1, M3.c1). Every via is now 0.3 um square. The stacked via that ties the switch rows' vss rail to the
+dummy ring had too little Metal4 (M4.d) and got a larger landing.
+
+With the terminals still open, the extraction that ``signoff run`` makes of the flattened GDS ran over 12 minutes
+before it was stopped, while a short on the feedback PMOS (drain, gate and source on one net) had merged large
+nets. A hierarchical extraction in Magic of the same GDS took seconds and showed the shorts. Once the wiring was
+right, ``signoff run signoff/core.toml --only drc,lvs`` took about 16 s.
+
+In the OTA rows, risers from one row and descents from the next land on the same Metal4 rail, and where they met
+within 0.2 um their cuts broke the via spacing (V3.b). Risers now land on the lower half of a 1.2 um rail and
+descents on the upper half. The rails were first ordered so that the n side's descents crossed the p side's rail
+where the p side's risers land; the rail of the side whose devices sit outside now lies above the other. At 0.5 um
+length and longer, the generator brings the drain and source strips down beside the lower gate contacts, 0.105 um
+above them, so the strap that joins those contacts runs along their lower edge, and the gate stub of a device with
+several fingers starts at the strap (M2.b). The Metal2 drops that tie the rows' rails together were first placed from
+the span of the rails, which ends at the device centres, and one ran through the first input device and shorted
+``ota_inp`` to vss. They are now placed from the rows' outer edges.
+
+At 3 um length the generator's gate contacts run 0.185 um from the guard ring over more than 1 um, under the
+0.22 um that M1.e asks for there, and no option of the generator moves them. The output sources are therefore
+drawn without a ring, with an n-well tap of their own along the top. The kit's Magic type ``ntap`` is the isolated
+tap over a buried layer, and the first try with it gave nBuLay (NBL.b) and contacts without enough Activ around
+them (Cnt.c). The tap is now the plain n-well contact (``nsd``, ``nsc``).
+
+The zero resistors came out of LVS as no device, because Magic writes rppd without EXTBlock (111/0).
+``layout/extblock.py`` adds EXTBlock over each rppd body after Magic has written the GDS, as part of ``make
+layout``. The TopMetal1 bar from a zero resistor to its Miller capacitor first ended at the centre of the TopVia1
+landing and left a notch under the 1.64 um width (TM1.a). It now covers the landing.
+
+The first array had the two channels' buses side by side in each channel between rows, and its extraction (commit
+683841c) showed 22.0 fF between ``top_an`` and ``top_bp`` against 11.0 fF between ``top_ap`` and ``top_bn``. With
+the common-mode step above, that left about 0.6 fC of differential charge on each channel with opposite signs, an
+offset difference between the channels of about 0.8 mV input-referred, which the ramp and convert benches would not
+remove. A vss line down the middle of every channel, tied to the dummy ring's Metal5 at both ends, removed the cross
+terms at 3.5 um more row pitch.
+
+An rhigh resistor needs nSD as well as EXTBlock, and nSD drawn only over the body left the poly heads without
+the 0.18 um enclosure (Rhi.c); ``layout/extblock.py`` now puts nSD over the whole poly of each rhigh segment. Once,
+the script stopped on an error, Magic still exited 0, and ``make layout`` went on with the previous GDS, so the
+target now removes the GDS before Magic runs. The Metal2 drop that ties the OTA's vss rails to the switch rows'
+passed 0.1 um from a segment switch once the CMFB had moved it left (M2.b); it now takes the corridor between two
+segment slots.
