@@ -6,15 +6,16 @@ vclock clock_source 0 pulse(0 {vdd} 20n 100p 100p {100n-100p} 200n)
 rclock clock_source clk 50
 xclock vdd vss clk f1 f1b f2 f2b f1e f2e strobe eq phase capture clock_gen
 
-* switch gates of both arrays, the load copy and the OTA, and the logic inputs
-cf1 f1 0 300f
-cf2 f2 0 300f
-cf1b f1b 0 200f
-cf2b f2b 0 200f
-cf1e f1e 0 40f
-cf2e f2e 0 40f
+* Switch gates of both arrays, the load copy and the OTA, and the logic inputs. The arrays' 1.5x scaling with
+* connect switches four times wider added about 130 fF to f1 and f2, 75 fF to f1b and f2b, 6 fF to f1e and f2e.
+cf1 f1 0 430f
+cf2 f2 0 430f
+cf1b f1b 0 275f
+cf2b f2b 0 275f
+cf1e f1e 0 46f
+cf2e f2e 0 46f
 cstrobe strobe 0 80f
-ceq eq 0 30f
+ceq eq 0 32f
 cphase phase 0 5f
 ccapture capture 0 5f
 

@@ -9,8 +9,11 @@
 * Integration options of every stage bench. The largest step is 1 ns, because a step of up to 10 ns landing on a
 * clock edge moved the sampled residues by up to 0.7 mV ("Simulation speed of the whole-stage benches", section
 * Accuracy of the first cut's options). Trapezoidal integration with KLU is faster than gear and more accurate.
+* xmu 0.45 damps the trapezoidal rule slightly: with the scaled arrays the convert bench stopped at typical with
+* 'timestep too small' at ibias 7 ns after a clock edge, and with it the residues moved by at most 0.11 mV at the
+* output up to that point (design notes, step-size collapse after the array's scaling).
 .param tstep_max=1n
-.option method=trap klu reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40
+.option method=trap klu reltol=1e-4 abstol=1e-11 vntol=1e-5 itl4=40 xmu=0.45
 .param vrefp_level=0.7875 vrefn_level=0.4125 vcm_level=0.6
 * supply_start 0 ramps the supplies from zero. ngspice's transient operating point method (optran) holds every
 * time-dependent source at its value at t = 0, so the loop and noise benches set 1 for their operating point.

@@ -291,3 +291,116 @@ its peak (631 Hz), where the gate leakage is largest, against a check that asked
 loop has two integrators, only the sign of its gain at the peak is checked now. In the sign-off run in CI of commit
 2311264 the common-mode margin was 51.9 degrees at fast, 58.8 at typical, 60.1 at slow_cold and 64.3 at slow, with
 38 to 42 dB of gain margin below the crossing, and the noise at fast and 85 C was 183.2 uV.
+
+Arrays apart from their logic
+-----------------------------
+The first cut's ``mdac`` is now two cells. ``mdac_array`` holds both channels' capacitors (per side 12 sampling and
+3 feedback units of ``cap_cmim``) and every switch that touches them: the reference switches of each segment, the
+top-plate, feedback-reset, connect and feedback switches, the summing-node short (``eq``) and the wire loads of
+the summing nodes, plates and outputs. ``mdac_control`` holds the two 6-bit decision latches and the drivers of
+the reference switch gates. The other switch gates take the clock generator's phases directly, as before. The
+``core`` cell places ``ota`` and ``mdac_array`` side by side without joining them, since the drawn core must leave
+the loop benches a place to break both loops:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Core pin
+     - Inside the core
+     - Joined in ``stage.spice`` to
+   * - ``ota_inp``, ``ota_inn``
+     - OTA inputs
+     - ``sum_n``, ``sum_p`` (the p side's summing node feeds the inverting input)
+   * - ``ota_outp``, ``ota_outn``
+     - OTA outputs
+     - ``outp``, ``outn``
+   * - ``sensep``, ``sensen``
+     - the CMFB's sense switches
+     - ``outp``, ``outn``
+   * - ``sum_p``, ``sum_n``
+     - the arrays' summing nodes
+     - their own nets
+   * - ``res_p``, ``res_n``
+     - the arrays' feedback switches
+     - ``outp``, ``outn``
+
+The OTA instance uses the pins ``vdd``, ``vss``, ``inp``, ``inn``, ``outp``, ``outn``, ``sensep``, ``sensen``,
+``vcm``, ``ibias`` (the core's ``iota``), ``f1``, ``f1b``, ``f2`` and ``f2b``. A pin that the OTA gains (the reset
+phases, for example) needs a label at the instance in ``core.sch``, a core pin and a net in ``stage.spice`` and
+``amplify.spice``. The residue load is ``front_end`` with its own ``mdac_array`` and no OTA (``residue_load`` in
+``front_end.spice``).
+
+The six NAND gates of a channel that drive its VREFP gates all take the same phase on their series NMOS, and the
+six NOR gates that drive its VREFN gates the same complement on their series PMOS. Each channel now has one 6 um
+NMOS and one 6 um PMOS for these, shared by its six bits, in place of twelve 1 um devices. All six bits switch on
+the same phase edge, so each path still sees 1 um of drive when all six switch, and no edge moves to another
+time. ``mdac_control`` has 172 transistors and ``mdac_array`` 69, 241 a copy against 261, and the stage has 1,029
+with its load copy against 1,069.
+
+The array is scaled for the noise budget. Channel lengths are kept, so every switch keeps the headroom it had:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First cut
+     - Now
+   * - unit capacitor
+     - 7.5 x 7.5 um
+     - 9.2 x 9.2 um (1.5 times the area)
+   * - reference switches (PMOS to VREFP, NMOS to VREFN, L 0.3 um)
+     - 3 um, 2 um
+     - 4.5 um, 3 um
+   * - top-plate and feedback-reset switches
+     - 2 um, 1 um
+     - 3 um, 1.5 um
+   * - connect switches (to the OTA inputs)
+     - 4 um
+     - 16 um
+   * - feedback transmission gates (L 0.3 um)
+     - 16 um
+     - 24 um
+   * - summing-node short
+     - 2 um
+     - 3 um
+   * - wire loads (top plate, feedback plate, bottom plate, summing node, output)
+     - 30, 10, 5, 10, 30 fF
+     - 45, 15, 7.5, 15, 45 fF
+
+The wire loads grow with the array's area rather than its side, which is the pessimistic choice for the noise and
+the feedback factor until the core is extracted.
+
+Core netlist carried its children
+---------------------------------
+xschem writes the subcircuit of every symbol that a schematic places, so the first ``core`` netlist also defined
+``ota`` and ``mdac_array``, which are listed cells of their own. A symbol that xschem cannot find is netlisted as a
+comment ("IS MISSING") and the run still exits 0, which is what happened before the project's own symbols were on
+xschem's path. The Makefile now puts ``xschem/`` on that path, keeps only each cell's own subcircuit, and fails on
+a missing symbol.
+
+Capacitor array mismatch bench
+------------------------------
+The bench ``mismatch_array`` runs ``mdac_array`` alone with the kit's mismatch, around an ideal amplifier on each
+side and ideal phases, and takes each channel's gain from two inputs 200 mV apart in one code and each segment's
+step from the residues at the centres of neighbouring codes. The first version held the summing nodes at vcmi,
+which puts the outputs near 0.2 V, and started from an operating point with every switch off. Channel b's first
+amplify phase then drove an output to -0.8 V, where the NMOS of a feedback transmission gate conducts with its gate
+at 0 V, and the reset of channel a's feedback plate was spoiled: the first sample of each channel came out 0.36 to
+0.41 V off. The summing nodes are now held at 0.275 V, which puts the outputs near vcm after Cf was reset at vcmi,
+the plates start at their reset level, and each channel's first sample only warms the loop up.
+
+Step-size collapse after the array's scaling
+--------------------------------------------
+With the scaled arrays and the shared driver devices, the convert bench stopped at typical with 'timestep too
+small' at ``ibias``, 1.607 us in, 7 ns after a rising clock edge, while the ramp bench at slow_cold ran through. A
+copy of the deck that saved the bias, summing and output nodes stopped at the same point and showed nothing moving
+at ``ibias`` (0.6078 V) or anywhere near an edge. With ``xmu=0.45``, which damps the trapezoidal rule slightly, the
+same deck ran through, and the residues up to 1.6 us moved by at most 0.11 mV at the output (25 uV at the input)
+once the start-up had settled (scratch copies of the convert deck at typical). Every stage bench now takes this
+option from the harness.
+
+The wider connect and feedback switches add about 130 fF to f1 and f2 and 75 fF to f1b and f2b. In the clock
+generator's cell bench with these loads, f1 and f2 rise 0.1 to 0.24 ns later, the summing-node short now opens 0.33
+ns before the connect switches close at fast (0.23 ns with the first cut's loads, 0.3 ns planned), 0.50 ns at
+typical and 0.79 ns at slow_cold, the sampling instants move by 7 to 15 ps, and the skew between the channels stays
+within 1.5 ps of its old value (scratch runs of ``clock_gen_timing`` with both sets of loads).

@@ -22,7 +22,7 @@ pending list.
        amplifies until 0.8 ns. One flipped segment moves the summing node by 44 mV, and the OTA input
        capacitance carries the charge to the next channel.
      - Serious
-     - Each channel has its own 6-bit decision latch in ``mdac``, open only while that channel does not amplify and
+     - Each channel has its own 6-bit decision latch in ``mdac_control``, open only while that channel does not amplify and
        closed as its amplify phase starts. ``d[5:0]`` comes from the amplifying channel's latch.
      - The ramp and convert rows at every corner, and the settle bench's own ``memory_mv`` (row
        ``channel_memory``).
@@ -129,8 +129,9 @@ pending list.
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
      - Serious
-     - ``eq`` opens before f1 and f2 rise. At fast it opens 0.23 ns before the connect switches close, against
-       0.3 ns planned (``clock_gen_timing``, lumped loads). Not mended yet.
+     - ``eq`` opens before f1 and f2 rise. With the arrays' wider connect switches on f1 and f2 it opens 0.33 ns
+       before they close at fast, 0.50 ns at typical and 0.79 ns at slow_cold, against 0.3 ns planned (0.23 ns at
+       fast with the first cut's loads; ``clock_gen_timing``, lumped loads, scratch runs).
      - The ``ramp`` and ``convert`` rows at every corner.
    * - C3
      - Reset switches at nodes near 0.6 V are in weak inversion at 1.08 V and slow_cold.
@@ -143,8 +144,9 @@ pending list.
      - A flat extracted core has no point at which to break either loop.
      - Serious
      - The OTA's CMFB now senses the outputs through pins of its own (``sensep``, ``sensen``), which the stage
-       joins to the outputs, and the loop bench breaks both loops outside the cell. The drawn core with its own
-       pins is not built yet.
+       joins to the outputs, and the loop bench breaks both loops outside the cell. The ``core`` schematic holds
+       ``ota`` and ``mdac_array`` with the OTA's inputs, outputs and sense pins apart from the summing nodes and
+       the arrays' outputs, and the stage joins each pair by net name. Its layout is not drawn yet.
      - ``loop`` at every corner; on the extracted core once it is drawn (pending ``layout-core``).
    * - C5
      - The CPU budget does not close: about 240 CPU minutes a signoff run.
@@ -184,8 +186,8 @@ pending list.
      - The noise figure read low (holds in the small-signal analysis, a planned 0.2 pF parasitic) and misses
        180 uV at fast.
      - Serious
-     - The holds of F3, and the summing node's parasitic taken from the simulated netlist. The scaling of the
-       plan's noise budget is not built yet.
+     - The holds of F3, and the summing node's parasitic taken from the simulated netlist. The arrays are scaled
+       by 1.5 (9.2 um unit, connect switches 16 um wide); the OTA's part of the scaling is not built yet.
      - Row ``input_noise`` at every corner, pending at fast.
    * - F5
      - ``gain_match`` gave the two channels different histories, so memory read as mismatch.

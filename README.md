@@ -8,11 +8,12 @@ never idles, so its power buys about 1 pF of sampling capacitance per side, whic
 ```
             +--------------------- clock_gen (f1, f2, f1e, f2e, strobe, eq, phase, capture) ------------------+
             |                                                                                                  |
- inp ---+---+-- bootstrap_switch A --+                                                                         |
- inn ---|------ bootstrap_switch B --+-- mdac: 2 x (12 Cs in 6 segments + 3 Cf), decision latch per channel --+-- outp
-        |                                        |                         |                                     outn
-        +-- sub_adc: ladder + 6 comparators -----+ q[5:0]          ota (shared, SC CMFB) -------------------------+
-                                                                                                           d[5:0], phase, capture
+ inp ---+---+-- bootstrap_switch A --+           +---- core ----------------------------------------------+    |
+ inn ---|------ bootstrap_switch B --+-----------+ mdac_array: 2 x (12 Cs in 6 segments + 3 Cf) a side    +----+-- outp
+        |                                        | ota (shared, SC CMFB)                                  |       outn
+        |                      mdac_control -----+--------------------------------------------------------+
+        |                      (decision latch per channel, switch drivers)
+        +-- sub_adc: ladder + 6 comparators -- q[5:0]                                        d[5:0], phase, capture
  bias: mirrors ibias to the OTA, makes VCMI (about 0.2 V)
 ```
 
@@ -114,8 +115,8 @@ so that target is missed. The run on 2 cores (`taskset -c 0,1`, budget 100 minut
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | the seven leaf cells and their symbols |
-| `spice/` | `sub_adc.spice`, `front_end.spice` and `stage.spice`, the levels above the cells |
+| `xschem/` | the leaf cells and their symbols, and `core` (ota and mdac_array in one cell, to be drawn as one) |
+| `spice/` | `sub_adc.spice`, `front_end.spice` (with the residue load's copy) and `stage.spice`, the levels above the cells |
 | `benches/` | ngspice decks: the stage's benches, the shared bench surroundings (`harness.spice`, with the integration options of every stage bench) and each cell's own benches; `make_sequence.py` writes `sequence_input.spice` |
 | `measure/` | the benches' post scripts in Python with numpy |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
