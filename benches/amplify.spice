@@ -38,9 +38,8 @@ ibreakp 0 ota_inn dc 0 ac 0
 vbreakn ota_inp sum_n dc 0 ac 0
 ibreakn 0 ota_inp dc 0 ac 0
 
-* Common-mode break at the OTA output pins, injected in common mode on both sides. The ota cell senses its
-* common mode on these pins inside the cell, so this break leaves the CMFB loop closed and sees only the loop
-* through Cf and the input pair.
+* Common-mode break at the OTA output pins, injected in common mode on both sides. The CMFB senses through its
+* own pins on the arrays' side of the break, so the break sees every common-mode path.
 vcmbreakp outp ota_outp dc 0 ac 0
 icmbreakp 0 outp dc 0 ac 0
 vcmbreakn outn ota_outn dc 0 ac 0

@@ -15,6 +15,7 @@ meas tran input_cm_tran avg input_common from=1950n to=1995n
 meas tran output_cm_tran avg output_common from=1950n to=1995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
+set output_level = "$&output_cm_tran"
 set held_level = "$&held"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
@@ -34,11 +35,14 @@ let out_cm = (v(outp) + v(outn))/2
 let out_diff_mv = (v(outp) - v(outn))*1e3
 let in_cm = (v(ota_inp) + v(ota_inn))/2
 let tail = v(vdd) - v(xdut.xota.tail)
-let ok = (abs(out_cm - v(vcm)) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
+* The CMFB has no integrator, so in operation the output common mode sits a few mV from vcm (4.6 mV at fast for
+* the OTA alone). The held circuit is therefore checked against the transient's own level, as the input is.
+let ok = (abs(out_cm - $output_level) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
 set op_ok = "$&ok"
 echo "output_cm_v = $&out_cm"
 echo "output_diff_mv = $&out_diff_mv"
 echo "input_cm_v = $&in_cm"
+echo "output_cm_tran_v = $output_level"
 echo "input_cm_tran_v = $input_level"
 echo "tail_headroom_v = $&tail"
 
@@ -120,10 +124,9 @@ end
 let tdmph = tdmph - 360*floor(tdmph[kdm]/360 + 0.5)
 let tcmph = tcmph - 360*floor(tcmph[kcm]/360 + 0.5)
 let dm_real = (real(tdm[kdm]) gt 0) and (abs(tdmph[kdm]) lt 20)
-* The common-mode loop holds two integrators (the CMFB's and the first stage's common mode), so between the
-* leakage corner and the CMFB zero its gain turns toward the negative real axis, and at its peak only its sign
-* is checked (63 degrees at fast, where the gate leakage is largest).
-let cm_real = real(tcm[kcm]) gt 0
+* The second cut's common-mode loop has one dominant pole, so at its peak its gain must be positive and nearly
+* real, as the differential loop's is.
+let cm_real = (real(tcm[kcm]) gt 0) and (abs(tcmph[kcm]) lt 20)
 
 * phase at the last crossing of 0 dB downwards, by linear interpolation
 let k = 0
@@ -136,9 +139,9 @@ while k < n - 1
   end
   let k = k + 1
 end
-* The common-mode phase is taken modulo one turn at the crossing. Below the crossing its gain passes the negative
-* real axis where the integrators' phase is not yet lifted by the zero, and the smallest gain there is the
-* margin against a gain drop (the loop is conditionally stable).
+* The common-mode phase is taken modulo one turn at the crossing. Should the gain pass the negative real axis
+* below the crossing, as the first cut's loop with two integrators did, the smallest gain there is the margin
+* against a gain drop, because such a loop is only conditionally stable.
 let pmcm = pmcm - 360*floor((pmcm + 180)/360)
 let cmgm = 1000
 let k = kcm
@@ -186,7 +189,7 @@ if $op_ok
       echo "the common-mode loop gain never crosses 0 dB: no margin printed"
     end
   else
-    echo "the common-mode loop gain has no positive real part at its peak: no margin printed"
+    echo "the common-mode loop gain is not positive and nearly real at its peak: no margin printed"
   end
 else
   echo "operating point more than 5 mV off: no margin printed"

@@ -64,25 +64,37 @@ convert bench measures the skew between the two channels' sampling instants on t
      - Slow
      - Fast
    * - top plates open (sampling instant, f1e or f2e falls)
-     - 0.28 ns
-     - 0.44 ns
-     - 0.19 ns
+     - 0.29 ns
+     - 0.45 ns
+     - 0.20 ns
    * - comparators strobed
-     - 0.53 ns
-     - 0.86 ns
+     - 0.54 ns
+     - 0.87 ns
      - 0.35 ns
+   * - OTA reset starts (reset rises)
+     - 0.42 ns
+     - 0.68 ns
+     - 0.28 ns
    * - input switches open (f1 or f2 falls)
      - 1.4 ns
      - 2.3 ns
      - 0.91 ns
+   * - summing-node short opens (eq falls)
+     - 3.3 ns
+     - 4.7 ns
+     - 2.4 ns
    * - other channel starts to amplify (f2 or f1 rises)
-     - 3.7 ns
-     - 5.4 ns
-     - 2.7 ns
+     - 3.9 ns
+     - 5.6 ns
+     - 2.8 ns
+   * - OTA reset ends (reset falls)
+     - 4.3 ns
+     - 6.4 ns
+     - 3.1 ns
    * - comparators reset (strobe falls)
-     - 4.2 ns
-     - 6.2 ns
-     - 3.0 ns
+     - 4.3 ns
+     - 6.4 ns
+     - 3.1 ns
    * - capture rises
      - 7.2 ns
      - 9.8 ns

@@ -291,3 +291,68 @@ its peak (631 Hz), where the gate leakage is largest, against a check that asked
 loop has two integrators, only the sign of its gain at the peak is checked now. In the sign-off run in CI of commit
 2311264 the common-mode margin was 51.9 degrees at fast, 58.8 at typical, 60.1 at slow_cold and 64.3 at slow, with
 38 to 42 dB of gain margin below the crossing, and the noise at fast and 85 C was 183.2 uV.
+
+The OTA's reset started too late at slow_cold
+---------------------------------------------
+The second cut shorts the OTA's first-stage outputs and its outputs in the non-overlap, each through a
+``bootstrap_switch`` cell whose six boosted devices in parallel give about 140 ohm at slow_cold. We first took the
+reset phase as the NOR of f1 and f2, so that it ran from f1 falling to f2 rising. The settle bench then gave 0.137 mV
+of memory at fast (1.35 mV in the first cut), but 0.257 mV at slow_cold, where the first cut had 0.26 mV, and
+0.206 mV of overload error there (settle bench, scratch runs on the first-cut arrays).
+
+A probe of the non-overlap at slow_cold (scratch copy of the settle deck) showed the cause. The reset rose 0.24 ns
+after f1, and the boosted gates were fully up another 0.8 ns later. When eq opened, 0.9 ns before f2 rose, the
+outputs still differed by +-2 mV, the first-stage outputs by +-1.4 mV and the OTA inputs by +-0.19 mV, each with the
+sign of the old residue. The three nodes decayed together with a time constant near 0.6 ns, which is the OTA inputs
+equalising through eq, now that the input pair is 1.5 times wider. The charge left on the floating OTA inputs and
+the input pair's gate-drain overlap then carried the old residue into the new channel.
+
+The reset now runs from the sampling instant (f1e or f2e falling) until f1e or f2e rises again. That gives it about
+2 ns more at slow_cold, and it still ends after the new channel's connect switches have closed: 0.29 ns (fast) to
+0.80 ns (slow_cold) after f1 or f2 has risen, with both half periods within 35 ps of each other (``clock_gen_timing``,
+scratch runs). The memory at slow_cold fell to 0.020 mV and the overload error to 0.009 mV (settle bench, scratch
+run). Note that the reset rises 0.08 ns (fast) to 0.24 ns (slow_cold) after the sampling instant, which is also the
+next stage's, and the boosted gates need a further 0.2 ns or more before the switches conduct. Any change of the
+early phases has to keep the reset behind the next stage's sampling instant.
+
+The same change fixed the summing-node short at fast. eq opened only 0.23 ns before the connect switches closed
+there, against 0.3 ns planned. Its pull-down is now 1.5 um wide and the pull-downs that start f1 and f2 are 1.5 um
+instead of 2 um, so eq opens 0.37 ns (fast) to 0.91 ns (slow_cold) before f1 or f2 rises (``clock_gen_timing``,
+scratch runs). The skew between the channels' sampling instants moved by at most 1.3 ps.
+
+Common-mode offset of a CMFB without an integrator
+--------------------------------------------------
+The second cut's CMFB drives the gates of part of each output source (``Mcontrol``), and the first stage's common
+mode is set by its own loads (``Mloadcm``, whose gates sit at the midpoint of two 400 kohm resistors across the
+first-stage outputs). Such a loop has no integrator: the sense caps hold vcm less ``cm_reference``, so the output
+common mode ends exactly as far from vcm as the control gate must sit from ``cm_reference`` to balance the drive
+current. ``cm_reference`` therefore comes from a 1/16 replica of one output branch, whose drive device sits at the
+first stage's common mode.
+
+The replica's fixed source sees vdd less ``cm_reference`` across it, while the real ones see vdd less vcm, which
+differ by up to 0.27 V at fast. With the fixed sources at L = 1.5 um carrying two thirds of the current, a 5 %
+change of the replica's width moved the output common mode by 12 mV, and the corners spread from -15.5 to -0.7 mV
+(operating points of the OTA alone in the amplify network, scratch runs). The fixed sources are now L = 3 um, whose
+output resistance depends less on Vds, and the replica is sized for the middle of the corners: the offsets are
++0.9 mV at typical, -3.9 mV at slow, -4.4 mV at slow_cold and +4.6 mV at fast (same deck).
+
+Slow common-mode recovery after an overload
+-------------------------------------------
+The first sizing of the control devices (L = 1 um, 100 uA, about 1.9 pF of gate on ``cm_control``) against two-unit
+sense caps gave the common-mode loop a gain of only 3 (loop bench at typical, scratch run), and each swap of the
+capacitor sets kept 82 % of the control gate's charge from the phase before. After the overload sample the output
+common mode was still 21.9 mV (fast) and 34.6 mV (slow_cold) from vcm at the next read (settle bench, scratch runs).
+The control devices are now 32 um by 0.6 um for about 65 uA, with three-unit sense caps, so that the sense caps
+hold most of the charge on ``cm_control``. The error at that read fell to 9.1 mV at fast and 0.9 mV at slow_cold with
+the first reset timing (scratch runs).
+
+The OTA cell holds two bootstrap_switch cells
+---------------------------------------------
+xschem found no symbol for the ``bootstrap_switch`` instances in ``ota.sch``, because the kit's xschemrc searches
+only the kit's libraries. The Makefile now sets ``XSCHEM_USER_LIBRARY_PATH`` to ``xschem/``. xschem then writes the
+``bootstrap_switch`` subcircuit into ``ota.spice`` as well, and ngspice keeps the first of the two identical
+definitions with a warning ("redefinition of .subckt, ignored").
+
+The cell bench ``ota_startup`` took the largest common-mode error in a 200 ns window. With the reset, that window
+holds the kick of the boosted switches' bottom plates as they connect to the outputs (42 mV at typical), which the
+CMFB removes within the phase. The bench now reads the error at the end of an amplify phase, as the next stage does.

@@ -121,24 +121,28 @@ pending list.
      - A CMFB whose sense caps drive the first stage's NMOS loads is positive feedback (two inversions) and latches
        the outputs to a rail.
      - Serious
-     - The second cut's CMFB drives the second stage's PMOS sources (one inversion) and sets the first stage's
-       common mode locally. Not built yet: the first cut's CMFB still drives the first stage through an
-       integrator.
-     - ``startup`` and ``cm_phase_margin`` at every corner, and the ``cm_step`` bench (row ``cm_step_margin``).
+     - The sense caps drive ``Mcontrol``, part of each output source (one inversion, one dominant pole). The first
+       stage's loads set its common mode themselves, through two 400 kohm resistors across its outputs, and a 1/16
+       replica of an output branch gives the control reference.
+     - ``startup`` at slow_cold (7.9 mV against 20 mV) and ``loop`` at typical (common-mode margin 86.7 degrees,
+       gain 9.5 at its peak, positive and real), scratch runs. ``cm_step`` is not run on the second cut yet.
    * - C2
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
      - Serious
-     - ``eq`` opens before f1 and f2 rise. At fast it opens 0.23 ns before the connect switches close, against
-       0.3 ns planned (``clock_gen_timing``, lumped loads). Not mended yet.
-     - The ``ramp`` and ``convert`` rows at every corner.
+     - ``eq`` opens before f1 and f2 rise. Its pull-down is wider and the pull-downs that start f1 and f2 narrower,
+       so it opens 0.37 ns (fast) to 0.91 ns (slow_cold) before the connect switches close, against 0.23 ns at fast
+       before.
+     - ``clock_gen_timing`` (``equalise_margin_ns``, lumped loads) at every corner. The ``ramp`` and ``convert``
+       rows are not run on the second cut yet.
    * - C3
      - Reset switches at nodes near 0.6 V are in weak inversion at 1.08 V and slow_cold.
      - Serious
-     - Boosted gates, or devices shown to reset 70 mV to 0.1 mV in the non-overlap. The OTA reset is not built
-       yet.
-     - ``memory_mv`` and ``overload_error_mv`` of ``settle`` at slow_cold (rows ``channel_memory`` and
-       ``overload_recovery``, pending).
+     - Each short is a ``bootstrap_switch`` cell (six boosted devices, about 140 ohm at slow_cold), driven by
+       clock_gen's reset phase from the sampling instant until f1e or f2e rises again. Started at f1 falling, the
+       reset left 0.26 mV of memory at slow_cold (design notes).
+     - ``memory_mv`` 0.020 mV and ``overload_error_mv`` 0.008 mV at slow_cold (``settle``, scratch run); the cell's
+       ``bootstrap_switch_ron`` bench.
    * - C4
      - A flat extracted core has no point at which to break either loop.
      - Serious
@@ -165,14 +169,19 @@ pending list.
      - The shared OTA carries each channel's state into the next: 1.12 mV input-referred at fast after
        opposite full-scale residues.
      - Serious
-     - The OTA reset of the plan (first-stage and output shorts in the non-overlap). Not built yet.
-     - Rows ``channel_memory``, ``overload_recovery`` and ``sequence_error``, pending.
+     - The first-stage outputs and the outputs are shorted from the sampling instant until after the new channel's
+       connect switches have closed (C3), while ``eq`` still opens before them (C2).
+     - ``settle`` at fast and slow_cold: memory 0.026 and 0.020 mV, overload error 0.018 and 0.008 mV (scratch
+       runs). Typical, slow and the ``sequence`` bench are not run on the second cut yet.
    * - F2
      - The first cut's CMFB has two integrators and one zero, so it is conditionally stable and rings after an
        overload.
      - Serious
-     - The CMFB of C1. Not built yet.
-     - ``cm_phase_margin`` and ``cm_step_margin`` at every corner.
+     - The CMFB of C1, whose control devices carry a small gate against three-unit sense caps, so that little of
+       an overload's charge stays on the control gates.
+     - ``cm_phase_margin`` from ``loop`` at typical, and the output common mode at the read after the overload
+       sample (``cm_error_after_overload_mv`` of ``settle``): 1.4 mV at slow_cold and 15.3 mV at fast against 10 mV
+       (scratch runs). ``cm_step`` is not run on the second cut yet.
    * - F3
      - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
        at 10 Hz.

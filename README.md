@@ -6,7 +6,7 @@ OTA: channel A samples while channel B amplifies, and the roles swap every half 
 never idles, so its power buys about 1 pF of sampling capacitance per side, which keeps the input-referred noise low.
 
 ```
-            +--------------------- clock_gen (f1, f2, f1e, f2e, strobe, eq, phase, capture) ------------------+
+            +--------------------- clock_gen (f1, f2, f1e, f2e, strobe, eq, reset, phase, capture) ------------+
             |                                                                                                  |
  inp ---+---+-- bootstrap_switch A --+                                                                         |
  inn ---|------ bootstrap_switch B --+-- mdac: 2 x (12 Cs in 6 segments + 3 Cf), decision latch per channel --+-- outp
@@ -79,7 +79,8 @@ Once set up, the main job and the tests are:
 Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make duty-cycle`, `make test` and
 `make signoff`. `make layout`, `make lvs`, `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
-keeps an existing file. The sense pins of `ota.sym` were added by hand.
+keeps an existing file. The sense and reset pins of `ota.sym` and the reset pins of `clock_gen.sym` were
+added by hand.
 
 The project needs the machine's `signoff` command, which holds the benches' figures to the specification's limits
 at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
