@@ -6,7 +6,7 @@ OTA: channel A samples while channel B amplifies, and the roles swap every half 
 never idles, so its power buys about 1 pF of sampling capacitance per side, which keeps the input-referred noise low.
 
 ```
-            +--------------------- clock_gen (f1, f2, f1e, f2e, strobe, eq, phase, capture) ------------------+
+            +--------------------- clock_gen (f1, f2, f1e, f2e, strobe, eq, reset, phase, capture) ------------+
             |                                                                                                  |
  inp ---+---+-- bootstrap_switch A --+           +---- core ----------------------------------------------+    |
  inn ---|------ bootstrap_switch B --+-----------+ mdac_array: 2 x (12 Cs in 6 segments + 3 Cf) a side    +----+-- outp
@@ -83,7 +83,8 @@ signoff's LVS (`make drc-core` its DRC) through `signoff/core.toml`. The OTA is 
 switches, so LVS compares the capacitor arrays and their switches with the drawn OTA devices
 (`tests/cases/ota_drawn.spice`). `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
-keeps an existing file. The sense pins of `ota.sym` were added by hand.
+keeps an existing file. The sense and reset pins of `ota.sym` and the reset pins of `clock_gen.sym` were
+added by hand.
 
 The project needs the machine's `signoff` command, which holds the benches' figures to the specification's limits
 at every corner. Only its last line `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
