@@ -370,6 +370,40 @@ The array is scaled for the noise budget. Channel lengths are kept, so every swi
 The wire loads grow with the array's area rather than its side, which is the pessimistic choice for the noise and
 the feedback factor until the core is extracted.
 
+With 1 mV across each scaled switch at its node's level, the on-resistances are (scratch operating-point deck of
+the devices alone):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Switch
+     - Node
+     - Typical
+     - slow_cold (1.08 V)
+   * - connect, 16 um NMOS
+     - 0.25 V
+     - 56 ohm
+     - 89 ohm
+   * - feedback transmission gate, 24 um each
+     - 0.35, 0.6, 0.85 V
+     - 66, 142, 461 ohm
+     - 87, 536, 585 ohm
+   * - reference, 4.5 um PMOS
+     - VREFP
+     - 2.4 kohm
+     - 2.5 kohm
+   * - reference, 3 um NMOS
+     - VREFN
+     - 0.74 kohm
+     - 1.3 kohm
+   * - top plate, 3 um NMOS
+     - 0.2 V
+     - 0.31 kohm
+     - 0.49 kohm
+
+The reference switches charge their 258 fF segment with a time constant under 0.7 ns at slow_cold, against 95 ns
+of amplify phase.
+
 Core netlist carried its children
 ---------------------------------
 xschem writes the subcircuit of every symbol that a schematic places, so the first ``core`` netlist also defined
@@ -404,3 +438,50 @@ generator's cell bench with these loads, f1 and f2 rise 0.1 to 0.24 ns later, th
 ns before the connect switches close at fast (0.23 ns with the first cut's loads, 0.3 ns planned), 0.50 ns at
 typical and 0.79 ns at slow_cold, the sampling instants move by 7 to 15 ps, and the skew between the channels stays
 within 1.5 ps of its old value (scratch runs of ``clock_gen_timing`` with both sets of loads).
+
+Mismatch of the arrays
+----------------------
+The kit draws each ``cap_cmim`` with a relative sigma of 1 % over the square root of its area in um^2, 0.11 % for
+the 9.2 um unit. Over 20 seeds at typical the worst input-referred segment-step error was 0.162 mV against the
+0.3 mV that the reconstruction budget gives capacitor ratio and segment error, and the two channels' gains differed
+by up to 0.125 % (``mismatch_array`` bench, 20 samples, scratch run of this commit's netlists). Each channel's gain
+spread by 0.049 % (one sigma), close to the 0.05 % that the units' sigma gives for 12 sampling over 3 feedback
+units on two sides. A gain difference moves the two channels' reconstructions apart by the difference times the
+distance from the code centre, 125 mV at most, so the row ``array_gain_mismatch`` allows 0.24 %, at which that
+alone would take the whole 0.3 mV share. Note that the specification's stretch row for gain matching (0.06 % on
+the extracted core) lies below what this unit size gives: about 0.07 % sigma for the difference, so more than a
+third of all parts would miss it without trimming or larger units.
+
+Whole stage after the split
+---------------------------
+The split and the scaling leave the stage's function as it was. Figures of the first cut are from the sign-off run
+in CI of commit 2311264 (the README's table), the others from scratch runs of commit bea8cd9, one bench at a time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, corner
+     - Figure
+     - First cut
+     - Split and scaled
+   * - convert, typical
+     - fit error, power, capture mismatches, sampling skew
+     - 0.240 mV, 0.551 mW, 0, -8.07 ps
+     - 0.184 mV, 0.556 mW, 0, -7.88 ps
+   * - ramp, slow_cold
+     - reconstruction error
+     - 0.339 mV
+     - 0.337 mV (0.337 mV without xmu)
+   * - settle, fast
+     - residue change with the amplify phase doubled
+     - 0.0052 mV
+     - 0.0156 mV
+   * - settle, fast
+     - memory, overload error
+     - 1.350 mV, 3.452 mV
+     - 0.837 mV, 1.883 mV
+
+The residue settles a little less completely, since the OTA is not scaled yet and now drives 1.5 times the
+feedback and load capacitance. The run times stayed where they were (convert 823 s at typical, ramp 1519 s and
+1572 s at slow_cold, settle 633 s at fast, on a shared machine): 40 transistors fewer in 1,069 is not a lever of its
+own.

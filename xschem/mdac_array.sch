@@ -7,15 +7,15 @@ E {}
 T {Capacitor arrays and their switches} 40 -340 0 0 0.4 0.4 {}
 T {Both channels, each side 12 sampling and 3 feedback units. Channel a samples on f1 and amplifies on f2,} 40 -290 0 0 0.2 0.2 {}
 T {channel b the other way round. The segment switch gates come from mdac_control.} 40 -265 0 0 0.2 0.2 {}
-T {L 0.3u for Vth at 0.79 V, 1.5x for the unit} 40 45 0 0 0.2 0.2 {}
-T {L 0.3u: 0.67 V of drive at slow_cold, 1.5x} 400 45 0 0 0.2 0.2 {}
+T {L 0.3u for Vth at 0.79 V, 2.5 kohm at slow_cold} 40 45 0 0 0.2 0.2 {}
+T {L 0.3u: 0.67 V of drive, 1.3 kohm at slow_cold} 400 45 0 0 0.2 0.2 {}
 T {unit 9.2 um: 1.5x area for kT/C} 760 45 0 0 0.2 0.2 {}
 T {two units a segment} 1120 45 0 0 0.2 0.2 {}
 T {Cs/Cf = 12/3 for a gain of 4} 1480 45 0 0 0.2 0.2 {}
 T {opens first: sampling instant, 1.5x} 1840 45 0 0 0.2 0.2 {}
 T {resets Cf with the top plate, 1.5x} 2200 45 0 0 0.2 0.2 {}
-T {70 ohm in series with the OTA input} 2560 45 0 0 0.2 0.2 {}
-T {mid-rail TG, 1 kohm at slow_cold} 40 245 0 0 0.2 0.2 {}
+T {56 ohm, 89 ohm at slow_cold: in series with the OTA input} 2560 45 0 0 0.2 0.2 {}
+T {mid-rail TG, under 0.6 kohm at slow_cold} 40 245 0 0 0.2 0.2 {}
 T {same width as its NMOS} 400 245 0 0 0.2 0.2 {}
 T {top-plate wiring, 1.5x with the array} 760 245 0 0 0.2 0.2 {}
 T {feedback-plate wiring} 1120 245 0 0 0.2 0.2 {}
