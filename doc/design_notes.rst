@@ -485,3 +485,12 @@ The residue settles a little less completely, since the OTA is not scaled yet an
 feedback and load capacitance. The run times stayed where they were (convert 823 s at typical, ramp 1519 s and
 1572 s at slow_cold, settle 633 s at fast, on a shared machine): 40 transistors fewer in 1,069 is not a lever of its
 own.
+
+Noise bench past its time limit
+-------------------------------
+The noise bench at fast and 85 C did not finish within its 60 minutes after the split (scratch run of commit
+bea8cd9), where the first cut's took about 6 minutes in CI. The run printed nothing past its first operating point,
+so it is not known whether the level-finding transient, the transient operating point or the small-signal analyses
+took the time. A copy without ``xmu`` had not finished its 2 us level-finding transient after 9 CPU minutes, on a
+machine that ran about ten simulations at once. This is open; the loop bench shares the amplify configuration and
+its operating-point method, so it must be timed as well.
