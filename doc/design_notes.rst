@@ -346,6 +346,16 @@ The control devices are now 32 um by 0.6 um for about 65 uA, with three-unit sen
 hold most of the charge on ``cm_control``. The error at that read fell to 9.1 mV at fast and 0.9 mV at slow_cold with
 the first reset timing (scratch runs).
 
+With the reset moved to the sampling instant the error at fast rose again to 31 mV, and the common mode at every
+read sat 14 to 16 mV high, although the held operating point was only 5.5 mV off (settle and loop benches at fast,
+scratch runs). The error grew with the residue: 9.6 mV after a zero residue, 15.6 mV after a full-scale one. The
+sense switches carried it. While the outputs swing, the channel charge of each 2 um transmission gate moves with
+its output, and because the plate between switch and sense cap floats, part of that charge stays on the cap. The
+sense switches are now 1 um (24 kohm at slow_cold, against 0.26 pF), and a larger coupling cap on the first
+stage's common-mode divider (0.15 pF instead of 37 fF) makes ``first_cm`` follow its common mode without the
+200 kohm RC. The error at the read after the overload is 2.2 mV at fast, and the other reads sit 5.6 to 10.8 mV
+high there (settle bench at fast, scratch run).
+
 The OTA cell holds two bootstrap_switch cells
 ---------------------------------------------
 xschem found no symbol for the ``bootstrap_switch`` instances in ``ota.sch``, because the kit's xschemrc searches
@@ -356,3 +366,59 @@ definitions with a warning ("redefinition of .subckt, ignored").
 The cell bench ``ota_startup`` took the largest common-mode error in a 200 ns window. With the reset, that window
 holds the kick of the boosted switches' bottom plates as they connect to the outputs (42 mV at typical), which the
 CMFB removes within the phase. The bench now reads the error at the end of an amplify phase, as the next stage does.
+
+Figures of the second cut's OTA in its cell benches
+---------------------------------------------------
+The OTA's currents and Miller caps are 1.5 times the first cut's (tail 150 uA, about 160 uA in each output branch,
+0.75 pF Miller caps), and its cell benches now carry the scaled arrays: 9.2 um units (Cs about 1.55 pF, Cf about
+0.39 pF) and 1.5 times the next-stage load. A 1.0 V differential step settles to 0.5 mV in 23 to 28 ns at every
+corner (``ota_settle``), and the common mode ends 6.0 to 12.6 mV from vcm at the end of an amplify phase after a
+supply ramp (``ota_startup``). The table comes from ``ota_loop`` (scratch runs of this netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - phase margin (deg)
+     - 66.3
+     - 66.4
+     - 66.9
+     - 65.9
+   * - loop crossing (MHz)
+     - 39.9
+     - 32.0
+     - 41.4
+     - 49.2
+   * - DC gain at mid-swing (dB)
+     - 76.5
+     - 73.5
+     - 77.4
+     - 78.7
+   * - DC gain, outputs 0.25 V from the common mode (dB)
+     - 75.0
+     - 69.0
+     - 74.3
+     - 77.7
+   * - common-mode crossing (MHz)
+     - 6.3
+     - 5.2
+     - 5.2
+     - 7.6
+   * - OTA power with its bias (mW)
+     - 0.56
+     - 0.50
+     - 0.47
+     - 0.63
+   * - voltage across the tail source (V)
+     - 0.55
+     - 0.42
+     - 0.35
+     - 0.68
+
+The reset adds two ``bootstrap_switch`` cells, so the OTA holds 107 transistors against 59, and clock_gen 78 against
+72. The stage with its load copy has about 1,130 transistors. The settle bench took 650 to 730 s of analysis time at
+fast and slow_cold on a shared machine (scratch runs), against 583 s at slow for the first cut in CI.
