@@ -336,6 +336,11 @@ change of the replica's width moved the output common mode by 12 mV, and the cor
 output resistance depends less on Vds, and the replica is sized for the middle of the corners: the offsets are
 +0.9 mV at typical, -3.9 mV at slow, -4.4 mV at slow_cold and +4.6 mV at fast (same deck).
 
+The loop bench refused its held circuit at fast, 5.5 mV from vcm, although the transient of the same circuit sat
+at 6.5 mV (loop bench at fast, scratch run). It now checks the held output common mode against that transient, as
+it already did for the input common mode, and ``ota_loop`` holds its swing edges to the common mode of its own
+mid-swing point.
+
 Slow common-mode recovery after an overload
 -------------------------------------------
 The first sizing of the control devices (L = 1 um, 100 uA, about 1.9 pF of gate on ``cm_control``) against two-unit
