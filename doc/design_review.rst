@@ -124,8 +124,9 @@ pending list.
      - The sense caps drive ``Mcontrol``, part of each output source (one inversion, one dominant pole). The first
        stage's loads set its common mode themselves, through two 400 kohm resistors across its outputs, and a 1/16
        replica of an output branch gives the control reference.
-     - ``startup`` at slow_cold (7.6 mV against 20 mV) and ``loop`` at fast (common-mode margin 95.2 degrees, gain
-       9.7 at its peak, positive and real), scratch runs. ``cm_step`` is not run on the second cut yet.
+     - ``startup`` at slow_cold (7.6 mV against 20 mV) and ``loop`` at typical and fast (common-mode margin 96.8 and
+       95.2 degrees, gain 9.4 and 9.7 at its peak, positive and real), scratch runs. ``cm_step`` is not run on the
+       second cut yet.
    * - C2
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
@@ -171,8 +172,8 @@ pending list.
      - Serious
      - The first-stage outputs and the outputs are shorted from the sampling instant until after the new channel's
        connect switches have closed (C3), while ``eq`` still opens before them (C2).
-     - ``settle`` at fast and slow_cold: memory 0.025 and 0.020 mV, overload error 0.019 and 0.008 mV (scratch
-       runs). Slow and the ``sequence`` bench are not run on the second cut yet.
+     - ``settle`` at typical, fast and slow_cold: memory 0.022, 0.025 and 0.020 mV, overload error 0.015, 0.019
+       and 0.008 mV (scratch runs).
    * - F2
      - The first cut's CMFB has two integrators and one zero, so it is conditionally stable and rings after an
        overload.
@@ -180,8 +181,8 @@ pending list.
      - The CMFB of C1, whose control devices carry a small gate against three-unit sense caps, so that little of
        an overload's charge stays on the control gates, and whose sense switches are narrow (design notes).
      - ``cm_phase_margin`` from ``loop``, and the output common mode at the read after the overload sample
-       (``cm_error_after_overload_mv`` of ``settle``): 2.2 mV at fast and 3.5 mV at slow_cold against 10 mV
-       (scratch runs). ``cm_step`` is not run on the second cut yet.
+       (``cm_error_after_overload_mv`` of ``settle``): 8.0 mV at typical, 2.2 mV at fast and 3.5 mV at slow_cold
+       against 10 mV (scratch runs). ``cm_step`` is not run on the second cut yet.
    * - F3
      - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
        at 10 Hz.
