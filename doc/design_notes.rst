@@ -425,6 +425,6 @@ supply ramp (``ota_startup``). The table comes from ``ota_loop`` (scratch runs o
      - 0.68
 
 The reset adds two ``bootstrap_switch`` cells, so the OTA holds 107 transistors against 59, and clock_gen 78 against
-72. The stage with its load copy has about 1,130 transistors. The whole stage
-draws 0.709 mW at typical, against 0.551 mW for the first cut (convert bench at typical, scratch run). The settle bench took 650 to 730 s of analysis time at
-fast and slow_cold on a shared machine (scratch runs), against 583 s at slow for the first cut in CI.
+72. The stage with its load copy has about 1,130 transistors. The whole stage draws 0.709 mW at typical, against
+0.551 mW for the first cut (convert bench at typical, scratch run). The settle bench took 650 to 730 s of analysis
+time at fast and slow_cold on a shared machine (scratch runs), against 583 s at slow for the first cut in CI.
