@@ -21,7 +21,7 @@ Rf1b f1b_drive f1b 200
 Rf2 f2_drive f2 200
 Rf2b f2b_drive f2b 200
 
-* OTA reset from the sampling instant, 0.3 ns after the clock edge, until 0.2 ns after f1 or f2 rises
+* OTA reset from 0.2 ns, before f1 or f2 falls as in the stage, until 0.2 ns after the other has risen
 Vreset_unit reset_unit 0 pulse(0 1 0.1n 100p 100p 2.8n 100n)
 Breset reset 0 V = v(vdd)*v(reset_unit)
 Bresetb resetb 0 V = v(vdd)*(1 - v(reset_unit))
