@@ -31,6 +31,7 @@ meas tran input_cm_tran avg input_common from=1950n to=1995n
 meas tran output_cm_tran avg output_common from=1950n to=1995n
 let held = output_cm_tran - input_cm_tran
 set input_level = "$&input_cm_tran"
+set output_level = "$&output_cm_tran"
 alterparam cf_level = $&held
 alterparam input_cm = $&input_cm_tran
 alterparam hold_r = 10k
@@ -45,11 +46,14 @@ op
 let out_cm = (v(outp) + v(outn))/2
 let out_diff_mv = (v(outp) - v(outn))*1e3
 let in_cm = (v(ota_inp) + v(ota_inn))/2
-let ok = (abs(out_cm - v(vcm)) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
+* The CMFB has no integrator, so the held output common mode is checked against the transient's, as in the loop
+* bench.
+let ok = (abs(out_cm - $output_level) lt 5e-3) and (abs(out_diff_mv) lt 5) and (abs(in_cm - $input_level) lt 5e-3)
 set op_ok = "$&ok"
 echo "output_cm_v = $&out_cm"
 echo "output_diff_mv = $&out_diff_mv"
 echo "input_cm_v = $&in_cm"
+echo "output_cm_tran_v = $output_level"
 echo "input_cm_tran_v = $input_level"
 
 * unit capacitor and the summing node's parasitic

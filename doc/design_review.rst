@@ -172,8 +172,8 @@ pending list.
      - Serious
      - The first-stage outputs and the outputs are shorted from the sampling instant until after the new channel's
        connect switches have closed (C3), while ``eq`` still opens before them (C2).
-     - ``settle`` at typical, fast and slow_cold: memory 0.022, 0.025 and 0.020 mV, overload error 0.015, 0.019
-       and 0.008 mV (scratch runs).
+     - ``settle`` at every corner: memory 0.020 to 0.025 mV, overload error 0.008 to 0.019 mV; ``sequence`` at
+       slow_cold: 0.27 mV against 1.5 mV (scratch runs).
    * - F2
      - The first cut's CMFB has two integrators and one zero, so it is conditionally stable and rings after an
        overload.
