@@ -428,3 +428,14 @@ The reset adds two ``bootstrap_switch`` cells, so the OTA holds 107 transistors 
 72. The stage with its load copy has about 1,130 transistors. The whole stage draws 0.709 mW at typical, against
 0.551 mW for the first cut (convert bench at typical, scratch run). The settle bench took 650 to 730 s of analysis
 time at fast and slow_cold on a shared machine (scratch runs), against 583 s at slow for the first cut in CI.
+
+Common-mode error at slow, and a step-size collapse
+---------------------------------------------------
+At slow the output common mode sits 5.6 to 9.5 mV below vcm at every read of the settle bench, and 12.8 mV below it
+at the read after the overload sample, against 10 mV (settle bench at slow, scratch run). The OTA alone is 3.9 mV
+low there, and the switched stage adds the rest. Shifting the replica by a 1.4 % narrower fixed source (17.35 um
+against 17.6 um) would have moved every corner up by about 3 mV, but the settle bench at fast then stopped with
+'timestep too small' at ``ibias`` at 2.9 us (scratch run), the step-size collapse of the earlier note on the bias
+sink. The width stays at 17.6 um, and the error at slow is open. A larger share of current in the control devices
+or an integrating path in the CMFB would reduce every such offset.
+

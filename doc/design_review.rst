@@ -181,8 +181,9 @@ pending list.
      - The CMFB of C1, whose control devices carry a small gate against three-unit sense caps, so that little of
        an overload's charge stays on the control gates, and whose sense switches are narrow (design notes).
      - ``cm_phase_margin`` from ``loop``, and the output common mode at the read after the overload sample
-       (``cm_error_after_overload_mv`` of ``settle``): 8.0 mV at typical, 2.2 mV at fast and 3.5 mV at slow_cold
-       against 10 mV (scratch runs). ``cm_step`` is not run on the second cut yet.
+       (``cm_error_after_overload_mv`` of ``settle``): 8.0 mV at typical, 2.2 mV at fast, 3.5 mV at slow_cold and
+       12.8 mV at slow against 10 mV (scratch runs), so slow still misses. ``cm_step`` is not run on the second cut
+       yet.
    * - F3
      - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
        at 10 Hz.
