@@ -404,6 +404,7 @@ the script stopped on an error, Magic still exited 0, and ``make layout`` went o
 target now removes the GDS before Magic runs. The Metal2 drop that ties the OTA's vss rails to the switch rows'
 passed 0.1 um from a segment switch once the CMFB had moved it left (M2.b); it now takes the corridor between two
 segment slots.
+
 Arrays apart from their logic
 -----------------------------
 The first cut's ``mdac`` is now two cells. ``mdac_array`` holds both channels' capacitors (per side 12 sampling and
@@ -595,6 +596,11 @@ change of the replica's width moved the output common mode by 12 mV, and the cor
 output resistance depends less on Vds, and the replica is sized for the middle of the corners: the offsets are
 +0.9 mV at typical, -3.9 mV at slow, -4.4 mV at slow_cold and +4.6 mV at fast (same deck).
 
+The loop bench refused its held circuit at fast, 5.5 mV from vcm, although the transient of the same circuit sat
+at 6.5 mV (loop bench at fast, scratch run). It now checks the held output common mode against that transient, as
+it already did for the input common mode, and ``ota_loop`` holds its swing edges to the common mode of its own
+mid-swing point.
+
 Slow common-mode recovery after an overload
 -------------------------------------------
 The first sizing of the control devices (L = 1 um, 100 uA, about 1.9 pF of gate on ``cm_control``) against two-unit
@@ -604,6 +610,16 @@ common mode was still 21.9 mV (fast) and 34.6 mV (slow_cold) from vcm at the nex
 The control devices are now 32 um by 0.6 um for about 65 uA, with three-unit sense caps, so that the sense caps
 hold most of the charge on ``cm_control``. The error at that read fell to 9.1 mV at fast and 0.9 mV at slow_cold with
 the first reset timing (scratch runs).
+
+With the reset moved to the sampling instant the error at fast rose again to 31 mV, and the common mode at every
+read sat 14 to 16 mV high, although the held operating point was only 5.5 mV off (settle and loop benches at fast,
+scratch runs). The error grew with the residue: 9.6 mV after a zero residue, 15.6 mV after a full-scale one. The
+sense switches carried it. While the outputs swing, the channel charge of each 2 um transmission gate moves with
+its output, and because the plate between switch and sense cap floats, part of that charge stays on the cap. The
+sense switches are now 1 um (24 kohm at slow_cold, against 0.26 pF), and a larger coupling cap on the first
+stage's common-mode divider (0.15 pF instead of 37 fF) makes ``first_cm`` follow its common mode without the
+200 kohm RC. The error at the read after the overload is 2.2 mV at fast, and the other reads sit 5.6 to 10.8 mV
+high there (settle bench at fast, scratch run).
 
 The OTA cell holds two bootstrap_switch cells
 ---------------------------------------------
@@ -671,3 +687,70 @@ so it is not known whether the level-finding transient, the transient operating 
 took the time. A copy without ``xmu`` had not finished its 2 us level-finding transient after 9 CPU minutes, on a
 machine that ran about ten simulations at once. This is open; the loop bench shares the amplify configuration and
 its operating-point method, so it must be timed as well.
+
+Figures of the second cut's OTA in its cell benches
+---------------------------------------------------
+The OTA's currents and Miller caps are 1.5 times the first cut's (tail 150 uA, about 160 uA in each output branch,
+0.75 pF Miller caps), and its cell benches now carry the scaled arrays: 9.2 um units (Cs about 1.55 pF, Cf about
+0.39 pF) and 1.5 times the next-stage load. A 1.0 V differential step settles to 0.5 mV in 23 to 28 ns at every
+corner (``ota_settle``), and the common mode ends 6.0 to 12.6 mV from vcm at the end of an amplify phase after a
+supply ramp (``ota_startup``). The table comes from ``ota_loop`` (scratch runs of this netlist).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Slow_cold
+     - Fast
+   * - phase margin (deg)
+     - 66.3
+     - 66.4
+     - 66.9
+     - 65.9
+   * - loop crossing (MHz)
+     - 39.9
+     - 32.0
+     - 41.4
+     - 49.2
+   * - DC gain at mid-swing (dB)
+     - 76.5
+     - 73.5
+     - 77.4
+     - 78.7
+   * - DC gain, outputs 0.25 V from the common mode (dB)
+     - 75.0
+     - 69.0
+     - 74.3
+     - 77.7
+   * - common-mode crossing (MHz)
+     - 6.3
+     - 5.2
+     - 5.2
+     - 7.6
+   * - OTA power with its bias (mW)
+     - 0.56
+     - 0.50
+     - 0.47
+     - 0.63
+   * - voltage across the tail source (V)
+     - 0.55
+     - 0.42
+     - 0.35
+     - 0.68
+
+The reset adds two ``bootstrap_switch`` cells, so the OTA holds 107 transistors against 59, and clock_gen 78 against
+72. The stage with its load copy has about 1,130 transistors. The whole stage draws 0.709 mW at typical, against
+0.551 mW for the first cut (convert bench at typical, scratch run). The settle bench took 650 to 730 s of analysis
+time at fast and slow_cold on a shared machine (scratch runs), against 583 s at slow for the first cut in CI.
+
+Common-mode error at slow, and a step-size collapse
+---------------------------------------------------
+At slow the output common mode sits 5.6 to 9.5 mV below vcm at every read of the settle bench, and 12.8 mV below it
+at the read after the overload sample, against 10 mV (settle bench at slow, scratch run). The OTA alone is 3.9 mV
+low there, and the switched stage adds the rest. Shifting the replica by a 1.4 % narrower fixed source (17.35 um
+against 17.6 um) would have moved every corner up by about 3 mV, but the settle bench at fast then stopped with
+'timestep too small' at ``ibias`` at 2.9 us (scratch run), the step-size collapse of the earlier note on the bias
+sink. The width stays at 17.6 um, and the error at slow is open. A larger share of current in the control devices
+or an integrating path in the CMFB would reduce every such offset.
