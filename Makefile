@@ -76,13 +76,10 @@ crossings: netlists
 
 # The core is drawn by one Magic script, which exits 0 even when it stops on an error, so the old GDS
 # is removed first. Magic leaves EXTBlock out of the rppd resistors it writes, so
-# extblock.py adds it to the GDS. Until the OTA is drawn, LVS compares the arrays and their
-# switches (LVS_PART=array) with the part of the OTA drawn so far (LVS_EXTRA); LVS_PART= compares the
-# whole core.
+# extblock.py adds it to the GDS. make lvs compares the whole core (ota with its two reset switches,
+# and mdac_array) with the netlists of their schematics.
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml
-LVS_PART ?= array
-LVS_EXTRA ?= tests/cases/ota_drawn.spice
 
 layout: build/layout/core.gds
 
@@ -95,14 +92,13 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	$(PYTHON_EXE) layout/extblock.py $@
 
 build/netlist/core_lvs.spice: build/netlist/core.spice build/netlist/mdac_array.spice build/netlist/ota.spice \
-		layout/lvs_netlist.py $(LVS_EXTRA)
-	python3 layout/lvs_netlist.py $@ build/netlist/core.spice build/netlist/mdac_array.spice \
-		build/netlist/ota.spice $(if $(LVS_PART),--part $(LVS_PART) $(if $(LVS_EXTRA),--extra $(LVS_EXTRA)))
+		build/netlist/bootstrap_switch.spice layout/lvs_netlist.py
+	python3 layout/lvs_netlist.py $@ $(filter %.spice,$^)
 
 
 lvs: layout build/netlist/core_lvs.spice
 	signoff extract $(CORE_CONFIG) core
-	signoff run $(CORE_CONFIG) --only lvs
+	signoff run $(CORE_CONFIG) --only drc,lvs
 
 drc-core: layout
 	signoff run $(CORE_CONFIG) --only drc

@@ -51,6 +51,26 @@ set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = 
 # (M1.e), so the output sources get no ring and a tap of their own above the channel.
 set no_ring(Msource) 1
 set no_ring(Mreplicafixed) 1
+# Reset switches (xresetfirst, xresetout: bootstrap_switch inside ota), each drawn whole
+set mos(Mbuffer_p) {pmos 3.0 0.13 1}
+set mos(Mbuffer_n) {nmos 4.0 0.13 1}
+set mos(Mreset) {nmos 1.0 0.13 1}
+set mos(Mcharge) {pmos 2.0 0.13 1}
+set mos(Mrelease) {pmos 0.5 0.13 1}
+set mos(Mconnect) {pmos 2.0 0.13 1}
+set mos(Mstart) {nmos 2.0 0.13 1}
+set mos(Mhold) {nmos 0.3 0.5 1}
+set mos(Mclamp) {nmos 8.0 0.3 2}
+set mos(Mtrack) {nmos 8.0 0.13 1}
+set mos(Mswitch) {nmos 13.2 0.13 1}     ;# Mswitch1 to Mswitch6, one finger each
+set parallel(Mtrack) 2
+set parallel(Mswitch) 6
+set boost_cap 20.0                       ;# Cboost: cap_cmim w = l
+set kick_cap 4.0                         ;# Ckick: cap_cmim w = l
+# Under 0.6 um width the generator's gate contacts sit 0.16 um from the drain and source metal
+# (M1.b, M2.b). These devices get their gate contacts 0.23 um further out.
+set gate_reach(Mhold) 0.23
+set gate_reach(Mrelease) 0.23
 
 # Array pitch and wiring (um)
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
@@ -338,15 +358,22 @@ foreach name {vrefn vcmi res_p res_n sum_p sum_n} number {0 1 2 3 4 5} {
 # The generated cell is centred on its origin, and its drains and sources are Metal2 strips, even
 # strips first.
 set device_defs [dict create]
+proc reach_of {kind} {
+    global gate_reach
+    return [expr {[info exists gate_reach($kind)] ? $gate_reach($kind) : 0.0}]
+}
+
 proc device {name kind x y} {
     global mos device_defs no_ring
     lassign $mos($kind) type width length fingers
     set finger [expr {$width / $fingers / [copies $kind]}]
     set ring [expr {![info exists no_ring($kind)]}]
-    set key "$type $finger $length $fingers $ring"
+    set extra [reach_of $kind]
+    set key "$type $finger $length $fingers $ring $extra"
     if {![dict exists $device_defs $key]} {
         box values 0 0 0 0
-        magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard $ring
+        magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard $ring \
+            gate_to_polycont [expr {0.22 + $extra}]
         dict set device_defs $key [instance list celldef probe_$kind]
         select cell probe_$kind
         delete
@@ -354,7 +381,7 @@ proc device {name kind x y} {
     set pitch [expr {$length + 0.38}]
     if {$ring} {
         set half_width [expr {$fingers * $pitch / 2.0 + 0.59 + ($type eq "pmos" ? 0.38 : 0.1)}]
-        set half_height [expr {$finger / 2.0 + ($type eq "pmos" ? 1.05 : 0.77)}]
+        set half_height [expr {$finger / 2.0 + ($type eq "pmos" ? 1.05 : 0.77) + $extra}]
         # getcell puts the lower-left corner of the cell's boundary layer at the box, and that
         # boundary lies inside the guard ring's implant (and the n-well of a PMOS)
         set inset [expr {$type eq "pmos" ? 0.46 : 0.18}]
@@ -378,11 +405,26 @@ proc device {name kind x y} {
     }
 
     # each upper gate contact is a Metal2 island below the minimum area, so it grows upwards
+    set gate_low [expr {$y + $finger / 2.0 + $extra}]
     for {set k 0} {$k < $fingers} {incr k} {
         set gate_x [expr {$x + ($k + 0.5 - $fingers / 2.0) * $pitch}]
-        rect metal2 [expr {$gate_x - 0.1}] [expr {$y + $finger / 2.0 + 0.075}] [expr {$gate_x + 0.1}] [expr {$y + $finger / 2.0 + 0.9}]
+        rect metal2 [expr {$gate_x - 0.1}] [expr {$gate_low + 0.075}] [expr {$gate_x + 0.1}] [expr {$gate_low + 0.9}]
     }
-    return [dict create x $x y $y finger $finger pitch $pitch fingers $fingers half_width $half_width]
+
+    # narrow drains and sources are Metal1 and Metal2 islands below the minimum areas (M1.d, M2.d),
+    # so they grow outwards, away from the gate contacts
+    if {$finger < 0.75} {
+        set grow [expr {max($finger / 2.0 - 0.03, 0.2)}]
+        foreach k [list 0 $fingers] side {-1 1} {
+            set strip_x [expr {$x + ($k - $fingers / 2.0) * $pitch}]
+            rect metal2 [expr {min($strip_x - $side * 0.1, $strip_x + $side * 0.36)}] [expr {$y - $grow}] \
+                [expr {max($strip_x - $side * 0.1, $strip_x + $side * 0.36)}] [expr {$y + $grow}]
+            if {$finger < 0.45} {
+                rect metal1 [expr {$strip_x - 0.15}] [expr {$y - 0.2}] [expr {$strip_x + 0.15}] [expr {$y + 0.2}]
+            }
+        }
+    }
+    return [dict create x $x y $y finger $finger pitch $pitch fingers $fingers half_width $half_width extra $extra]
 }
 proc width_of {kind} {
     global mos no_ring
@@ -395,19 +437,19 @@ proc width_of {kind} {
 proc hang {name kind x rail} {
     global mos no_ring
     lassign $mos($kind) type width length fingers
-    set drop [expr {[info exists no_ring($kind)] ? 0.625 : 0.51}]
+    set drop [expr {([info exists no_ring($kind)] ? 0.625 : 0.51) + [reach_of $kind]}]
     return [device $name $kind $x [expr {$rail - $width / $fingers / [copies $kind] / 2.0 - $drop}]]
 }
 
 # strips: even or odd; up to a line, hopping the top gate contacts in Metal3 and going on in
 # Metal2, or down to a line in Metal3 over the bottom gate contacts
-proc strips {d parity direction target} {
+proc strips {d parity direction target {raise 0.0}} {
     set x0 [dict get $d x]
     set y0 [dict get $d y]
     set finger [dict get $d finger]
     set top [expr {$y0 + $finger / 2.0 - 0.135}]
     set bottom [expr {$y0 - $finger / 2.0 + 0.135}]
-    set hop [expr {$y0 + $finger / 2.0 + 1.3}]
+    set hop [expr {$y0 + $finger / 2.0 + 1.3 + [dict get $d extra] + $raise}]
     set y [line_y $target]
     for {set k $parity} {$k <= [dict get $d fingers]} {incr k 2} {
         set x [expr {$x0 + ($k - [dict get $d fingers] / 2.0) * [dict get $d pitch]}]
@@ -442,7 +484,7 @@ proc gate {d target} {
     set x0 [dict get $d x]
     set fingers [dict get $d fingers]
     set pitch [dict get $d pitch]
-    set pad_low [expr {[dict get $d y] - [dict get $d finger] / 2.0 - 0.365}]
+    set pad_low [expr {[dict get $d y] - [dict get $d finger] / 2.0 - 0.365 - [dict get $d extra]}]
     set pad_high [expr {$pad_low + 0.29}]
     # the strap runs along the contacts' lower edge, because longer channels bring the drain and
     # source strips down beside the contacts
@@ -954,17 +996,32 @@ proc chain {name kind x rail start end} {
     return [expr {$previous + $half_width}]
 }
 
-# a small capacitor with its top plate and bottom plate each climbing to a Metal3 line
-proc sense_cap {name x y top_line bottom_line} {
-    global first_cap
+# a Metal2 wire from x, y to a line, with the cuts that the line's layer needs
+proc land {x y target} {
+    set y_line [line_y $target]
+    rect metal2 [expr {$x - 0.15}] [expr {min($y, $y_line) - 0.15}] [expr {$x + 0.15}] [expr {max($y, $y_line) + 0.15}]
+    switch [dict get $::lines $target layer] {
+        metal1 {via via1 $x $y_line}
+        metal3 {via via2 $x $y_line}
+        metal4 {
+            via via2 $x $y_line
+            via via3 $x $y_line
+            rect metal3 [expr {$x - 0.15}] [expr {$y_line - 0.35}] [expr {$x + 0.15}] [expr {$y_line + 0.15}]
+        }
+    }
+    touch $target $x
+}
+
+# a capacitor with its top plate and bottom plate each reaching a line in Metal2
+proc plate_cap {name size x y top_line bottom_line} {
     box values 0 0 0 0
-    magic::gencell sg13g2::cap_cmim $name w $first_cap l $first_cap
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
     set def [instance list celldef $name]
     select cell $name
     delete
-    set half [expr {$first_cap / 2.0 + 0.6}]
+    set half [expr {$size / 2.0 + 0.6}]
     place $def $name [expr {$x - $half}] [expr {$y - $half}]
-    set plate [expr {$first_cap / 2.0 - 0.2}]
+    set plate [expr {$size / 2.0 - 0.2}]
 
     set x_top [expr {$x + $half + 1.6}]
     rect metal6 [expr {$x + $plate - 0.2}] [expr {$y - 0.9}] [expr {$x_top + 0.9}] [expr {$y + 0.9}]
@@ -976,11 +1033,9 @@ proc sense_cap {name x y top_line bottom_line} {
         via via4 $xs $y 0.5
         via via3 $xs $y 0.5
         via via2 $xs $y 0.3
-        set y_line [line_y $target]
-        rect metal2 [expr {$xs - 0.15}] [expr {$y - 0.15}] [expr {$xs + 0.15}] [expr {$y_line + 0.15}]
-        via via2 $xs $y_line
-        touch $target $xs
+        land $xs $y $target
     }
+    return [expr {$x_top + 0.9}]
 }
 
 set cursor [expr {$middle - 45.0}]
@@ -988,8 +1043,8 @@ set cursor [expr {[chain Rcascode Rcascode $cursor $chain_rail cascode_top casco
 set cursor [expr {[chain Rfirstp Rfirst $cursor $chain_rail sense_p sense_cm] + 3.0}]
 set cursor [expr {[chain Rfirstn Rfirst $cursor $chain_rail sense_n sense_cm] + 3.0}]
 set cap_y [expr {$chain_rail - 4.5}]
-sense_cap Cfirstp [expr {$cursor + 4.0}] $cap_y sense_p sense_cm
-sense_cap Cfirstn [expr {$cursor + 15.0}] $cap_y sense_n sense_cm
+plate_cap Cfirstp $first_cap [expr {$cursor + 4.0}] $cap_y sense_p sense_cm
+plate_cap Cfirstn $first_cap [expr {$cursor + 15.0}] $cap_y sense_n sense_cm
 
 set resistor_p [expr {$row_left($source_rail) - 16.0}]
 miller p $resistor_p [expr {$resistor_p - 4.0 - $miller_cap / 2.0 - 0.6}]
@@ -997,11 +1052,128 @@ set source_right [expr {2 * $middle - $row_left($source_rail)}]
 set resistor_n [expr {$source_right + 6.0}]
 miller n $resistor_n [expr {$resistor_n + 4.0 + $miller_cap / 2.0 + 0.6}]
 
+# Reset switches under the resistor chains, xresetfirst above xresetout. In each, the PMOS row hangs
+# over the track and pass devices, whose drains and sources all go down, so that its descents never
+# meet the NMOS row's risers. The buffer PMOS sits on a vdd rail and the three boosted PMOS on a rail
+# of their own at boost_top, which is their well. Boost and kick capacitors are on the right.
+proc reset_switch {s left rail} {
+    global device_gap
+    line ${s}_vdd metal3 [expr {$rail + 1.9}] 0.3
+    line ${s}_top metal3 [expr {$rail + 2.5}] 0.3
+    line ${s}_vdd_rail metal1 [expr {$rail + 0.25}] 0.5
+    line ${s}_top_rail metal1 [expr {$rail + 0.25}] 0.5
+    set p_gates [expr {$rail - [tallest {Mbuffer_p Mcharge Mrelease Mconnect}] - 2.6}]
+    line ${s}_enb_p metal1 $p_gates 0.3
+    line ${s}_gate_p metal1 [expr {$p_gates - 0.7}] 0.3
+    line ${s}_pass_p metal1 [expr {$p_gates - 1.4}] 0.3
+    foreach name {buffered pass gate} number {0 1 2} {
+        line ${s}_$name metal4 [expr {$p_gates - 3.1 - $number * 1.8}] 1.2
+    }
+    set n_rail [expr {[line_y ${s}_gate] - 2.0}]
+    line ${s}_vss metal1 [expr {$n_rail + 0.25}] 0.5
+    set n_gates [expr {$n_rail - [tallest {Mbuffer_n Mclamp Mtrack}] - 2.6}]
+    foreach name {enb_n en gate_n vdd_gate} number {0 1 2 3} {
+        line ${s}_$name metal1 [expr {$n_gates - $number * 0.7}] 0.3
+    }
+    foreach name {bottom vss_source vin out} number {0 1 2 3} {
+        line ${s}_$name metal4 [expr {$n_gates - 3.8 - $number * 1.8}] 1.2
+    }
+
+    # NMOS row
+    set names {Mbuffer_n Mreset Mstart Mhold Mclamp Mtrack_0 Mtrack_1}
+    foreach k {1 2 3 4 5 6} {lappend names Mswitch$k}
+    set cursor $left
+    foreach name $names {
+        set kind [lindex [split $name _] 0]
+        if {[string match Mswitch* $kind]} {set kind Mswitch}
+        if {$name eq "Mbuffer_n"} {set kind Mbuffer_n}
+        set width [width_of $kind]
+        set x [expr {round(($cursor + $width / 2.0) * 100) / 100.0}]
+        set n($name) [hang ${s}_$name $kind $x $n_rail]
+        touch ${s}_vss $x
+        if {$name eq "Mtrack_0"} {set p_left $cursor}
+        set cursor [expr {$cursor + $width + $device_gap}]
+    }
+    set right $cursor
+    strips $n(Mbuffer_n) 0 up ${s}_buffered
+    strips $n(Mbuffer_n) 1 down ${s}_vss_source
+    gate $n(Mbuffer_n) ${s}_enb_n
+    strips $n(Mreset) 0 down ${s}_bottom
+    strips $n(Mreset) 1 down ${s}_vss_source
+    gate $n(Mreset) ${s}_enb_n
+    strips $n(Mstart) 0 up ${s}_pass
+    strips $n(Mstart) 1 down ${s}_bottom
+    gate $n(Mstart) ${s}_en
+    strips $n(Mhold) 0 up ${s}_pass
+    strips $n(Mhold) 1 down ${s}_bottom
+    gate $n(Mhold) ${s}_gate_n
+    strips $n(Mclamp) 0 up ${s}_gate
+    strips $n(Mclamp) 1 up ${s}_buffered
+    gate $n(Mclamp) ${s}_vdd_gate
+    foreach name {Mtrack_0 Mtrack_1} {
+        strips $n($name) 0 down ${s}_bottom
+        strips $n($name) 1 down ${s}_vin
+        gate $n($name) ${s}_gate_n
+    }
+    foreach k {1 2 3 4 5 6} {
+        strips $n(Mswitch$k) 0 down ${s}_vin
+        strips $n(Mswitch$k) 1 down ${s}_out
+        gate $n(Mswitch$k) ${s}_gate_n
+    }
+
+    # PMOS row, its two wells 2 um apart
+    set cursor $p_left
+    foreach name {Mbuffer_p Mcharge Mrelease Mconnect} gap {2.0 1.0 1.0 1.0} {
+        set width [width_of $name]
+        set x [expr {round(($cursor + $width / 2.0) * 100) / 100.0}]
+        set p($name) [hang ${s}_$name $name $x $rail]
+        touch [expr {$name eq "Mbuffer_p" ? "${s}_vdd_rail" : "${s}_top_rail"}] $x
+        set cursor [expr {$cursor + $width + $gap}]
+    }
+    strips $p(Mbuffer_p) 0 down ${s}_buffered
+    strips $p(Mbuffer_p) 1 up ${s}_vdd
+    gate $p(Mbuffer_p) ${s}_enb_p
+    # both of Mcharge's strips rise, so the first hops higher to keep its cut clear of the second's
+    strips $p(Mcharge) 0 up ${s}_top 0.5
+    strips $p(Mcharge) 1 up ${s}_vdd
+    gate $p(Mcharge) ${s}_gate_p
+    strips $p(Mrelease) 0 up ${s}_top
+    strips $p(Mrelease) 1 down ${s}_pass
+    gate $p(Mrelease) ${s}_gate_p
+    strips $p(Mconnect) 0 up ${s}_top
+    strips $p(Mconnect) 1 down ${s}_gate
+    gate $p(Mconnect) ${s}_pass_p
+
+    # internal nets on lanes right of the rows, then the capacitors
+    set lane [expr {max($right, $cursor) + 1.0}]
+    foreach names [list [list ${s}_gate_p ${s}_gate ${s}_gate_n] [list ${s}_pass_p ${s}_pass] \
+            [list ${s}_top ${s}_top_rail]] {
+        join $lane $names
+        set lane [expr {$lane + 1.0}]
+    }
+    set cap_y [expr {$n_rail - 2.5}]
+    global boost_cap kick_cap
+    set x [expr {$lane + 2.0 + $boost_cap / 2.0 + 0.6 + 1.0}]
+    set x [plate_cap ${s}_Cboost $boost_cap $x $cap_y ${s}_top ${s}_bottom]
+    plate_cap ${s}_Ckick $kick_cap [expr {$x + 3.0 + $kick_cap / 2.0 + 0.6}] $cap_y ${s}_gate ${s}_buffered
+    return [line_y ${s}_out]
+}
+
+set switch_left [expr {$middle - 45.0}]
+set bottom [reset_switch first $switch_left [expr {$chain_rail - 24.0}]]
+reset_switch out $switch_left [expr {$bottom - 7.0}]
+set switch_lane [expr {$switch_left - 2.0}]
+join $switch_lane {first_en out_en}
+join [expr {$switch_lane - 1.0}] {first_enb_p first_enb_n out_enb_p out_enb_n}
+dict set lines first_en label reset
+dict set lines first_enb_p label resetb
+
 set lane [expr {$row_left($source_rail) - 3.0}]
 foreach names {
-    {mirror_vss drive_cascode_vss drive_vss drive_source replica_vss replica_source chain_vss}
+    {mirror_vss drive_cascode_vss drive_vss drive_source replica_vss replica_source chain_vss
+        first_vss first_vss_source out_vss out_vss_source}
     {cascode_bias drive_cascode_bias cascode_bias_bus replica_cascode_bias cascode_top}
-    {first_outp drive_gate_p zero_in_p sense_p}
+    {first_outp drive_gate_p zero_in_p sense_p first_vin}
     {tail tail_bus}
     {load_bias load_bias_bus replica_load_bias}
     {first_cm replica_first_cm sense_cm}
@@ -1009,16 +1181,19 @@ foreach names {
     {cm_reference reference_gate cmfb_reference}
     {cm_control cmfb_control}
     {cascode_ref replica_cascode_ref cascode_end}
+    {outp out_vin}
 } {
     join $lane $names
     set lane [expr {$lane - 1.0}]
 }
-join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n sense_n}
+join [expr {$source_right + 3.0}] {first_outn drive_gate_n zero_in_n sense_n first_out}
+join [expr {$source_right + 2.0}] {outn out_out}
 
 # vdd of the second stage climbs to the switch rows between the two feedback PMOS of channel a,
 # where no NMOS sits under them
 join [expr {($feedback_x(MPFAP) + $feedback_x(MPFAN)) / 2.0}] \
-    {vdd source_vdd source_vdd_rail bias_vdd bias_vdd_rail cmfb_vdd}
+    {vdd source_vdd source_vdd_rail bias_vdd bias_vdd_rail cmfb_vdd
+        first_vdd first_vdd_rail first_vdd_gate out_vdd out_vdd_rail out_vdd_gate}
 
 # the CMFB's clock lines meet the end switches' lines of the same phase in the gaps next to the
 # segment switches

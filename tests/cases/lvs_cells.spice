@@ -1,4 +1,4 @@
-** small stand-ins for the core, its array and its OTA
+** small stand-ins for the core, its array, its OTA and the OTA's reset switch
 .subckt core vdd vss top bottom
 + out
 xarray vdd vss top bottom mdac_array
@@ -12,4 +12,9 @@ XM1 bottom vdd vss vss sg13_lv_nmos w=3u l=0.3u ng=1 m=1
 .subckt ota vdd vss in out
 XM2 out in vss vss sg13_lv_nmos w=2u l=0.3u ng=1 m=1
 XCW2 out vss cparasitic C=30f
+xreset vdd vss in out bootstrap_switch
+.ends
+.subckt bootstrap_switch vdd vss vin out
+XMswitch1 vin vdd out vss sg13_lv_nmos w=2.2u l=0.13u ng=1 m=1
+XCgate_route vin vss cparasitic C=20f
 .ends
