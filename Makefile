@@ -14,7 +14,7 @@ BENCH ?=
 
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/core_lvs.spice
 
 # xschem needs a folder of its own under HOME, and exits 0 even when it writes nothing. The project's own
 # symbols (core places ota and mdac_array, the ota two bootstrap_switch cells) are found through
@@ -41,27 +41,27 @@ symbols:
 	done
 	rm -rf xschem/simulations
 
-sim: netlists
+sim: netlists layout
 	@test -n "$(BENCH)" || { echo "give BENCH=name, one of the benches in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
-ramp convert settle loop thresholds: netlists
+ramp convert settle loop thresholds: netlists layout
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # convert with the clock's high half 0.1 ns long, which is 0.1 ns of skew between the channels
-duty-cycle: netlists
+duty-cycle: netlists layout
 	signoff sim $(CONFIG) convert --corner typical --at duty_error=0.1n
 
-noise: netlists
+noise: netlists layout
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=$(if $(TEMP),$(TEMP),85)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: netlists layout
 	signoff run $(CONFIG)
 
-ci: netlists test
+ci: netlists layout test
 	signoff run $(CONFIG); status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	exit $$status
