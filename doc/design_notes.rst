@@ -311,8 +311,9 @@ and their CMFB control devices hang from vdd, and the output cascodes and driver
 and the n side on the right, with each half's zero resistor and Miller capacitor beside it. The bias network and
 the CMFB reference replica follow, and at the bottom the cascode bias resistor and the common-mode sense resistors
 as chains of straight segments, with the sense capacitors. Nets that two blocks share meet on Metal2 lanes beside
-the rows. The two reset switches (``xresetfirst``, ``xresetout``) are not drawn yet. Until they are, ``make lvs``
-compares the layout with ``mdac_array`` plus the drawn OTA devices listed in ``tests/cases/ota_drawn.spice``.
+the rows. The two reset switches (``xresetfirst``, ``xresetout``) sit at the bottom, one above the other, and
+``make lvs`` compares the whole core with the netlists of ``core``, ``mdac_array``, ``ota`` and
+``bootstrap_switch``.
 
 The extraction of commit bfcfa5c (``signoff extract signoff/core.toml core``) gives these wiring capacitances,
 each the sum of the net's extracted coupling and ground capacitance. The top-plate figure is about three times the
@@ -404,3 +405,28 @@ the script stopped on an error, Magic still exited 0, and ``make layout`` went o
 target now removes the GDS before Magic runs. The Metal2 drop that ties the OTA's vss rails to the switch rows'
 passed 0.1 um from a segment switch once the CMFB had moved it left (M2.b); it now takes the corridor between two
 segment slots.
+
+Reset switches in the core
+--------------------------
+Each reset switch is a ``bootstrap_switch`` drawn whole under the resistor chains. Its NMOS row holds the buffer,
+the reset, start, hold, clamp and track devices and the six pass devices (one finger of 2.2 um each, which LVS
+merges into the one device that the six parallel schematic devices make). The PMOS row hangs over the track and
+pass devices, whose drains and sources all go down, so the PMOS drains that drop to the shared Metal4 lines never
+meet a riser of the NMOS row. The three boosted PMOS sit in their own n-well, tied to ``boost_top`` by the rail
+that their guard rings hang from, 2 um from the buffer PMOS's well at vdd. The 20 um boost capacitor and the 4 um
+kick capacitor are placed to the right of the rows, over lines only, with their plates reaching the lines in Metal2.
+``first_outp`` and ``outp`` reach the switches on lanes left of the OTA, and ``first_outn`` and ``outn`` on lanes
+right of it.
+
+The first try with the kit's generator gave DRC errors on the two smallest devices (``Mhold``, 0.3 um wide, and
+``Mrelease``, 0.5 um). Below about 0.6 um width the generator puts the gate contacts 0.16 um from the drain and
+source metal (M1.b, and M2.b between the Metal2 islands), and the drain and source metal of the 0.3 um device is an
+island of 0.063 um², under the 0.09 um² of M1.d. The generator takes ``gate_to_polycont`` as a parameter, so
+these two devices get 0.45 um in place of 0.22 um, which moves their gate contacts 0.23 um outwards, and the
+script grows their drain and source islands in Metal1 and Metal2 away from the gate contacts.
+
+The reset switches' lines add wiring to the nets that they reset. In the extraction of commit e01ce10, the
+first-stage outputs carry 160.2 fF (p) and 141.9 fF (n), against 120.2 fF and 103.9 fF before, and the OTA outputs
+149.2 fF and 143.0 fF, against 99.7 fF and 96.6 fF. Most of it is the long Metal2 lanes and Metal4 lines from the
+OTA's rows down to the switches, which a later floorplan could shorten by placing each switch beside the lines it
+resets. The array's nets are unchanged.

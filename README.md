@@ -19,7 +19,7 @@ never idles, so its power buys about 1 pF of sampling capacitance per side, whic
 ## Results
 
 From `spec/table.md` of the sign-off run in `.ci/run` on a clean clone of commit 2311264 (21 December 2026). Every
-figure is from the schematic: no layout is drawn yet, so none is from an extracted netlist. The run ends SIGNOFF
+figure is from the schematic, because the core was not drawn yet at that commit. The run ends SIGNOFF
 OPEN, and every row that is missed or not measured stands in `signoff/pending`. The specification requires the
 reconstruction error, residue settling and phase margin on the extracted core, which is not drawn yet (pending item
 `layout-core`), so the schematic figures below do not yet meet those rows.
@@ -78,9 +78,10 @@ Once set up, the main job and the tests are:
 
 Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `make duty-cycle`, `make test` and
 `make signoff`. `make layout` draws the core into `build/layout/core.gds`, and `make lvs` extracts it and runs
-signoff's LVS (`make drc-core` its DRC) through `signoff/core.toml`. The OTA is drawn except its two reset
-switches, so LVS compares the capacitor arrays and their switches with the drawn OTA devices
-(`tests/cases/ota_drawn.spice`). `make model-check` and `make logic` stop with a message, because those
+signoff's DRC and LVS through `signoff/core.toml` (`make drc-core` runs the DRC alone). LVS compares the whole
+core, the OTA with its two reset switches and both capacitor arrays, with the netlists of their schematics,
+less the estimated wire loads. The stage benches in `signoff/mdac.toml` simulate the extracted core, so the
+simulation targets above build the layout first. `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
 keeps an existing file. The sense pins of `ota.sym` were added by hand.
 
