@@ -41,10 +41,12 @@ set zero_resistor {1.5 2.5}                 ;# Rzerop, Rzeron: rppd w, l
 # Long resistors as straight segments in series: type, w, total l, segments
 set resistor(Rcascode) {rppd 0.5 57.0 6}    ;# Rcascode: cascode bias drop
 set resistor(Rfirst) {rhigh 0.5 150.0 10}   ;# Rfirstp, Rfirstn: first stage's common-mode sense
-set first_cap 5.0                           ;# Cfirstp, Cfirstn: cap_cmim w = l
+set first_cap 10.0                          ;# Cfirstp, Cfirstn: cap_cmim w = l
 # Switched-capacitor CMFB
-set mos(Scmfbn) {nmos 2.0 0.3 1}            ;# Ssense*n, Sctrl*n, Svcm*n, Sref*n
-set mos(Scmfbp) {pmos 2.0 0.3 1}            ;# Ssense*p, Sctrl*p, Svcm*p, Sref*p
+set mos(Scmfbn) {nmos 2.0 0.3 1}            ;# Sctrl*n, Svcm*n, Sref*n
+set mos(Scmfbp) {pmos 2.0 0.3 1}            ;# Sctrl*p, Svcm*p, Sref*p
+set mos(Ssensen) {nmos 1.0 0.3 1}           ;# Ssense*n
+set mos(Ssensep) {pmos 1.0 0.3 1}           ;# Ssense*p
 set cmfb_cap {7.5 3}                        ;# Ccm1p, Ccm1n, Ccm2p, Ccm2n: cap_cmim w = l, units
 set miller_cap 23.6                         ;# Cmillerp, Cmillern: cap_cmim w = l
 # At 3 um length the generator's gate contacts run 0.185 um from its guard ring over more than 1 um
@@ -374,7 +376,11 @@ proc device {name kind x y} {
         box values 0 0 0 0
         magic::gencell sg13g2::sg13_lv_$type probe_$kind w $finger l $length nf $fingers guard $ring \
             gate_to_polycont [expr {0.22 + $extra}]
-        dict set device_defs $key [instance list celldef probe_$kind]
+        # the generator names its cells by a short hash, which two sizes can share (1 x 0.3 um and
+        # 2 x 5 x 0.3 um do), and a second cell of that name replaces the first, so each is renamed
+        set def mos[dict size $device_defs]_$type
+        cellname rename [instance list celldef probe_$kind] $def
+        dict set device_defs $key $def
         select cell probe_$kind
         delete
     }
@@ -662,12 +668,13 @@ foreach set {1 2} sense_phase {2 1} hold_phase {1 2} {
                 ref {set up cmfb_reference; set down cm${set}_bottom_$side; set phase $hold_phase}
             }
             set x [expr {$middle + ($slot - 7.5) * $slot_pitch}]
-            set p [hang S${kind}${set}${side}p Scmfbp $x $cmfb_pmos_rail]
+            set type [expr {$kind eq "sense" ? "Ssense" : "Scmfb"}]
+            set p [hang S${kind}${set}${side}p ${type}p $x $cmfb_pmos_rail]
             strips $p 0 up $up
             strips $p 1 down $down
             gate $p cmfb_f${phase}b
             touch cmfb_vdd $x
-            set n [hang S${kind}${set}${side}n Scmfbn [expr {$x - 1.2}] $cmfb_nmos_rail]
+            set n [hang S${kind}${set}${side}n ${type}n [expr {$x - 1.2}] $cmfb_nmos_rail]
             strips $n 0 up $up
             strips $n 1 down $down
             gate $n cmfb_f$phase
@@ -1043,8 +1050,9 @@ set cursor [expr {[chain Rcascode Rcascode $cursor $chain_rail cascode_top casco
 set cursor [expr {[chain Rfirstp Rfirst $cursor $chain_rail sense_p sense_cm] + 3.0}]
 set cursor [expr {[chain Rfirstn Rfirst $cursor $chain_rail sense_n sense_cm] + 3.0}]
 set cap_y [expr {$chain_rail - 4.5}]
-plate_cap Cfirstp $first_cap [expr {$cursor + 4.0}] $cap_y sense_p sense_cm
-plate_cap Cfirstn $first_cap [expr {$cursor + 15.0}] $cap_y sense_n sense_cm
+set cap_x [expr {$cursor + $first_cap / 2.0 + 2.0}]
+set cap_x [plate_cap Cfirstp $first_cap $cap_x $cap_y sense_p sense_cm]
+plate_cap Cfirstn $first_cap [expr {$cap_x + $first_cap / 2.0 + 4.0}] $cap_y sense_n sense_cm
 
 set resistor_p [expr {$row_left($source_rail) - 16.0}]
 miller p $resistor_p [expr {$resistor_p - 4.0 - $miller_cap / 2.0 - 0.6}]

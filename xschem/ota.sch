@@ -19,7 +19,7 @@ T {cascode, the lv NMOS has a low ro} 1380 -450 0 0 0.2 0.2 {}
 T {50 uA of the 75, ten replica fingers} 1380 -150 0 0 0.2 0.2 {}
 T {25 uA, sets the first-stage common mode, mirrored by Mdrive} 1620 150 0 0 0.2 0.2 {}
 T {about 400 kohm, little load on the first stage} 1380 450 0 0 0.2 0.2 {}
-T {keeps first_cm on the common mode above the RC pole} 1620 450 0 0 0.2 0.2 {}
+T {0.15 pF: first_cm follows the common mode at once, not with the 200 kohm RC} 1620 450 0 0 0.2 0.2 {}
 T {Second stage} 2340 -1100 0 0 0.3 0.3 {}
 T {about 95 uA fixed, L=3u for ro and a small Vds error against its replica} 2340 -1050 0 0 0.2 0.2 {}
 T {about 65 uA from the CMFB, small gate against the sense caps} 2340 -1350 0 0 0.2 0.2 {}
@@ -39,7 +39,8 @@ T {open after f1 or f2 has risen, so the new channel meets a state free of the o
 T {Switched-capacitor CMFB} -60 700 0 0 0.3 0.3 {}
 T {set 1 senses on f2, set 2 on f1; the bottom plates drive the control gates of the output sources} -60 730 0 0 0.2 0.2 {}
 T {three units: 0.26 pF against the control gates} -60 750 0 0 0.2 0.2 {}
-T {L=0.3u passes 0.35..0.85 V at slow_cold, 2u limits injection} 900 750 0 0 0.2 0.2 {}
+T {1u: its channel charge follows the output swing, 24 kohm at slow_cold} 900 750 0 0 0.2 0.2 {}
+T {L=0.3u passes 0.35..0.9 V at slow_cold, 2u limits injection} 1860 750 0 0 0.2 0.2 {}
 T {Estimated wire loads} -60 2050 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -1200 0 1 {name=p1 lab=vdd}
 C {iopin.sym} -400 -1160 0 1 {name=p2 lab=vss}
@@ -141,10 +142,10 @@ C {lab_pin.sym} 1440 530 0 0 {name=l64 lab=first_cm}
 C {sg13g2_pr/rhigh.sym} 1920 500 0 0 {name=Rfirstn w=0.5e-6 l=150e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 470 0 0 {name=l65 lab=first_outn}
 C {lab_pin.sym} 1920 530 0 0 {name=l66 lab=first_cm}
-C {sg13g2_pr/cap_cmim.sym} 1680 500 0 0 {name=Cfirstp model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1680 500 0 0 {name=Cfirstp model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1680 470 0 0 {name=l67 lab=first_outp}
 C {lab_pin.sym} 1680 530 0 0 {name=l68 lab=first_cm}
-C {sg13g2_pr/cap_cmim.sym} 2160 500 0 0 {name=Cfirstn model=cap_cmim w=5e-6 l=5e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2160 500 0 0 {name=Cfirstn model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 470 0 0 {name=l69 lab=first_outn}
 C {lab_pin.sym} 2160 530 0 0 {name=l70 lab=first_cm}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Msourcep l=3.0u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -246,12 +247,12 @@ C {lab_pin.sym} 4050 280 0 1 {name=l148 lab=outn}
 C {sg13g2_pr/cap_cmim.sym} 0 800 0 0 {name=Ccm1p model=cap_cmim w=7.5e-6 l=7.5e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 0 770 0 0 {name=l149 lab=cm1_top_p}
 C {lab_pin.sym} 0 830 0 0 {name=l150 lab=cm1_bottom_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=Ssense1pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 800 0 0 {name=Ssense1pn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 800 0 0 {name=l151 lab=f2}
 C {lab_pin.sym} 980 770 0 1 {name=l152 lab=sensep}
 C {lab_pin.sym} 980 830 0 1 {name=l153 lab=cm1_top_p}
 C {lab_pin.sym} 980 800 0 1 {name=l154 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 800 0 0 {name=Ssense1pp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 800 0 0 {name=Ssense1pp l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 800 0 0 {name=l155 lab=f2b}
 C {lab_pin.sym} 1180 830 0 1 {name=l156 lab=cm1_top_p}
 C {lab_pin.sym} 1180 770 0 1 {name=l157 lab=sensep}
@@ -289,12 +290,12 @@ C {lab_pin.sym} 4060 800 0 1 {name=l182 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 200 800 0 0 {name=Ccm1n model=cap_cmim w=7.5e-6 l=7.5e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 200 770 0 0 {name=l183 lab=cm1_top_n}
 C {lab_pin.sym} 200 830 0 0 {name=l184 lab=cm1_bottom_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Ssense1nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1100 0 0 {name=Ssense1nn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1100 0 0 {name=l185 lab=f2}
 C {lab_pin.sym} 980 1070 0 1 {name=l186 lab=sensen}
 C {lab_pin.sym} 980 1130 0 1 {name=l187 lab=cm1_top_n}
 C {lab_pin.sym} 980 1100 0 1 {name=l188 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1100 0 0 {name=Ssense1np l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1100 0 0 {name=Ssense1np l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1100 0 0 {name=l189 lab=f2b}
 C {lab_pin.sym} 1180 1130 0 1 {name=l190 lab=cm1_top_n}
 C {lab_pin.sym} 1180 1070 0 1 {name=l191 lab=sensen}
@@ -332,12 +333,12 @@ C {lab_pin.sym} 4060 1100 0 1 {name=l216 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 0 1400 0 0 {name=Ccm2p model=cap_cmim w=7.5e-6 l=7.5e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 0 1370 0 0 {name=l217 lab=cm2_top_p}
 C {lab_pin.sym} 0 1430 0 0 {name=l218 lab=cm2_bottom_p}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=Ssense2pn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1400 0 0 {name=Ssense2pn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1400 0 0 {name=l219 lab=f1}
 C {lab_pin.sym} 980 1370 0 1 {name=l220 lab=sensep}
 C {lab_pin.sym} 980 1430 0 1 {name=l221 lab=cm2_top_p}
 C {lab_pin.sym} 980 1400 0 1 {name=l222 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=Ssense2pp l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1400 0 0 {name=Ssense2pp l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1400 0 0 {name=l223 lab=f1b}
 C {lab_pin.sym} 1180 1430 0 1 {name=l224 lab=cm2_top_p}
 C {lab_pin.sym} 1180 1370 0 1 {name=l225 lab=sensep}
@@ -375,12 +376,12 @@ C {lab_pin.sym} 4060 1400 0 1 {name=l250 lab=vdd}
 C {sg13g2_pr/cap_cmim.sym} 200 1400 0 0 {name=Ccm2n model=cap_cmim w=7.5e-6 l=7.5e-6 m=3 spiceprefix=X}
 C {lab_pin.sym} 200 1370 0 0 {name=l251 lab=cm2_top_n}
 C {lab_pin.sym} 200 1430 0 0 {name=l252 lab=cm2_bottom_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1700 0 0 {name=Ssense2nn l=0.3u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1700 0 0 {name=Ssense2nn l=0.3u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 940 1700 0 0 {name=l253 lab=f1}
 C {lab_pin.sym} 980 1670 0 1 {name=l254 lab=sensen}
 C {lab_pin.sym} 980 1730 0 1 {name=l255 lab=cm2_top_n}
 C {lab_pin.sym} 980 1700 0 1 {name=l256 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1700 0 0 {name=Ssense2np l=0.3u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1160 1700 0 0 {name=Ssense2np l=0.3u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 1700 0 0 {name=l257 lab=f1b}
 C {lab_pin.sym} 1180 1730 0 1 {name=l258 lab=cm2_top_n}
 C {lab_pin.sym} 1180 1670 0 1 {name=l259 lab=sensen}
