@@ -24,9 +24,9 @@ set mos(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode load
 # Second stage and tail (ota, second cut), halves again, the p side left and the n side right
 set mos(Mtail) {pmos 150.0 1.0 10}          ;# Mtail
 set mos(Msource) {pmos 280.0 3.0 8}         ;# Msourcep, Msourcen: output current sources
-set mos(Mcontrol) {pmos 32.0 0.6 8}         ;# Mcontrolp, Mcontroln: CMFB control of the sources
-set mos(Mdrivecasc) {nmos 160.0 0.5 8}      ;# Mdrivecascp, Mdrivecascn: output cascodes
-set mos(Mdrive) {nmos 64.0 0.3 4}           ;# Mdrivep, Mdriven: second-stage drivers
+set mos(Mcontrol) {pmos 32.0 0.6 16}        ;# Mcontrolp, Mcontroln: CMFB control of the sources
+set mos(Mdrivecasc) {nmos 160.0 0.5 16}     ;# Mdrivecascp, Mdrivecascn: output cascodes
+set mos(Mdrive) {nmos 64.0 0.3 8}           ;# Mdrivep, Mdriven: second-stage drivers
 foreach kind {Minp Mloadcasc Mloadfix Mtail Msource Mdrivecasc Mdrive} {set parallel($kind) 2}
 # Bias network and CMFB reference replica (ota, second cut), whole devices
 set mos(Mbias) {pmos 10.0 1.0 2}            ;# Mbias: diode of the bias input
