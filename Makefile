@@ -78,6 +78,7 @@ crossings: netlists
 # is removed first. Magic leaves EXTBlock out of the rppd resistors it writes, so
 # extblock.py adds it to the GDS. make lvs compares the whole core (ota with its two reset switches,
 # and mdac_array) with the netlists of their schematics.
+PYTHON_EXE ?= python3
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CORE_CONFIG := signoff/core.toml
 

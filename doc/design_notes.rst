@@ -425,8 +425,31 @@ island of 0.063 um², under the 0.09 um² of M1.d. The generator takes ``gate_to
 these two devices get 0.45 um in place of 0.22 um, which moves their gate contacts 0.23 um outwards, and the
 script grows their drain and source islands in Metal1 and Metal2 away from the gate contacts.
 
-The reset switches' lines add wiring to the nets that they reset. In the extraction of commit e01ce10, the
-first-stage outputs carry 160.2 fF (p) and 141.9 fF (n), against 120.2 fF and 103.9 fF before, and the OTA outputs
-149.2 fF and 143.0 fF, against 99.7 fF and 96.6 fF. Most of it is the long Metal2 lanes and Metal4 lines from the
-OTA's rows down to the switches, which a later floorplan could shorten by placing each switch beside the lines it
-resets. The array's nets are unchanged.
+The reset switches' lines add wiring to the nets that they reset. In the extraction of commit aa5df3f, the
+first-stage outputs carry 168.4 fF (p) and 149.1 fF (n), against 120.2 fF and 103.9 fF before the switches, and the
+OTA outputs 150.9 fF and 143.8 fF, against 99.7 fF and 96.6 fF. Most of it is the long Metal2 lanes and Metal4
+lines from the OTA's rows down to the switches, which a later floorplan could shorten by placing each switch beside
+the lines it resets. The array's nets are unchanged.
+
+Taking the OTA's later sizes (1 um sense switches) gave an LVS failure with the sense switches' gates and drains
+shorted to vss. The kit's generator names each MOS cell by a short hash of its parameters, the 1 x 0.3 um NMOS and
+the 2 x 5 x 0.3 um common-mode load got the same name, and the second cell replaced the first, so the sense
+switches were drawn as two-finger devices. The script now renames every generated MOS cell after its size.
+
+Finger widths of the replica-matched devices
+--------------------------------------------
+The first settle run on the extracted core failed badly at typical: the residue change 3.61 mV against 0.5 mV,
+channel memory 4.96 mV, overload recovery 1.29 mV and the output common mode 121 mV off after the overload,
+where the schematic gave 0.017, 0.014, 0.006 and 15.3 mV (settle bench, scratch runs of commit 84e45d6 and of its
+base with the schematic core). The core's OTA loop bench showed the cause at its operating point: the output common
+mode sat at 0.515 V in place of 0.601 V. LVS compares each device's total width only, and several OTA devices were
+drawn with wider fingers than the schematic's ``ng`` gives, while the CMFB's reference replica has the schematic's
+finger widths. The model's narrow-width effects then break the replica's current ratios. Setting ``ng`` in the
+schematic netlist to the drawn finger counts reproduced 0.515 V exactly. One kind at a time, the drivers (8 um
+fingers against 4 um) moved the output common mode by -63 mV, the output sources (17.5 um against 5 um) by -12 mV,
+the output cascodes (10 um against 5 um) by -6 mV and the control devices (4 um against 2 um) by -3 mV. The
+drivers, output cascodes and control devices are now drawn with the schematic's finger widths. The output sources
+would need 56 fingers of 3.38 um pitch, which doubles the core's width, so they keep 17.5 um fingers for now and
+carry about 12 mV of the common-mode error at typical. Matching the replica's finger width to the drawn sources (or
+drawing the sources in two rows) is left open. A check that compares finger widths as well as total widths would
+have caught this before any simulation.
