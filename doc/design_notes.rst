@@ -453,3 +453,30 @@ would need 56 fingers of 3.38 um pitch, which doubles the core's width, so they 
 carry about 12 mV of the common-mode error at typical. Matching the replica's finger width to the drawn sources (or
 drawing the sources in two rows) is left open. A check that compares finger widths as well as total widths would
 have caught this before any simulation.
+
+The stage on the extracted core
+-------------------------------
+``signoff/mdac.toml`` lists the core with its layout, so every bench that instantiates the stage simulates the
+core as Magic extracts it (capacitance only), without the schematics' estimated wire loads. ``mdac_array`` stays a
+schematic cell for the residue load copy, and ``ota`` for the benches of the OTA alone. The settle bench at typical
+gives these figures, against the same circuit with the schematic core (scratch runs of commit aa5df3f and of its
+base with the same OTA schematic):
+
+=============================== ============ ============ =========
+Figure                          schematic    extracted    limit
+=============================== ============ ============ =========
+residue_delta_mv                0.0052       3.58         0.5
+memory_mv                       0.0136       5.02         0.1
+overload_error_mv               0.0087       0.955        0.1
+cm_error_after_overload_mv      8.35         28.4
+analysis time (s)               688          937
+=============================== ============ ============ =========
+
+With the common-mode error of the previous section removed, the residues still differ. At zero input channel a
+reads -3.6 and -2.7 mV and channel b -11.0 mV, where the schematic reads 0.0, and the full-scale residues are about
+10 mV larger and depend on the other channel's previous sample (-479.2 mV after a +490 mV residue of channel b,
+-489.5 mV after a -489 mV one). The extraction holds several couplings that the schematic has no estimate for, among
+them 12.0 fF from ``sum_p`` to ``res_n``, 14.1 fF between the summing nodes, 39.0 fF between ``fb_ap`` and ``fb_bn``
+and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from each
+first-stage output to the tail. Which of them carries the memory is not found yet. A next step is the settle bench
+with the extracted core's couplings between the channels removed one group at a time.
