@@ -477,6 +477,6 @@ reads -3.6 and -2.7 mV and channel b -11.0 mV, where the schematic reads 0.0, an
 10 mV larger and depend on the other channel's previous sample (-479.2 mV after a +490 mV residue of channel b,
 -489.5 mV after a -489 mV one). The extraction holds several couplings that the schematic has no estimate for, among
 them 12.0 fF from ``sum_p`` to ``res_n``, 14.1 fF between the summing nodes, 39.0 fF between ``fb_ap`` and ``fb_bn``
-and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from each
-first-stage output to the tail. Which of them carries the memory is not found yet. A next step is the settle bench
+and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from
+``first_outp`` to the tail. Which of them carries the memory is not found yet. A next step is the settle bench
 with the extracted core's couplings between the channels removed one group at a time.
