@@ -33,9 +33,10 @@ T {1/16 of Mcontrol, diode} 3780 -1050 0 0 0.2 0.2 {}
 T {1/16 of Mdrivecasc} 3300 -750 0 0 0.2 0.2 {}
 T {1/16 of Mdrive, at the first-stage common mode} 3300 -450 0 0 0.2 0.2 {}
 T {cm_reference is the control gate at which the outputs carry exactly the drive current} 3300 -250 0 0 0.2 0.2 {}
-T {Reset in the non-overlap} 3300 0 0 0 0.3 0.3 {}
-T {boosted gates: the nodes rest near 0.6 V, where a plain gate is off at slow_cold} 3300 50 0 0 0.2 0.2 {}
+T {Reset from the sampling instant until the new channel is connected} 3300 0 0 0 0.3 0.3 {}
+T {boosted gates: first_out rests at 0.34 to 0.44 V and the outputs at 0.6 V, where a plain gate is weak at slow_cold} 3300 50 0 0 0.2 0.2 {}
 T {open after f1 or f2 has risen, so the new channel meets a state free of the old residue} 3300 80 0 0 0.2 0.2 {}
+T {six 2.2u devices in parallel in each cell: about 140 ohm at slow_cold} 3300 110 0 0 0.2 0.2 {}
 T {Switched-capacitor CMFB} -60 700 0 0 0.3 0.3 {}
 T {set 1 senses on f2, set 2 on f1; the bottom plates drive the control gates of the output sources} -60 730 0 0 0.2 0.2 {}
 T {three units: 0.26 pF against the control gates} -60 750 0 0 0.2 0.2 {}
