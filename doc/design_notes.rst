@@ -478,5 +478,11 @@ reads -3.6 and -2.7 mV and channel b -11.0 mV, where the schematic reads 0.0, an
 -489.5 mV after a -489 mV one). The extraction holds several couplings that the schematic has no estimate for, among
 them 12.0 fF from ``sum_p`` to ``res_n``, 14.1 fF between the summing nodes, 39.0 fF between ``fb_ap`` and ``fb_bn``
 and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from
-``first_outp`` to the tail. Which of them carries the memory is not found yet. A next step is the settle bench
-with the extracted core's couplings between the channels removed one group at a time.
+``first_outp`` to the tail.
+
+The coupling from ``res_n`` into ``sum_p`` explains the size of the memory. The two were neighbouring Metal4 rails
+under the whole switch row. Between two channels the summing nodes float with the OTA inputs (about 0.4 pF with
+the input pair's gates) while the outputs are reset, so the reset moves ``sum_p`` by 12 fF times half the old
+residue, and the new channel's top plate takes that charge, about 2.9 fC for a 0.49 V residue, 8 mV at each output
+through the 0.38 pF feedback capacitor. The residue rails now sit two rails away from the summing nodes, with vrefn
+and vcmi between them, which leaves 0.6 fF between ``sum_p`` and ``res_p`` (commit 46c3176).
