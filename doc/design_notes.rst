@@ -480,9 +480,10 @@ them 12.0 fF from ``sum_p`` to ``res_n``, 14.1 fF between the summing nodes, 39.
 and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from
 ``first_outp`` to the tail.
 
-The coupling from ``res_n`` into ``sum_p`` explains the size of the memory. The two were neighbouring Metal4 rails
-under the whole switch row. Between two channels the summing nodes float with the OTA inputs (about 0.4 pF with
-the input pair's gates) while the outputs are reset, so the reset moves ``sum_p`` by 12 fF times half the old
-residue, and the new channel's top plate takes that charge, about 2.9 fC for a 0.49 V residue, 8 mV at each output
-through the 0.38 pF feedback capacitor. The residue rails now sit two rails away from the summing nodes, with vrefn
-and vcmi between them, which leaves 0.6 fF between ``sum_p`` and ``res_p`` (commit 46c3176).
+The coupling from ``res_n`` into ``sum_p`` was the first suspect. The two were neighbouring Metal4 rails under the
+whole switch row, and between two channels the summing nodes float with the OTA inputs while the outputs are
+reset, so a hand estimate gave about 8 mV at each output for a 0.49 V residue. The residue rails now sit two rails
+away from the summing nodes, with vrefn and vcmi between them, which leaves 0.6 fF between ``sum_p`` and ``res_p``
+(commit 46c3176). The settle bench then gave 3.42 mV, 4.96 mV, 0.839 mV and 27.5 mV (scratch run of commit
+46c3176 at typical, 883 s), so that coupling was not the main cause, and the memory is still open. The channel
+offsets at zero input stay at -3.4 mV (a) and -10.6 mV (b).
