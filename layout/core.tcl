@@ -352,8 +352,8 @@ foreach name {a_connect a_reset a_feedback_p b_connect b_reset b_feedback_p} \
     line $name metal1 [expr {$gate_top - $number * 0.7}] 0.3 $label
 }
 set rail_top [expr {$gate_top - 2.8}]
-# the residue rails are kept two rails away from the summing nodes: side by side, res_n coupled 12 fF
-# into sum_p, which carried the other channel's residue into the next sample
+# the residue rails are kept two rails away from the summing nodes, which they coupled 12 fF into
+# when side by side
 foreach name {res_p res_n vrefn vcmi sum_p sum_n} number {0 1 2 3 4 5} {
     line $name metal4 [expr {$rail_top - $number * 1.2}] [expr {$name eq "vrefn" ? 0.8 : 0.6}] $name
 }
