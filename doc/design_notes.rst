@@ -487,3 +487,7 @@ away from the summing nodes, with vrefn and vcmi between them, which leaves 0.6 
 (commit 46c3176). The settle bench then gave 3.42 mV, 4.96 mV, 0.839 mV and 27.5 mV (scratch run of commit
 46c3176 at typical, 883 s), so that coupling was not the main cause, and the memory is still open. The channel
 offsets at zero input stay at -3.4 mV (a) and -10.6 mV (b).
+
+The convert bench on the same extraction meets its rows at typical: fit error 0.497 mV, power 0.685 mW and
+sampling skew -8.4 ps, with no bubbles and no capture mismatches (scratch run of commit 46c3176, 1171 s). It was not
+run with the schematic core for comparison.
