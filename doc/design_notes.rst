@@ -754,3 +754,89 @@ against 17.6 um) would have moved every corner up by about 3 mV, but the settle 
 'timestep too small' at ``ibias`` at 2.9 us (scratch run), the step-size collapse of the earlier note on the bias
 sink. The width stays at 17.6 um, and the error at slow is open. A larger share of current in the control devices
 or an integrating path in the CMFB would reduce every such offset.
+
+Reset switches in the core
+--------------------------
+Each reset switch is a ``bootstrap_switch`` drawn whole under the resistor chains. Its NMOS row holds the buffer,
+the reset, start, hold, clamp and track devices and the six pass devices (one finger of 2.2 um each, which LVS
+merges into the one device that the six parallel schematic devices make). The PMOS row hangs over the track and
+pass devices, whose drains and sources all go down, so the PMOS drains that drop to the shared Metal4 lines never
+meet a riser of the NMOS row. The three boosted PMOS sit in their own n-well, tied to ``boost_top`` by the rail
+that their guard rings hang from, 2 um from the buffer PMOS's well at vdd. The 20 um boost capacitor and the 4 um
+kick capacitor are placed to the right of the rows, over lines only, with their plates reaching the lines in Metal2.
+``first_outp`` and ``outp`` reach the switches on lanes left of the OTA, and ``first_outn`` and ``outn`` on lanes
+right of it.
+
+The first try with the kit's generator gave DRC errors on the two smallest devices (``Mhold``, 0.3 um wide, and
+``Mrelease``, 0.5 um). Below about 0.6 um width the generator puts the gate contacts 0.16 um from the drain and
+source metal (M1.b, and M2.b between the Metal2 islands), and the drain and source metal of the 0.3 um device is an
+island of 0.063 um², under the 0.09 um² of M1.d. The generator takes ``gate_to_polycont`` as a parameter, so
+these two devices get 0.45 um in place of 0.22 um, which moves their gate contacts 0.23 um outwards, and the
+script grows their drain and source islands in Metal1 and Metal2 away from the gate contacts.
+
+The reset switches' lines add wiring to the nets that they reset. In the extraction of commit aa5df3f, the
+first-stage outputs carry 168.4 fF (p) and 149.1 fF (n), against 120.2 fF and 103.9 fF before the switches, and the
+OTA outputs 150.9 fF and 143.8 fF, against 99.7 fF and 96.6 fF. Most of it is the long Metal2 lanes and Metal4
+lines from the OTA's rows down to the switches, which a later floorplan could shorten by placing each switch beside
+the lines it resets. The array's nets are unchanged.
+
+Taking the OTA's later sizes (1 um sense switches) gave an LVS failure with the sense switches' gates and drains
+shorted to vss. The kit's generator names each MOS cell by a short hash of its parameters, the 1 x 0.3 um NMOS and
+the 2 x 5 x 0.3 um common-mode load got the same name, and the second cell replaced the first, so the sense
+switches were drawn as two-finger devices. The script now renames every generated MOS cell after its size.
+
+Finger widths of the replica-matched devices
+--------------------------------------------
+The first settle run on the extracted core failed badly at typical: the residue change 3.61 mV against 0.5 mV,
+channel memory 4.96 mV, overload recovery 1.29 mV and the output common mode 121 mV off after the overload,
+where the schematic gave 0.017, 0.014, 0.006 and 15.3 mV (settle bench, scratch runs of commit 84e45d6 and of its
+base with the schematic core). The core's OTA loop bench showed the cause at its operating point: the output common
+mode sat at 0.515 V in place of 0.601 V. LVS compares each device's total width only, and several OTA devices were
+drawn with wider fingers than the schematic's ``ng`` gives, while the CMFB's reference replica has the schematic's
+finger widths. The model's narrow-width effects then break the replica's current ratios. Setting ``ng`` in the
+schematic netlist to the drawn finger counts reproduced 0.515 V exactly. One kind at a time, the drivers (8 um
+fingers against 4 um) moved the output common mode by -63 mV, the output sources (17.5 um against 5 um) by -12 mV,
+the output cascodes (10 um against 5 um) by -6 mV and the control devices (4 um against 2 um) by -3 mV. The
+drivers, output cascodes and control devices are now drawn with the schematic's finger widths. The output sources
+would need 56 fingers of 3.38 um pitch, which doubles the core's width, so they keep 17.5 um fingers for now and
+carry about 12 mV of the common-mode error at typical. Matching the replica's finger width to the drawn sources (or
+drawing the sources in two rows) is left open. A check that compares finger widths as well as total widths would
+have caught this before any simulation.
+
+The stage on the extracted core
+-------------------------------
+``signoff/mdac.toml`` lists the core with its layout, so every bench that instantiates the stage simulates the
+core as Magic extracts it (capacitance only), without the schematics' estimated wire loads. ``mdac_array`` stays a
+schematic cell for the residue load copy, and ``ota`` for the benches of the OTA alone. The settle bench at typical
+gives these figures, against the same circuit with the schematic core (scratch runs of commit aa5df3f and of its
+base with the same OTA schematic):
+
+=============================== ============ ============ =========
+Figure                          schematic    extracted    limit
+=============================== ============ ============ =========
+residue_delta_mv                0.0052       3.58         0.5
+memory_mv                       0.0136       5.02         0.1
+overload_error_mv               0.0087       0.955        0.1
+cm_error_after_overload_mv      8.35         28.4
+analysis time (s)               688          937
+=============================== ============ ============ =========
+
+With the common-mode error of the previous section removed, the residues still differ. At zero input channel a
+reads -3.6 and -2.7 mV and channel b -11.0 mV, where the schematic reads 0.0, and the full-scale residues are about
+10 mV larger and depend on the other channel's previous sample (-479.2 mV after a +490 mV residue of channel b,
+-489.5 mV after a -489 mV one). The extraction holds several couplings that the schematic has no estimate for, among
+them 12.0 fF from ``sum_p`` to ``res_n``, 14.1 fF between the summing nodes, 39.0 fF between ``fb_ap`` and ``fb_bn``
+and 19.9 fF between ``fb_ap`` and ``fb_bp``, 23.7 fF between the channels' top plates and 31.8 fF from
+``first_outp`` to the tail.
+
+The coupling from ``res_n`` into ``sum_p`` was the first suspect. The two were neighbouring Metal4 rails under the
+whole switch row, and between two channels the summing nodes float with the OTA inputs while the outputs are
+reset, so a hand estimate gave about 8 mV at each output for a 0.49 V residue. The residue rails now sit two rails
+away from the summing nodes, with vrefn and vcmi between them, which leaves 0.6 fF between ``sum_p`` and ``res_p``
+(commit 46c3176). The settle bench then gave 3.42 mV, 4.96 mV, 0.839 mV and 27.5 mV (scratch run of commit
+46c3176 at typical, 883 s), so that coupling was not the main cause, and the memory is still open. The channel
+offsets at zero input stay at -3.4 mV (a) and -10.6 mV (b).
+
+The convert bench on the same extraction meets its rows at typical: fit error 0.497 mV, power 0.685 mW and
+sampling skew -8.4 ps, with no bubbles and no capture mismatches (scratch run of commit 46c3176, 1171 s). It was not
+run with the schematic core for comparison.
