@@ -63,8 +63,9 @@ signoff: netlists layout
 
 ci: netlists layout test
 	signoff run $(CONFIG); status=$$?; \
+	signoff run $(CORE_CONFIG); core_status=$$?; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
-	exit $$status
+	test $$status -eq 0 && test $$core_status -eq 0
 
 # each cell's own bench where process, supply, temperature and passives pull apart, outside CI
 crossings: netlists

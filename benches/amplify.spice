@@ -78,12 +78,14 @@ rhold1n hold_1n xdut.xcore.xota.cm1_top_n {hold_r/10} ac=1e15 noisy=0
 * that level also closed the differential loop at DC through a divider of 1/11, and left the outputs at the swing
 * edges 5.6 mV short at slow. So the current through an AC-open resistor from the sensed common mode to the
 * level is fed back in halves into both inputs, and nothing of it remains in .ac and .noise.
+* The current is sensed across 1 ohm and fed back by VCCSs, because current-controlled sources here made the
+* level-finding transient many times slower.
 banchor anchor_sense 0 v=(v(ota_inp)+v(ota_inn))/2
 vanchor anchor 0 {input_cm}
 ranchor anchor_sense anchor_drop {hold_r/100} ac=1e15 noisy=0
-vanchorsense anchor_drop anchor 0
-fanchorp ota_inn 0 vanchorsense 0.5
-fanchorn ota_inp 0 vanchorsense 0.5
+ranchorsense anchor_drop anchor 1 noisy=0
+ganchorp ota_inn 0 anchor_drop anchor 0.5
+ganchorn ota_inp 0 anchor_drop anchor 0.5
 
 * channel a's decision latches hold code 3; their storage nodes float in a DC solution
 rcode5 xdut.xfront.xcontrol.x_a[5] vdd {hold_r} ac=1e15 noisy=0
