@@ -69,7 +69,7 @@ ci: netlists layout test
 
 # each cell's own bench where process, supply, temperature and passives pull apart, outside CI
 crossings: netlists
-	signoff run signoff/crossings.toml; status=$$?; \
+	signoff run signoff/crossings.toml $(if $(JOBS),-j $(JOBS)); status=$$?; \
 	{ echo "<!-- Written by make crossings from the table of signoff run signoff/crossings.toml. -->"; echo; \
 	  cat build/signoff/crossings/spec/table.md; } > doc/crossings.md; \
 	exit $$status

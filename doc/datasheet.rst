@@ -6,8 +6,9 @@ channels share one fully differential OTA: channel a samples while f1 is high an
 channel b does the reverse, so each channel runs at 5 MS/s and the stage delivers one residue every 100 ns. The
 residue is 4 (Vin - k x 125 mV), where k = n - 3 and n is the number of comparators that tripped.
 
-Every figure below is from a transistor-level simulation of the schematic (no layout is drawn yet), named with its
-bench and corner.
+Every figure below is from a transistor-level simulation of the schematic, named with its bench and corner. The
+core (the OTA and both capacitor arrays) is drawn and matches its schematic, but its extracted netlist does not yet
+meet the settling and memory rows, so the stage's figures are still taken on the schematic.
 
 Pins
 ----
@@ -149,4 +150,9 @@ Plots
 .. image:: convert_fit.png
 
 Both plots are generated: ``python3 doc/plots.py RUN_FOLDER`` drew them from the bench folders of the sign-off run
-in CI of commit 35d5282, whose ramp and convert benches are the same as those of the run named above.
+in CI of commit 021ae8d.
+
+.. image:: core_layout.png
+
+The drawn core, from ``doc/core_layout.py``: the common-centroid capacitor arrays of both channels inside their
+ring of dummies, their switches below, and the OTA with its input pair and load mirrors in common centroid.

@@ -805,8 +805,8 @@ have caught this before any simulation.
 
 The stage on the extracted core
 -------------------------------
-``signoff/mdac.toml`` lists the core with its layout, so every bench that instantiates the stage simulates the
-core as Magic extracts it (capacitance only), without the schematics' estimated wire loads. ``mdac_array`` stays a
+With the core listed with its layout in ``signoff/mdac.toml``, every bench that instantiates the stage simulates
+the core as Magic extracts it (capacitance only), without the schematics' estimated wire loads. ``mdac_array`` stays a
 schematic cell for the residue load copy, and ``ota`` for the benches of the OTA alone. The settle bench at typical
 gives these figures, against the same circuit with the schematic core (scratch runs of commit aa5df3f and of its
 base with the same OTA schematic):
@@ -840,3 +840,36 @@ offsets at zero input stay at -3.4 mV (a) and -10.6 mV (b).
 The convert bench on the same extraction meets its rows at typical: fit error 0.497 mV, power 0.685 mW and
 sampling skew -8.4 ps, with no bubbles and no capture mismatches (scratch run of commit 46c3176, 1171 s). It was not
 run with the schematic core for comparison.
+
+Until the cause is found, the stage's sign-off configuration lists the core's schematic again, so its benches run
+on the schematic with its estimated wire loads. The drawn core is judged on its own by DRC, LVS and the planted
+layout fault in ``signoff/core.toml``, and the pending item ``layout-core`` holds the extracted figures above.
+
+Loop and noise benches slowed by the common-mode anchor
+-------------------------------------------------------
+After the arrays were scaled, the loop and noise benches ran into their 60 minute limit at fast without a figure.
+The level-finding transient, which holds every bench element open through 1e13 to 1e15 ohm, took 89 s for the first
+500 ns with the input common-mode anchor removed (1,248 accepted points, 5,921 iterations) and had not reached
+500 ns after three times that with it (scratch runs of the noise deck at fast and 85 C). The two current-controlled
+sources that fed the anchor's current back into the OTA inputs were the cause: without them, or with the anchor's
+B source replaced by linear VCVSs but the CCCSs kept, the run was fast or slow respectively, and a gain of zero on
+the CCCSs did not help. The anchor now senses its current across a 1 ohm resistor and feeds it back through two
+VCCSs, which gave exactly the run without the anchor (74 s, 5,921 iterations), and the noise bench at fast and 85 C
+finished with 156.0 uV, the loop bench at fast with 69.0 degrees (scratch runs of commit 021ae8d's benches).
+
+Integration options checked against a tight-tolerance run
+---------------------------------------------------------
+The harness options gained ``xmu=0.45`` with the scaled arrays. The sequence bench at typical (24 samples with
+full-scale steps and overloads) was run once with the harness options and once with trapezoidal integration at
+reltol 1e-5 and vntol 1e-6 and the default xmu. Every sampled residue agreed within 2.8 uV at the output, the
+codes were the same, and the error figure was 0.2633 mV in both, at 1279 against 2313 s of analysis time (scratch
+runs of the merged second cut, before the anchor change, which does not touch the stage benches).
+
+Common-mode step bench and the one-pole loop
+--------------------------------------------
+The ``cm_step`` bench takes a margin from the overshoot of the output common mode after a current step 20 ns into
+an amplify phase, and refuses to when the common mode still moves at the end of the phase. With the second cut's
+loop (one dominant pole, crossing at 3.7 to 7.4 MHz) it still moved 2.09 mV in the last 10 ns after a 62.4 mV peak
+(scratch run at typical), so the row gives no figure and stands in the pending list. The same slow loop leaves the
+output common mode 13.9 mV from VCM at the read after an overload at slow (row ``overload_common_mode``).
+

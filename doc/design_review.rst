@@ -124,9 +124,9 @@ pending list.
      - The sense caps drive ``Mcontrol``, part of each output source (one inversion, one dominant pole). The first
        stage's loads set its common mode themselves, through two 400 kohm resistors across its outputs, and a 1/16
        replica of an output branch gives the control reference.
-     - ``startup`` at slow_cold (7.6 mV against 20 mV) and ``loop`` at typical and fast (common-mode margin 96.8 and
-       95.2 degrees, gain 9.4 and 9.7 at its peak, positive and real), scratch runs. ``cm_step`` is not run on the
-       second cut yet.
+     - ``startup`` and ``loop`` at every corner: common-mode margin 94.4 to 98.0 degrees (sign-off run in CI of
+       commit 021ae8d). ``cm_step`` gives no figure on the second cut, because the one-pole loop has not settled
+       when the amplify phase ends (pending row ``cm_step_margin``).
    * - C2
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
@@ -142,23 +142,27 @@ pending list.
      - Each short is a ``bootstrap_switch`` cell (six boosted devices, about 140 ohm at slow_cold), driven by
        clock_gen's reset phase from the sampling instant until f1e or f2e rises again. Started at f1 falling, the
        reset left 0.26 mV of memory at slow_cold (design notes).
-     - ``memory_mv`` 0.020 mV and ``overload_error_mv`` 0.008 mV at slow_cold (``settle``, scratch run); the cell's
-       ``bootstrap_switch_ron`` bench for the switches.
+     - ``memory_mv`` 0.010 mV and ``overload_error_mv`` 0.006 mV at slow_cold (``settle``, sign-off run in CI of
+       commit 021ae8d); the cell's ``bootstrap_switch_ron`` bench for the switches.
    * - C4
      - A flat extracted core has no point at which to break either loop.
      - Serious
      - The OTA's CMFB now senses the outputs through pins of its own (``sensep``, ``sensen``), which the stage
        joins to the outputs, and the loop bench breaks both loops outside the cell. The ``core`` schematic holds
        ``ota`` and ``mdac_array`` with the OTA's inputs, outputs and sense pins apart from the summing nodes and
-       the arrays' outputs, and the stage joins each pair by net name. Its layout is not drawn yet.
-     - ``loop`` at every corner; on the extracted core once it is drawn (pending ``layout-core``).
+       the arrays' outputs, and the stage joins each pair by net name. The core is drawn with these pins on metal
+       and matches its schematic in ``signoff/core.toml``.
+     - ``loop`` at every corner on the schematic. Not yet on the extracted core, on which the settle bench misses
+       its rows (pending ``layout-core``).
    * - C5
      - The CPU budget does not close: about 240 CPU minutes a signoff run.
      - Serious
      - Trapezoidal integration with KLU and a 1 ns largest step (T1), the load copy's bias and clock on its own
        supply, and cheaper logic (clock phases from one delay line, transmission-gate decision latches, 1,069
        transistors with the load copy against 1,257).
-     - The CPU table and the CI wall time in the README. The run on 2 cores is not made yet.
+     - The run-time table and the CI wall time in the README. The target is missed: the second cut's OTA reset and
+       larger arrays made every stage run slower, and the sign-off run in CI of commit 021ae8d took about 80
+       minutes on 8 cores. The run on 2 cores is not made.
    * - T1
      - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
        'timestep too small' at ``ibias``.
@@ -173,8 +177,8 @@ pending list.
      - Serious
      - The first-stage outputs and the outputs are shorted from the sampling instant until after the new channel's
        connect switches have closed (C3), while ``eq`` still opens before them (C2).
-     - ``settle`` at every corner: memory 0.020 to 0.025 mV, overload error 0.008 to 0.019 mV; ``sequence`` at
-       slow_cold: 0.27 mV against 1.5 mV (scratch runs).
+     - ``settle`` at every corner: memory 0.010 to 0.016 mV, overload error 0.006 to 0.012 mV (sign-off run in CI
+       of commit 021ae8d); ``sequence`` at every corner (row ``sequence_error``).
    * - F2
      - The first cut's CMFB has two integrators and one zero, so it is conditionally stable and rings after an
        overload.
@@ -182,9 +186,9 @@ pending list.
      - The CMFB of C1, whose control devices carry a small gate against three-unit sense caps, so that little of
        an overload's charge stays on the control gates, and whose sense switches are narrow (design notes).
      - ``cm_phase_margin`` from ``loop``, and the output common mode at the read after the overload sample
-       (``cm_error_after_overload_mv`` of ``settle``): 8.0 mV at typical, 2.2 mV at fast, 3.5 mV at slow_cold and
-       12.8 mV at slow against 10 mV (scratch runs), so slow still misses. ``cm_step`` is not run on the second cut
-       yet.
+       (own row ``overload_common_mode``): 3.1 mV at fast, 3.6 mV at slow_cold, 8.4 mV at typical and 13.9 mV at
+       slow against 10 mV (sign-off run in CI of commit 021ae8d), so slow still misses and stands in the pending
+       list. The loop crosses at only 3.7 to 7.4 MHz.
    * - F3
      - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
        at 10 Hz.
@@ -197,8 +201,10 @@ pending list.
        180 uV at fast.
      - Serious
      - The holds of F3, and the summing node's parasitic taken from the simulated netlist. The arrays are scaled
-       by 1.5 (9.2 um unit, connect switches 16 um wide); the OTA's part of the scaling is not built yet.
-     - Row ``input_noise`` at every corner, pending at fast.
+       by 1.5 (9.2 um unit, connect switches 16 um wide), and so are the OTA's currents and Miller capacitors.
+     - Row ``input_noise`` at every corner: 156.0 uV at fast and 85 C (sign-off run in CI of commit 021ae8d), within
+       the 160 uV design target. The summing node's parasitic there is the schematic's (59 to 68 fF); the drawn
+       core's top plates carry about 150 fF, so the figure must be taken again on the extraction.
    * - F5
      - ``gain_match`` gave the two channels different histories, so memory read as mismatch.
      - Minor

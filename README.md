@@ -81,8 +81,11 @@ Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `ma
 `make signoff`. `make layout` draws the core into `build/layout/core.gds`, and `make lvs` extracts it and runs
 signoff's DRC and LVS through `signoff/core.toml` (`make drc-core` runs the DRC alone). LVS compares the whole
 core, the OTA with its two reset switches and both capacitor arrays, with the netlists of their schematics,
-less the estimated wire loads. The stage benches in `signoff/mdac.toml` simulate the extracted core, so the
-simulation targets above build the layout first. `make model-check` and `make logic` stop with a message, because those
+less the estimated wire loads. The stage benches in `signoff/mdac.toml` still simulate the core's schematic,
+because on the extracted core the settle bench misses its rows and the cause is not found yet (pending item
+`layout-core`). `make crossings` runs each cell's own bench at the crossing corners of `signoff/crossings.toml`
+(slow_cold, fast transistors hot at 1.08 V, and slow or fast transistors with the other side's passives) and
+writes [doc/crossings.md](doc/crossings.md). `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
 keeps an existing file. The sense and reset pins of `ota.sym` and the reset pins of `clock_gen.sym` were
 added by hand.
@@ -120,11 +123,11 @@ so that target is missed. The run on 2 cores (`taskset -c 0,1`, budget 100 minut
 
 | Path | What it holds |
 |---|---|
-| `xschem/` | the leaf cells and their symbols, and `core` (ota and mdac_array in one cell, to be drawn as one) |
+| `xschem/` | the leaf cells and their symbols, and `core` (ota and mdac_array in one cell, drawn as one) |
 | `spice/` | `sub_adc.spice`, `front_end.spice` (with the residue load's copy) and `stage.spice`, the levels above the cells |
 | `benches/` | ngspice decks: the stage's benches, the shared bench surroundings (`harness.spice`, with the integration options of every stage bench) and each cell's own benches; `make_sequence.py` writes `sequence_input.spice` |
 | `measure/` | the benches' post scripts in Python with numpy |
 | `tests/` | pytest tests of `measure/`, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configurations of the stage and of the drawn core, the locked limits and the pending list |
+| `signoff/` | the sign-off configurations of the stage, of the drawn core and of the crossings, the locked limits and the pending list |
 | `layout/` | `core.tcl`, the Magic script that draws the core, and the writer of its LVS netlist |
-| `doc/` | the design review table, design notes, the datasheet and the core's layout plot (`core_layout.py`) |
+| `doc/` | the design review table, design notes, the datasheet, the crossings table and the core's layout plot (`core_layout.py`) |
