@@ -105,7 +105,8 @@ Performance
 -----------
 
 The table is copied from ``spec/table.md`` of the sign-off run in CI of commit 2311264 (21 December 2026), on the
-schematic. Rows that are not met stand in the project's pending list.
+first cut's schematic. The second cut's figures, from the CI run of commit 021ae8d, are in the README until that
+run's own table is copied here.
 
 ::
 

@@ -161,8 +161,8 @@ pending list.
        supply, and cheaper logic (clock phases from one delay line, transmission-gate decision latches, 1,069
        transistors with the load copy against 1,257).
      - The run-time table and the CI wall time in the README. The target is missed: the second cut's OTA reset and
-       larger arrays made every stage run slower, and the sign-off run in CI of commit 021ae8d took about 80
-       minutes on 8 cores. The run on 2 cores is not made.
+       larger arrays made every stage run slower, and the sign-off run in CI of commit 021ae8d had not ended after
+       78 minutes on 8 cores (its startup runs each took more than 35 minutes). The run on 2 cores is not made.
    * - T1
      - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
        'timestep too small' at ``ibias``.

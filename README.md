@@ -19,43 +19,35 @@ never idles, so its power buys about 1 pF of sampling capacitance per side, whic
 
 ## Results
 
-From `spec/table.md` of the sign-off run in `.ci/run` on a clean clone of commit 2311264 (21 December 2026). Every
-figure is from the schematic, because the core was not drawn yet at that commit. The run ends SIGNOFF
-OPEN, and every row that is missed or not measured stands in `signoff/pending`. The specification requires the
-reconstruction error, residue settling and phase margin on the extracted core, which is not drawn yet (pending item
-`layout-core`), so the schematic figures below do not yet meet those rows.
+From the bench folders of the sign-off run in `.ci/run` on a clean clone of commit 021ae8d (21 December 2026),
+read while the run was still going: every bench had finished except `startup`, so the run's own table and verdict
+are not given here. Every figure is from the schematic. The core is drawn and matches its schematic
+(`signoff/core.toml`), but on its extracted netlist the settle bench misses its rows, so the stage's benches still
+simulate the core's schematic, and the rows that must hold on the extracted core are not yet met there (pending
+item `layout-core`).
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.39383 | mV | fast | 0.23092 | 0.39383 | met on the schematic |
-| Residue change with the amplify phase doubled, worst step between channels | at most 0.5 | 0.016046 | mV | slow | 0.0036424 | 0.016046 | met on the schematic |
-| Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 183.19 | uV | fast temp=85 | 168.31 | 183.19 | missed on the schematic |
-| Threshold error, comparator offset plus ladder, untrimmed, 20 seeds | at most 45 | 12.656 | mV | typical sample 16 | 5.1562 | 12.656 | met on the schematic |
-| Amplify-loop phase margin | at least 55 | 73.805 | deg | slow | 73.805 | 74.368 | met on the schematic |
-| Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.55089 | mW | typical | 0.55089 | 0.55089 | met on the schematic |
-| SNDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 57 |  | dB |  |  |  | not measured |
-| Model residue against the transistors, rms | at most 1 |  | mV |  |  |  | not measured |
-| SFDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
-| Gain mismatch between channels A and B, extracted core | at most 0.06 | 0.095155 | % | fast | 0.0010408 | 0.095155 | missed on the schematic (stretch) |
-| Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.24044 | mV | typical | 0.24044 | 0.24044 | met on the schematic |
-| Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 | 0.40278 | mV | fast | 0.16006 | 0.40278 | met on the schematic |
-| Common-mode feedback loop phase margin in the amplify configuration | at least 45 | 51.856 | deg | fast | 51.856 | 64.321 | met on the schematic |
-| Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 9.6471 | mV | fast | 4.0583 | 9.6471 | met on the schematic |
-| Failed checks of the self-checking logic bench around the stage model | at most 0 |  |  |  |  |  | not measured |
-| Unknown logic outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
-| Routing violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 | -12.635 | ps | slow | -12.635 | -4.0183 | met on the schematic |
-| Samples whose decision or channel tag differs at the capture edge from the read | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-| Reconstructed input error of the in-range samples of a seeded sequence with overloads, mean offset removed | at most 1.5 | 2.6721 | mV | slow_cold | 1.0831 | 2.6721 | missed on the schematic |
-| Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 | 1.3499 | mV | fast | 0.25516 | 1.3499 | missed on the schematic |
-| Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 | 8.8574 | mV | slow_cold | 2.1952 | 8.8574 | missed on the schematic |
-| OTA DC gain in the stage with each output 0.25 V from the common mode, the lower of the two signs | at least 66 | 69.457 | dB | slow | 69.457 | 78.711 | met on the schematic |
-| OTA DC gain in the stage at mid-swing | at least 72 | 77.608 | dB | typical | 77.608 | 77.608 | met on the schematic |
-| Common-mode phase margin implied by the overshoot after a common-mode current step in a stage transient | at least 45 | 66.227 | deg | typical | 66.227 | 66.227 | met on the schematic |
-| Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.26164 | V | slow_cold | 0.26164 | 0.65338 | met on the schematic |
-| Phase margin of the OTA alone in the amplify network, design target | at least 60 | 72.169 | deg | fast | 72.169 | 74.06 | met on the schematic |
+| Row | Limit | Worst (corner) | Range over the corners |
+|---|---|---|---|
+| reconstruction_error (ramp) | 1.5 mV | 0.477 mV (slow) | 0.265 to 0.477 mV |
+| residue_settling (settle) | 0.5 mV | 0.0080 mV (fast) | 0.0008 to 0.0080 mV |
+| input_noise (noise, 85 C) | 180 uV | 155.9 uV (fast) | from the bench's three terms |
+| phase_margin (loop) | 55 deg | 69.0 deg (fast) | 69.0 to 70.6 deg |
+| cm_phase_margin (loop) | 45 deg | 94.4 deg (slow_cold) | 94.4 to 98.0 deg |
+| power (convert, typical) | 1.5 mW | 0.715 mW | |
+| function (convert) | 1.5 mV | 0.172 mV (slow) | 0.108 to 0.172 mV |
+| sampling_skew (convert) | +-20 ps | -12.5 ps (slow) | -12.5 to -4.4 ps |
+| capture_tags (convert) | 0 | 0 | |
+| channel_memory (settle) | 0.1 mV | 0.016 mV (fast) | 0.010 to 0.016 mV |
+| overload_recovery (settle) | 0.1 mV | 0.012 mV (fast) | 0.006 to 0.012 mV |
+| overload_common_mode (settle) | 10 mV | 13.9 mV (slow), missed | 3.1 to 13.9 mV |
+| sequence_error (sequence) | 1.5 mV | 0.345 mV (slow) | 0.206 to 0.345 mV |
+| channel_gain_mismatch, stretch (gain_match) | 0.06 % | 0.0033 % (fast) | 0.0004 to 0.0033 % |
+| segment_weight (mismatch_array, 20 seeds) | 0.3 mV | 0.162 mV | |
+| cm_step_margin (cm_step, typical) | 45 deg | no figure: the one-pole loop has not settled at the end of the phase | |
+| boost_terminal_voltage (bootstrap_track) | 1.65 V | 1.455 V (fast) | |
+
+The threshold, gain and headroom rows were met as in the previous run. The sndr, model_agreement and logic rows
+have no bench yet.
 
 ## Clock duty cycle
 
@@ -97,7 +89,7 @@ failed is listed in `signoff/pending`.
 ## Run time
 
 Time of one run of each bench on one thread, as ngspice reports it at the end of the run (`rusage time`, its
-'Total analysis time'), in the CI run named under Results, where each run shared the 8 cores with up to seven
+'Total analysis time'), in the CI run of commit 2311264 (the first cut), where each run shared the 8 cores with up to seven
 others. The slow corner is shown. The thresholds bench runs at typical only, once for each of its 20 seeds, and
 the cm_step bench at typical only. The loop and noise benches reset the circuit after their first transient, and
 ngspice's count may start again there. No figure is from an extracted netlist yet.
@@ -116,8 +108,10 @@ ngspice's count may start again there. No figure is from an extracted netlist ye
 | `thresholds` | typical_sample_1 | 73 |
 | `ota_loop` | slow | 2 |
 
-`.ci/run` took 58 minutes (3454 s) of wall time on the 8 cores, against the 30 minutes that CI should take,
-so that target is missed. The run on 2 cores (`taskset -c 0,1`, budget 100 minutes) has not been made.
+The table above is from the CI run of commit 2311264, on the first cut. `.ci/run` took 58 minutes (3454 s) of wall
+time there on the 8 cores. The CI run of commit 021ae8d, on the second cut, had been going for 78 minutes when
+this was written, with its four `startup` runs each past 35 minutes, so the 30 minute target is missed by far. The
+run on 2 cores (`taskset -c 0,1`, budget 100 minutes) has not been made.
 
 ## Contents
 
