@@ -48,7 +48,11 @@ ccapture capture 0 5f
 
 * Residue load: the next stage's input network with its own clock generator, on supplies of its own so that its
 * power is not counted. As in a pipeline, it runs on the inverted clock: it samples channel a's residue while a
-* amplifies. Its summing and feedback nodes rest at its own VCMI, because no OTA follows it.
+* amplifies. Its summing and feedback nodes rest at its own VCMI, because no OTA follows it. Each of them is tied
+* there through 1 kohm, standing in for the next OTA's closed-loop impedance. Tied straight to VCMI, the copy's
+* summing-node short had drain and source on one node and each feedback capacitor was shorted through two switches,
+* and after a supply ramp with the clock running Newton took 25 iterations a time point (design notes, start-up
+* bench stalled by the load copy).
 vddl vddl 0 dc {vdd} pwl(0 {supply_start*vdd} {tramp} {vdd})
 vrefpl vrefpl 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp_level})
 vrefnl vrefnl 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
@@ -63,7 +67,11 @@ xloadclock vddl 0 load_clk load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e l
 + load_capture load_reset load_resetb clock_gen
 cloadreset load_reset 0 10f
 cloadresetb load_resetb 0 25f
+rloadsump load_sum_p load_vcmi 1k
+rloadsumn load_sum_n load_vcmi 1k
+rloadresp load_res_p load_vcmi 1k
+rloadresn load_res_n load_vcmi 1k
 * the copy's bias cell sinks its OTA current (iota) from the copy's own supply
-xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_vcmi load_vcmi load_vcmi load_vcmi
+xload vddl 0 outp outn vrefpl vrefnl ibiasl vddl load_vcmi load_sum_p load_sum_n load_res_p load_res_n
 + load_f1 load_f1b load_f2 load_f2b load_f1e load_f2e load_strobe load_eq
 + load_d5 load_d4 load_d3 load_d2 load_d1 load_d0 residue_load

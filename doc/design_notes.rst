@@ -873,3 +873,62 @@ loop (one dominant pole, crossing at 3.7 to 7.4 MHz) it still moved 2.09 mV in t
 (scratch run at typical), so the row gives no figure and stands in the pending list. The same slow loop leaves the
 output common mode 13.9 mV from VCM at the read after an overload at slow (row ``overload_common_mode``).
 
+
+Start-up bench stalled by the load copy
+---------------------------------------
+In the CI run of commit 021ae8d the four ``startup`` runs were still going after 37 minutes each, and CI did not
+finish within its time limit. A scratch copy of the typical run reached only 700 ns in 2775 s of analysis time, at
+25 Newton iterations a time point, while the convert bench needs 3.7. Cut to its first 250 ns, the deck took 907 s
+and 56,830 iterations. Without the residue load copy it took 56 s, and without the copy's capacitor array 68 s.
+Neither gear integration, a larger gmin, reltol 1e-3, looser abstol and vntol, nor holding the copy's VCMI with an
+ideal source removed the stall (the last cut it by 30 %). The copy's summing nodes and feedback outputs were all one
+node with its VCMI, so its summing-node short had drain and source on the same node and each feedback capacitor was
+shorted through two switches. With each of those four nodes tied to VCMI through 1 kohm, standing in for the next
+OTA's closed-loop impedance, the 250 ns cut took 59 s and 4,283 iterations, and the whole ``startup`` run at typical
+took 540 s with an output common-mode error of 0.22 mV (scratch runs). The change moved the residues of the convert
+bench at typical by at most 17 uV after start-up and left its cost as it was (21,757 against 21,898 iterations
+for the first 1.5 us).
+
+Run time of the second cut
+--------------------------
+The second cut runs about 210 CPU seconds a microsecond of stage time (convert at typical: 4.31 us in 877 s, ramp at
+slow: 7.51 us in 1563 s, CI run of commit 021ae8d), against 116 for the best first-cut case. A 1.5 us copy of the
+convert deck at typical took 4,586 accepted and 1,400 rejected time points and 21,898 iterations, 91 % of its time in
+device evaluation for 4,319 equations. About 230 steps under 0.2 ns follow each clock edge, in two groups, 0 to 1.75
+ns and 3 to 5 ns after it. The node that set each small step (the largest third difference) was in the two clock
+generators in 32 % of them, in the front ends (comparators, decision latches and switch drivers) of the stage and
+the load copy in 28 %, and in the core in 9 %. The rest of each half period runs at the 1 ns largest step and costs
+little.
+
+The integration options were tried on the same deck and then on the whole convert bench at typical against the
+harness's own run (which lies within 3 uV of a tight-tolerance run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change from the harness options
+     - Iterations, 1.5 us
+     - Largest residue difference
+   * - none
+     - 21,898
+     -
+   * - trtol 14
+     - 18,157
+     - 46.7 uV
+   * - trtol 28
+     - 15,219
+     - 57.9 uV
+   * - reltol 2e-4
+     - 17,963
+     - not run
+   * - 2.5 ns largest step
+     - about the same
+     - 66.2 uV
+   * - 5 ns largest step, xmu 0.5, xmu 0.3, abstol 1e-10, vntol 5e-5
+     - within 1 %
+     - not run
+
+Only the truncation tolerance moves the cost, and not by more than 1.2 times while the residues stay within the 50
+uV allowed, so the harness options stay as they are. A 30 minute CI on 8 cores needs the whole-stage benches to cost
+about half as much, which has to come from fewer transistors and fewer staggered events in the clock generator,
+mdac_control and the comparators, as the architecture's CPU paragraph plans. That is not done in the second cut.
