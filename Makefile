@@ -61,9 +61,11 @@ test:
 signoff: netlists
 	signoff run $(CONFIG)
 
+# the drawn core's configuration runs beside the stage's on one core, and its log is printed after it
 ci: netlists layout test
+	signoff run $(CORE_CONFIG) -j 1 > build/core_signoff.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG); status=$$?; \
-	signoff run $(CORE_CONFIG); core_status=$$?; \
+	wait $$core; core_status=$$?; cat build/core_signoff.log; \
 	echo "--- signoff/pending ---"; cat signoff/pending; \
 	test $$status -eq 0 && test $$core_status -eq 0
 
