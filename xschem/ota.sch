@@ -16,15 +16,15 @@ T {First stage} 1380 -1100 0 0 0.3 0.3 {}
 T {150 uA, 0.15 V headroom kept at slow_cold} 1380 -1050 0 0 0.2 0.2 {}
 T {weak inversion for gm, own n-well} 1380 -750 0 0 0.2 0.2 {}
 T {cascode, the lv NMOS has a low ro} 1380 -450 0 0 0.2 0.2 {}
-T {50 uA of the 75, ten replica fingers} 1380 -150 0 0 0.2 0.2 {}
-T {25 uA, sets the first-stage common mode, mirrored by Mdrive} 1620 150 0 0 0.2 0.2 {}
+T {30 uA of the 75, six replica fingers} 1380 -150 0 0 0.2 0.2 {}
+T {45 uA, sets the first-stage common mode, mirrored by Mdrive. Its gm keeps the Miller caps from loading the CMFB loop} 1620 150 0 0 0.2 0.2 {}
 T {about 400 kohm, little load on the first stage} 1380 450 0 0 0.2 0.2 {}
 T {0.15 pF: first_cm follows the common mode at once, not with the 200 kohm RC} 1620 450 0 0 0.2 0.2 {}
 T {Second stage} 2340 -1100 0 0 0.3 0.3 {}
-T {about 95 uA fixed, L=3u for ro and a small Vds error against its replica} 2340 -1050 0 0 0.2 0.2 {}
-T {about 65 uA from the CMFB, small gate against the sense caps} 2340 -1350 0 0 0.2 0.2 {}
+T {about 75 uA fixed, L=3u for ro and a small Vds error against its replica} 2340 -1050 0 0 0.2 0.2 {}
+T {about 60 uA from the CMFB for loop gm, L=0.5u keeps the gate small against the sense caps} 2340 -1350 0 0 0.2 0.2 {}
 T {cascode for gain at 0.35 V out} 2340 -750 0 0 0.2 0.2 {}
-T {6.4 times Mloadcm: 160 uA} 2340 -450 0 0 0.2 0.2 {}
+T {3.2 times Mloadcm: 135 uA} 2340 -450 0 0 0.2 0.2 {}
 T {about 480 ohm, zero into the left half plane} 2380 -150 0 0 0.2 0.2 {}
 T {0.75 pF, 1.5 times the first cut} 2380 150 0 0 0.2 0.2 {}
 T {CMFB reference} 3300 -1100 0 0 0.3 0.3 {}
@@ -117,22 +117,22 @@ C {lab_pin.sym} 1900 -400 0 0 {name=l43 lab=cascode_bias}
 C {lab_pin.sym} 1940 -430 0 1 {name=l44 lab=first_outn}
 C {lab_pin.sym} 1940 -370 0 1 {name=l45 lab=load_mid_n}
 C {lab_pin.sym} 1940 -400 0 1 {name=l46 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -100 0 0 {name=Mloadfixp l=1.0u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1440 -100 0 0 {name=Mloadfixp l=1.0u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -100 0 0 {name=l47 lab=load_bias}
 C {lab_pin.sym} 1460 -130 0 1 {name=l48 lab=load_mid_p}
 C {lab_pin.sym} 1460 -70 0 1 {name=l49 lab=vss}
 C {lab_pin.sym} 1460 -100 0 1 {name=l50 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -100 0 0 {name=Mloadfixn l=1.0u w=50u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 -100 0 0 {name=Mloadfixn l=1.0u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1900 -100 0 0 {name=l51 lab=load_bias}
 C {lab_pin.sym} 1940 -130 0 1 {name=l52 lab=load_mid_n}
 C {lab_pin.sym} 1940 -70 0 1 {name=l53 lab=vss}
 C {lab_pin.sym} 1940 -100 0 1 {name=l54 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=Mloadcmp l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 200 0 0 {name=Mloadcmp l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1660 200 0 0 {name=l55 lab=first_cm}
 C {lab_pin.sym} 1700 170 0 1 {name=l56 lab=load_mid_p}
 C {lab_pin.sym} 1700 230 0 1 {name=l57 lab=vss}
 C {lab_pin.sym} 1700 200 0 1 {name=l58 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2160 200 0 0 {name=Mloadcmn l=0.3u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2160 200 0 0 {name=Mloadcmn l=0.3u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2140 200 0 0 {name=l59 lab=first_cm}
 C {lab_pin.sym} 2180 170 0 1 {name=l60 lab=load_mid_n}
 C {lab_pin.sym} 2180 230 0 1 {name=l61 lab=vss}
@@ -149,12 +149,12 @@ C {lab_pin.sym} 1680 530 0 0 {name=l68 lab=first_cm}
 C {sg13g2_pr/cap_cmim.sym} 2160 500 0 0 {name=Cfirstn model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2160 470 0 0 {name=l69 lab=first_outn}
 C {lab_pin.sym} 2160 530 0 0 {name=l70 lab=first_cm}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Msourcep l=3.0u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1000 0 0 {name=Msourcep l=3.0u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -1000 0 0 {name=l71 lab=ibias}
 C {lab_pin.sym} 2420 -970 0 1 {name=l72 lab=outp}
 C {lab_pin.sym} 2420 -1030 0 1 {name=l73 lab=vdd}
 C {lab_pin.sym} 2420 -1000 0 1 {name=l74 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1300 0 0 {name=Mcontrolp l=0.6u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -1300 0 0 {name=Mcontrolp l=0.5u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2380 -1300 0 0 {name=l75 lab=cm_control}
 C {lab_pin.sym} 2420 -1270 0 1 {name=l76 lab=outp}
 C {lab_pin.sym} 2420 -1330 0 1 {name=l77 lab=vdd}
@@ -175,12 +175,12 @@ C {lab_pin.sym} 2440 -70 0 0 {name=l88 lab=miller_p}
 C {sg13g2_pr/cap_cmim.sym} 2440 200 0 0 {name=Cmillerp model=cap_cmim w=23.6e-6 l=23.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2440 170 0 0 {name=l89 lab=miller_p}
 C {lab_pin.sym} 2440 230 0 0 {name=l90 lab=outp}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1000 0 0 {name=Msourcen l=3.0u w=280u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1000 0 0 {name=Msourcen l=3.0u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -1000 0 0 {name=l91 lab=ibias}
 C {lab_pin.sym} 2900 -970 0 1 {name=l92 lab=outn}
 C {lab_pin.sym} 2900 -1030 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 2900 -1000 0 1 {name=l94 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1300 0 0 {name=Mcontroln l=0.6u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2880 -1300 0 0 {name=Mcontroln l=0.5u w=48u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2860 -1300 0 0 {name=l95 lab=cm_control}
 C {lab_pin.sym} 2900 -1270 0 1 {name=l96 lab=outn}
 C {lab_pin.sym} 2900 -1330 0 1 {name=l97 lab=vdd}
@@ -201,12 +201,12 @@ C {lab_pin.sym} 2920 -70 0 0 {name=l108 lab=miller_n}
 C {sg13g2_pr/cap_cmim.sym} 2920 200 0 0 {name=Cmillern model=cap_cmim w=23.6e-6 l=23.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2920 170 0 0 {name=l109 lab=miller_n}
 C {lab_pin.sym} 2920 230 0 0 {name=l110 lab=outn}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -1000 0 0 {name=Mreplicafixed l=3.0u w=17.6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3360 -1000 0 0 {name=Mreplicafixed l=3.0u w=12.57u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3340 -1000 0 0 {name=l111 lab=ibias}
 C {lab_pin.sym} 3380 -970 0 1 {name=l112 lab=cm_reference}
 C {lab_pin.sym} 3380 -1030 0 1 {name=l113 lab=vdd}
 C {lab_pin.sym} 3380 -1000 0 1 {name=l114 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -1000 0 0 {name=Mreplicacontrol l=0.6u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3840 -1000 0 0 {name=Mreplicacontrol l=0.5u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 3820 -1000 0 0 {name=l115 lab=cm_reference}
 C {lab_pin.sym} 3860 -970 0 1 {name=l116 lab=cm_reference}
 C {lab_pin.sym} 3860 -1030 0 1 {name=l117 lab=vdd}
