@@ -873,3 +873,91 @@ loop (one dominant pole, crossing at 3.7 to 7.4 MHz) it still moved 2.09 mV in t
 (scratch run at typical), so the row gives no figure and stands in the pending list. The same slow loop leaves the
 output common mode 13.9 mV from VCM at the read after an overload at slow (row ``overload_common_mode``).
 
+
+A faster common-mode loop
+-------------------------
+The common-mode loop is slow because the Miller caps load it. For the common mode, each Miller cap ends on a
+first-stage output whose common mode is held only by its own loads, about 1/gm of ``Mloadcm`` (2.3 kohm at
+typical). A common-mode step at the outputs couples through the Miller cap into ``first_outp`` and ``first_outn``,
+and ``Mdrive`` turns it into a current against the step, so the outputs see the Miller cap about
+1 + gm(Mdrive)/gm(Mloadcm) times. With the loop gain written as
+
+    T(f) = a gm(Mcontrol) / (2 pi f C)
+
+where a is the divider of the sense caps against the control gates (about 0.65) and C the capacitance that each
+output's common mode sees, the operating point of commit 021ae8d at typical (``Mcontrol`` 41 uA and 0.52 mS,
+``Mdrive`` 2.65 mS, ``Mloadcm`` 0.43 mS) gives C = 1.45 pF + 7.2 x 0.75 pF, about 6.8 pF a side, and a crossing
+near 8 MHz, against the 6.3 MHz that ``ota_loop`` reads. Note that the control devices carried 41 uA, not the
+65 uA of their note in the schematic.
+
+So there are three levers, all of them sizes: more gm in ``Mcontrol`` (a larger share of each output branch's
+current), a smaller control gate (a higher a), and more gm in ``Mloadcm`` (a larger share of the first stage's
+load current), which shrinks the Miller factor. Every one keeps the loop's single inversion and its dominant pole
+at the outputs. We tried them in ``ota_loop`` first, since it runs in about 12 s (scratch runs of this netlist with
+the sizes changed, the replica scaled with its devices):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sizes changed
+     - CM crossing, typical and slow (MHz)
+     - Edge gain at slow (dB)
+     - Phase margin at typical (deg)
+   * - none (commit 021ae8d)
+     - 6.32, 5.24
+     - 68.96
+     - 66.3
+   * - ``Mloadcm`` 20 um, ``Mloadfix`` 30 um
+     - 7.34, 6.18
+     - 69.37
+     - 65.5
+   * - ``Msource`` 200 um, ``Mcontrol`` 64 um at L = 0.6 um
+     - 8.84, 7.47
+     - 68.27
+     - 66.5
+   * - both of the above
+     - 10.28, 8.74
+     - 68.61
+     - 65.7
+   * - ``Msource`` 200 um, ``Mcontrol`` 43 um at L = 0.4 um
+     - 11.45, 9.61
+     - 67.29
+     - 66.6
+   * - ``Msource`` 160 um, ``Mcontrol`` 54 um at L = 0.4 um
+     - 12.90, 10.87
+     - 66.84
+     - 66.8
+   * - loads as above, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.5 um (kept)
+     - 11.67, 9.88
+     - 68.09
+     - 65.7
+
+The DC gain at the swing edge falls as the control devices get shorter or carry more current, because at the high
+edge they keep only 0.35 V or less across them. The loop bench's row asks for 66 dB there at every corner, so we kept
+L = 0.5 um and a control share of about 45 %. Shifting load current from ``Mloadfix`` to ``Mloadcm`` costs no
+gain (it even adds 0.4 dB) and lowers the stage's supply current by about 18 uA, because ``first_cm`` settles a
+little lower and the drivers carry 135 uA instead of 143 uA.
+
+One try failed on the way. Widening ``Mloadcm`` to 20 um without narrowing ``Mloadfix`` put the held operating
+point of ``ota_loop`` at 0.93 V common mode (scratch run at typical). The wider loads pull ``first_cm`` down, so
+the drivers ask for less current than the fixed sources deliver, and the control devices can only add current, not
+take it away. The shifted loads keep ``first_cm`` where it was, and with the new shares the control devices
+supply 62 uA of the 135 uA, which also leaves the loop more range than the old 41 uA of 143 uA.
+
+The kept sizes, per side:
+
+=================== ================================ ================================
+Device              Before                           Now
+=================== ================================ ================================
+``Mloadfix``        50 um / 1 um, 10 fingers         30 um / 1 um, 6 fingers
+``Mloadcm``         10 um / 0.3 um, 2 fingers        20 um / 0.3 um, 4 fingers
+``Msource``         280 um / 3 um, 56 fingers        200 um / 3 um, 40 fingers
+``Mcontrol``        32 um / 0.6 um, 16 fingers       48 um / 0.5 um, 16 fingers
+``Mreplicafixed``   17.6 um / 3 um, 4 fingers        12.57 um / 3 um, 3 fingers
+``Mreplicacontrol`` 2 um / 0.6 um, 1 finger          3 um / 0.5 um, 1 finger
+=================== ================================ ================================
+
+The replica keeps its 1/16 ratios and its finger widths match the control devices' (3 um). The OTA alone now
+holds its output common mode at +1.4 mV (typical), -1.9 mV (slow), -2.3 mV (slow_cold) and +4.0 mV (fast) from
+vcm, against +1.3, -3.4, -3.9 and +4.8 mV before, because the stiffer loop leaves less of the replica's error at
+the outputs (``ota_loop``, scratch runs).
