@@ -125,8 +125,8 @@ pending list.
        stage's loads set its common mode themselves, through two 400 kohm resistors across its outputs, and a 1/16
        replica of an output branch gives the control reference.
      - ``startup`` and ``loop`` at every corner: common-mode margin 94.4 to 98.0 degrees (sign-off run in CI of
-       commit 021ae8d). ``cm_step`` gives no figure on the second cut, because the one-pole loop has not settled
-       when the amplify phase ends (pending row ``cm_step_margin``).
+       commit 021ae8d), 87.9 degrees at slow and 88.8 at fast with the faster loop (scratch runs of commit
+       28d806a). ``cm_step`` at typical: 73.6 degrees from a 0.14 % overshoot (scratch run of commit 28d806a).
    * - C2
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
@@ -184,11 +184,14 @@ pending list.
        overload.
      - Serious
      - The CMFB of C1, whose control devices carry a small gate against three-unit sense caps, so that little of
-       an overload's charge stays on the control gates, and whose sense switches are narrow (design notes).
+       an overload's charge stays on the control gates, and whose sense switches are narrow. The control devices
+       carry about 45 % of each output branch's current, and the first stage's common-mode loads 60 % of its load
+       current, so that the Miller caps load the common-mode loop less (design notes).
      - ``cm_phase_margin`` from ``loop``, and the output common mode at the read after the overload sample
-       (own row ``overload_common_mode``): 3.1 mV at fast, 3.6 mV at slow_cold, 8.4 mV at typical and 13.9 mV at
-       slow against 10 mV (sign-off run in CI of commit 021ae8d), so slow still misses and stands in the pending
-       list. The loop crosses at only 3.7 to 7.4 MHz.
+       (own row ``overload_common_mode``, 10 mV): 13.9 mV at slow in the sign-off run in CI of commit 021ae8d,
+       where the loop crossed at only 3.7 to 7.4 MHz. With more current in the control devices and in the first
+       stage's common-mode loads the loop crosses at 9.4 MHz (slow) to 13.7 MHz (fast), and the error is 6.57 mV
+       at typical, 2.99 mV at slow, 4.36 mV at slow_cold and 0.67 mV at fast (scratch runs of commit 28d806a).
    * - F3
      - The common-mode loop was measured through holds that formed a second, positive loop, and read negative
        at 10 Hz.
