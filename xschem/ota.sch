@@ -17,7 +17,7 @@ T {150 uA, 0.15 V headroom kept at slow_cold} 1380 -1050 0 0 0.2 0.2 {}
 T {weak inversion for gm, own n-well} 1380 -750 0 0 0.2 0.2 {}
 T {cascode, the lv NMOS has a low ro} 1380 -450 0 0 0.2 0.2 {}
 T {30 uA of the 75, six replica fingers} 1380 -150 0 0 0.2 0.2 {}
-T {45 uA, sets the first-stage common mode, mirrored by Mdrive. Its gm keeps the Miller caps from loading the CMFB loop} 1620 150 0 0 0.2 0.2 {}
+T {45 uA, sets the first-stage common mode, mirrored by Mdrive. More gm here lets the Miller caps load the CMFB loop less} 1620 150 0 0 0.2 0.2 {}
 T {about 400 kohm, little load on the first stage} 1380 450 0 0 0.2 0.2 {}
 T {0.15 pF: first_cm follows the common mode at once, not with the 200 kohm RC} 1620 450 0 0 0.2 0.2 {}
 T {Second stage} 2340 -1100 0 0 0.3 0.3 {}
