@@ -962,38 +962,43 @@ holds its output common mode at +1.4 mV (typical), -1.9 mV (slow), -2.3 mV (slow
 vcm, against +1.3, -3.4, -3.9 and +4.8 mV before, because the stiffer loop leaves less of the replica's error at
 the outputs (``ota_loop``, scratch runs).
 
-In the stage the common-mode loop now crosses at 9.4 MHz at slow and 13.7 MHz at fast, against 3.7 to 7.4 MHz
-before, and the figures that it set all improved except the error after the overload at slow_cold, which rose a
-little (scratch runs of commit 28d806a, against the sign-off run in CI of commit 021ae8d):
+In the stage the common-mode loop now crosses at 9.4 to 13.7 MHz, against 3.7 to 7.4 MHz before, and the figures
+that it sets all improved except the error after the overload at slow_cold, which rose a little. The table gives
+typical, slow, slow_cold and fast in that order (scratch runs of commit 28d806a, against the sign-off run in CI of
+commit 021ae8d):
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure (bench, corner)
+   * - Figure (bench)
      - Commit 021ae8d
      - Commit 28d806a
-   * - common-mode error after the overload (``settle``, typical, slow, slow_cold, fast)
+   * - common-mode error after the overload (``settle``)
      - 8.4, 13.9, 3.6, 3.1 mV
      - 6.57, 2.99, 4.36, 0.67 mV
-   * - common-mode step margin (``cm_step``, typical)
+   * - common-mode step margin (``cm_step``, typical only)
      - no figure
      - 73.6 deg
-   * - phase margin (``loop``, slow and fast)
-     - 69.0 to 70.6 deg over the corners
-     - 69.6, 68.4 deg
-   * - common-mode phase margin (``loop``, slow and fast)
-     - 94.4 to 98.0 deg over the corners
-     - 87.9, 88.8 deg
-   * - DC gain at the swing edge (``loop``, slow and fast)
+   * - common-mode crossing (``loop``)
+     - 3.7 to 7.4 MHz
+     - 11.4, 9.4, 9.7, 13.7 MHz
+   * - common-mode phase margin (``loop``)
+     - 94.4 to 98.0 deg
+     - 89.8, 87.9, 82.1, 88.8 deg
+   * - phase margin (``loop``)
+     - 69.0 to 70.6 deg
+     - 69.0, 69.6, 70.6, 68.4 deg
+   * - DC gain at the swing edge (``loop``)
      - met (66 dB), figures not kept
-     - 69.2, 76.9 dB
-   * - input noise (``noise``, fast, 85 C)
+     - 74.5, 69.2, 74.8, 76.9 dB
+   * - input noise (``noise``, fast only, 85 C)
      - 155.9 uV
      - 156.1 uV
 
 The other rows of ``settle`` held at every corner (residue change at most 0.0020 mV, memory at most 0.016 mV,
-overload error at most 0.012 mV). The settle runs took 650 to 713 s of analysis time, ``cm_step`` 360 s and
-``loop`` 338 to 431 s.
+overload error at most 0.012 mV), and the mid-swing gain at typical is 75.9 dB (``loop``). The OTA alone keeps
+65.3 to 66.5 degrees of phase margin in ``ota_loop``. The settle runs took 650 to 713 s of analysis time, ``cm_step`` 360 s and
+``loop`` 338 to 431 s at slow and fast.
 
 After the current step in ``cm_step`` the output common mode no longer returns to its old level. The loop has no
 integrator, so 20 uA into each output leaves it 43.7 mV higher, about 2.2 kohm. It reaches 90 % of that in 30 ns
