@@ -938,11 +938,13 @@ L = 0.5 um and a control share of about 45 %. Shifting load current from ``Mload
 gain (it even adds 0.4 dB) and lowers the stage's supply current by about 18 uA, because ``first_cm`` settles a
 little lower and the drivers carry 135 uA instead of 143 uA.
 
-One try failed on the way. Widening ``Mloadcm`` to 20 um without narrowing ``Mloadfix`` put the held operating
-point of ``ota_loop`` at 0.93 V common mode (scratch run at typical). The wider loads pull ``first_cm`` down, so
-the drivers ask for less current than the fixed sources deliver, and the control devices can only add current, not
-take it away. The shifted loads keep ``first_cm`` where it was, and with the new shares the control devices
-supply 62 uA of the 135 uA, which also leaves the loop more range than the old 41 uA of 143 uA.
+One try failed on the way. Widening ``Mloadcm`` to 20 um without narrowing ``Mloadfix`` put the held outputs of
+``ota_loop`` at 1.16 V common mode at typical and 1.03 V at slow (scratch runs). ``Mdrive`` sits at the same gate
+voltage and length as ``Mloadcm``, so it carries its width ratio times the common-mode load current. With the
+loads at 20 um and still 24 uA, that is 3.2 x 24 uA, about 77 uA, less than the 102 uA of the fixed source alone,
+and the control devices can only add current, not take it away. Moving 20 uA from ``Mloadfix`` into ``Mloadcm``
+with it keeps the current density of ``Mloadcm``, so ``first_cm`` stays where it was. With the new shares the
+control devices supply 62 uA of the 135 uA, which leaves the loop more range than the old 41 uA of 143 uA.
 
 The kept sizes, per side:
 
