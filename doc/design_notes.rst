@@ -876,7 +876,7 @@ output common mode 13.9 mV from VCM at the read after an overload at slow (row `
 
 A faster common-mode loop
 -------------------------
-The common-mode loop is slow because the Miller caps load it. For the common mode, each Miller cap ends on a
+The common-mode loop of commit 021ae8d was slow because the Miller caps load it. For the common mode, each Miller cap ends on a
 first-stage output whose common mode is held only by its own loads, about 1/gm of ``Mloadcm`` (2.3 kohm at
 typical). A common-mode step at the outputs couples through the Miller cap into ``first_outp`` and ``first_outn``,
 and ``Mdrive`` turns it into a current against the step, so the outputs see the Miller cap about
@@ -907,27 +907,63 @@ the sizes changed, the replica scaled with its devices):
      - 6.32, 5.24
      - 68.96
      - 66.3
-   * - ``Mloadcm`` 20 um, ``Mloadfix`` 30 um
+   * - ``Mloadcm`` 20 um, ``Mloadfix`` 30 um (loads shifted)
      - 7.34, 6.18
      - 69.37
      - 65.5
+   * - ``Mloadcm`` 15 um, ``Mloadfix`` 40 um
+     - 6.92, 5.79
+     - 69.26
+     - 65.8
    * - ``Msource`` 200 um, ``Mcontrol`` 64 um at L = 0.6 um
      - 8.84, 7.47
      - 68.27
      - 66.5
-   * - both of the above
-     - 10.28, 8.74
-     - 68.61
-     - 65.7
+   * - ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 10.13, 8.53
+     - 67.89
+     - 66.6
    * - ``Msource`` 200 um, ``Mcontrol`` 43 um at L = 0.4 um
      - 11.45, 9.61
      - 67.29
      - 66.6
+   * - ``Msource`` 160 um, ``Mcontrol`` 64 um at L = 0.5 um
+     - 11.24, 9.51
+     - 67.45
+     - 66.7
    * - ``Msource`` 160 um, ``Mcontrol`` 54 um at L = 0.4 um
      - 12.90, 10.87
      - 66.84
      - 66.8
-   * - loads as above, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.5 um (kept)
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 64 um at L = 0.6 um
+     - 10.28, 8.74
+     - 68.61
+     - 65.7
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 11.62, 9.85
+     - 68.24
+     - 65.7
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.45 um
+     - 12.46, 10.53
+     - 67.91
+     - 65.8
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 43 um at L = 0.4 um
+     - 13.05, 11.03
+     - 67.67
+     - 65.8
+   * - loads shifted, ``Msource`` 140 um, ``Mcontrol`` 80 um at L = 0.6 um
+     - 11.88, 10.13
+     - 68.04
+     - 65.9
+   * - loads shifted, ``Msource`` 140 um, ``Mcontrol`` 64 um at L = 0.5 um
+     - 13.63, 11.58
+     - 67.49
+     - 65.9
+   * - ``Mloadcm`` 25 um, ``Mloadfix`` 20 um, ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 12.08, 10.27
+     - 68.27
+     - 65.6
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.5 um (kept)
      - 11.67, 9.88
      - 68.09
      - 65.7
