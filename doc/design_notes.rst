@@ -1042,3 +1042,6 @@ After the current step in ``cm_step`` the output common mode no longer returns t
 integrator, so 20 uA into each output leaves it 43.7 mV higher, about 2.2 kohm. It reaches 90 % of that in 30 ns
 and moves less than 0.15 mV over the last 15 ns of the phase, so the post takes the overshoot over the final value:
 0.14 %, which gives the 73.6 degrees (``cm_step`` at typical, scratch run of commit 28d806a).
+
+The ``startup`` bench has no figure with these sizes yet: runs at slow_cold and fast were stopped unfinished after
+61 minutes each on a loaded machine.
