@@ -903,6 +903,28 @@ little.
 The integration options were tried on the same deck and then on the whole convert bench at typical against the
 harness's own run (which lies within 3 uV of a tight-tolerance run):
 
+A faster common-mode loop
+-------------------------
+The common-mode loop of commit 021ae8d was slow because the Miller caps load it. For the common mode, each Miller cap ends on a
+first-stage output whose common mode is held only by its own loads, about 1/gm of ``Mloadcm`` (2.3 kohm at
+typical). A common-mode step at the outputs couples through the Miller cap into ``first_outp`` and ``first_outn``,
+and ``Mdrive`` turns it into a current against the step, so the outputs see the Miller cap about
+1 + gm(Mdrive)/gm(Mloadcm) times. With the loop gain written as
+
+    T(f) = a gm(Mcontrol) / (2 pi f C)
+
+where a is the divider of the sense caps against the control gates (about 0.65) and C the capacitance that each
+output's common mode sees, the operating point of commit 021ae8d at typical (``Mcontrol`` 41 uA and 0.52 mS,
+``Mdrive`` 2.65 mS, ``Mloadcm`` 0.43 mS) gives C = 1.45 pF + 7.2 x 0.75 pF, about 6.8 pF a side, and a crossing
+near 8 MHz, against the 6.3 MHz that ``ota_loop`` reads. Note that the control devices carried 41 uA, not the
+65 uA of their note in the schematic.
+
+So there are three levers, all of them sizes: more gm in ``Mcontrol`` (a larger share of each output branch's
+current), a smaller control gate (a higher a), and more gm in ``Mloadcm`` (a larger share of the first stage's
+load current), which shrinks the Miller factor. Every one keeps the loop's single inversion and its dominant pole
+at the outputs. We tried them in ``ota_loop`` first, since it runs in about 12 s (scratch runs of this netlist with
+the sizes changed, the replica scaled with its devices):
+
 .. list-table::
    :header-rows: 1
 
@@ -932,3 +954,150 @@ Only the truncation tolerance moves the cost, and not by more than 1.2 times whi
 uV allowed, so the harness options stay as they are. A 30 minute CI on 8 cores needs the whole-stage benches to cost
 about half as much, which has to come from fewer transistors and fewer staggered events in the clock generator,
 mdac_control and the comparators, as the architecture's CPU paragraph plans. That is not done in the second cut.
+
+   * - Sizes changed
+     - CM crossing, typical and slow (MHz)
+     - Edge gain at slow (dB)
+     - Phase margin at typical (deg)
+   * - none (commit 021ae8d)
+     - 6.32, 5.24
+     - 68.96
+     - 66.3
+   * - ``Mloadcm`` 20 um, ``Mloadfix`` 30 um (loads shifted)
+     - 7.34, 6.18
+     - 69.37
+     - 65.5
+   * - ``Mloadcm`` 15 um, ``Mloadfix`` 40 um
+     - 6.92, 5.79
+     - 69.26
+     - 65.8
+   * - ``Msource`` 200 um, ``Mcontrol`` 64 um at L = 0.6 um
+     - 8.84, 7.47
+     - 68.27
+     - 66.5
+   * - ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 10.13, 8.53
+     - 67.89
+     - 66.6
+   * - ``Msource`` 200 um, ``Mcontrol`` 43 um at L = 0.4 um
+     - 11.45, 9.61
+     - 67.29
+     - 66.6
+   * - ``Msource`` 160 um, ``Mcontrol`` 64 um at L = 0.5 um
+     - 11.24, 9.51
+     - 67.45
+     - 66.7
+   * - ``Msource`` 160 um, ``Mcontrol`` 54 um at L = 0.4 um
+     - 12.90, 10.87
+     - 66.84
+     - 66.8
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 64 um at L = 0.6 um
+     - 10.28, 8.74
+     - 68.61
+     - 65.7
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 11.62, 9.85
+     - 68.24
+     - 65.7
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.45 um
+     - 12.46, 10.53
+     - 67.91
+     - 65.8
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 43 um at L = 0.4 um
+     - 13.05, 11.03
+     - 67.67
+     - 65.8
+   * - loads shifted, ``Msource`` 140 um, ``Mcontrol`` 80 um at L = 0.6 um
+     - 11.88, 10.13
+     - 68.04
+     - 65.9
+   * - loads shifted, ``Msource`` 140 um, ``Mcontrol`` 64 um at L = 0.5 um
+     - 13.63, 11.58
+     - 67.49
+     - 65.9
+   * - ``Mloadcm`` 25 um, ``Mloadfix`` 20 um, ``Msource`` 200 um, ``Mcontrol`` 54 um at L = 0.5 um
+     - 12.08, 10.27
+     - 68.27
+     - 65.6
+   * - loads shifted, ``Msource`` 200 um, ``Mcontrol`` 48 um at L = 0.5 um (kept)
+     - 11.67, 9.88
+     - 68.09
+     - 65.7
+
+The DC gain at the swing edge falls as the control devices get shorter or carry more current, because at the high
+edge they keep only 0.35 V or less across them. The loop bench's row asks for 66 dB there at every corner, so we kept
+L = 0.5 um and a control share of about 45 %. Shifting load current from ``Mloadfix`` to ``Mloadcm`` costs no
+gain (it even adds 0.4 dB) and lowers the stage's supply current by about 18 uA, because ``first_cm`` settles a
+little lower and the drivers carry 135 uA instead of 143 uA.
+
+One try failed on the way. Widening ``Mloadcm`` to 20 um without narrowing ``Mloadfix`` put the held outputs of
+``ota_loop`` at 1.16 V common mode at typical and 1.03 V at slow (scratch runs). ``Mdrive`` sits at the same gate
+voltage and length as ``Mloadcm``, so it carries its width ratio times the common-mode load current. With the
+loads at 20 um and still 24 uA, that is 3.2 x 24 uA, about 77 uA, less than the 102 uA of the fixed source alone,
+and the control devices can only add current, not take it away. Moving 20 uA from ``Mloadfix`` into ``Mloadcm``
+with it keeps the current density of ``Mloadcm``, so ``first_cm`` stays where it was. With the new shares the
+control devices supply 62 uA of the 135 uA, which leaves the loop more range than the old 41 uA of 143 uA.
+
+The kept sizes, per side:
+
+=================== ================================ ================================
+Device              Before                           Now
+=================== ================================ ================================
+``Mloadfix``        50 um / 1 um, 10 fingers         30 um / 1 um, 6 fingers
+``Mloadcm``         10 um / 0.3 um, 2 fingers        20 um / 0.3 um, 4 fingers
+``Msource``         280 um / 3 um, 56 fingers        200 um / 3 um, 40 fingers
+``Mcontrol``        32 um / 0.6 um, 16 fingers       48 um / 0.5 um, 16 fingers
+``Mreplicafixed``   17.6 um / 3 um, 4 fingers        12.57 um / 3 um, 3 fingers
+``Mreplicacontrol`` 2 um / 0.6 um, 1 finger          3 um / 0.5 um, 1 finger
+=================== ================================ ================================
+
+The replica keeps its 1/16 ratios and its finger widths match the control devices' (3 um). The OTA alone now
+holds its output common mode at +1.4 mV (typical), -1.9 mV (slow), -2.3 mV (slow_cold) and +4.0 mV (fast) from
+vcm, against +1.3, -3.4, -3.9 and +4.8 mV before, because the stiffer loop leaves less of the replica's error at
+the outputs (``ota_loop``, scratch runs).
+
+In the stage the common-mode loop now crosses at 9.4 to 13.7 MHz, against 3.7 to 7.4 MHz before, and the figures
+that it sets all improved except the error after the overload at slow_cold, which rose a little. The table gives
+typical, slow, slow_cold and fast in that order (scratch runs of commit 28d806a, against the sign-off run in CI of
+commit 021ae8d):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (bench)
+     - Commit 021ae8d
+     - Commit 28d806a
+   * - common-mode error after the overload (``settle``)
+     - 8.4, 13.9, 3.6, 3.1 mV
+     - 6.57, 2.99, 4.36, 0.67 mV
+   * - common-mode step margin (``cm_step``, typical only)
+     - no figure
+     - 73.6 deg
+   * - common-mode crossing (``loop``)
+     - 3.7 to 7.4 MHz
+     - 11.4, 9.4, 9.7, 13.7 MHz
+   * - common-mode phase margin (``loop``)
+     - 94.4 to 98.0 deg
+     - 89.8, 87.9, 82.1, 88.8 deg
+   * - phase margin (``loop``)
+     - 69.0 to 70.6 deg
+     - 69.0, 69.6, 70.6, 68.4 deg
+   * - DC gain at the swing edge (``loop``)
+     - met (66 dB), figures not kept
+     - 74.5, 69.2, 74.8, 76.9 dB
+   * - input noise (``noise``, fast only, 85 C)
+     - 155.9 uV
+     - 156.1 uV
+
+The other rows of ``settle`` held at every corner (residue change at most 0.0020 mV, memory at most 0.016 mV,
+overload error at most 0.012 mV), and the mid-swing gain at typical is 75.9 dB (``loop``). The OTA alone keeps
+65.3 to 66.5 degrees of phase margin in ``ota_loop``. The settle runs took 650 to 713 s of analysis time, ``cm_step`` 360 s and
+``loop`` 338 to 431 s at slow and fast.
+
+After the current step in ``cm_step`` the output common mode no longer returns to its old level. The loop has no
+integrator, so 20 uA into each output leaves it 43.7 mV higher, about 2.2 kohm. It reaches 90 % of that in 30 ns
+and moves less than 0.15 mV over the last 15 ns of the phase, so the post takes the overshoot over the final value:
+0.14 %, which gives the 73.6 degrees (``cm_step`` at typical, scratch run of commit 28d806a).
+
+The ``startup`` bench has no figure with these sizes yet: runs at slow_cold and fast were stopped unfinished after
+61 minutes each on a loaded machine.
