@@ -82,21 +82,22 @@ set shield_width 1.7        ;# TopMetal1 vss line between the two channels' buse
 set stub_width 2.0          ;# top plate to its bus
 set line_width 0.3          ;# Metal4 and Metal3 bottom-plate lines
 set line_pitch 0.6
+set line_start 1.7          ;# first bottom-plate line from its unit's plate edge
+set tab_reach 0.55          ;# bottom-plate tab beyond the plate edge
 set trunk_width 2.0
 set slot_pitch 4.6          ;# one segment's PMOS and NMOS switch
 set device_gap 1.0          ;# between guard rings
 
 # Floorplan of the active units, top row first. apN is a unit of channel a, positive side, whose bottom
-# plate is bot_ap[N]; apf is one of its feedback units. Channel b is the left-right mirror of channel a
-# and the negative side is the top-bottom mirror of the positive side. Each side's three feedback units
-# share the centroid of its twelve sampling units to within 0.13 of a column.
+# plate is bot_ap[N]; apf is one of its feedback units. Each row holds one side of one channel, so that a
+# top-plate bus only ever passes its own units. Every side's segments and feedback units are placed
+# symmetrically about the middle column, so a gradient along a row leaves each side's ratios alone, and
+# one along the columns scales a side's sampling and feedback units alike.
 set floorplan {
-    {bp1 ap2 ap3 bp0 bpf apf ap0 bp3 bp2 ap1}
-    {an2 bn1 bn0 an3 anf bnf bn3 an0 an1 bn2}
-    {bn5 an5 an4 bn4 bnf anf an4 bn4 bn5 an5}
-    {ap5 bp5 bp4 ap4 apf bpf bp4 ap4 ap5 bp5}
-    {bp2 ap1 ap0 bp3 bpf apf ap3 bp0 bp1 ap2}
-    {an1 bn2 bn3 an0 anf bnf bn0 an3 an2 bn1}
+    {ap0 ap2 ap4 ap1 ap3 ap5 apf apf apf ap5 ap3 ap1 ap4 ap2 ap0}
+    {bp0 bp2 bp4 bp1 bp3 bp5 bpf bpf bpf bp5 bp3 bp1 bp4 bp2 bp0}
+    {bn0 bn2 bn4 bn1 bn3 bn5 bnf bnf bnf bn5 bn3 bn1 bn4 bn2 bn0}
+    {an0 an2 an4 an1 an3 an5 anf anf anf an5 an3 an1 an4 an2 an0}
 }
 
 proc rect {layer x1 y1 x2 y2} {
@@ -209,9 +210,9 @@ for {set r -1} {$r <= $rows} {incr r} {
 }
 pin vss metal5 $ring_left [expr {[centre_y 0] - 1.0}] [expr {$ring_left + 2 * $plate_half}] [expr {[centre_y 0] + 1.0}]
 
-# Top plates: channel a's units reach the bus above their row, channel b's the bus below, so that
-# every channel between rows holds one bus of each and both channels see the same bus lengths.
-# In each channel the lower slot belongs to the row below and the upper slot to the row above.
+# Top plates: every unit reaches the TopMetal1 bus above its row, with the channel's vss line above
+# the bus. Channel a's buses run to the trunks on the left and channel b's to those on the right. The p
+# side lands on its Metal5 trunk through TopVia1, the n side runs on to the TopMetal1 trunk beyond it.
 set trunk_a_metal5 [expr {$ring_left - $tab - 1.8 - $trunk_width}]
 set trunk_a_top [expr {$trunk_a_metal5 - 2.0 - $trunk_width}]
 set trunk_b_metal5 [expr {$ring_right + $tab + 1.8 + $trunk_width}]
@@ -221,44 +222,31 @@ set trunk_high [expr {[centre_y -1] + $plate_half}]
 
 for {set r 0} {$r < $rows} {incr r} {
     set y [centre_y $r]
-    set bus_a_low [expr {$y + $top_half + $bus_space}]
-    set bus_a_high [expr {$bus_a_low + $bus_width}]
-    set bus_b_high [expr {$y - $top_half - $bus_space}]
-    set bus_b_low [expr {$bus_b_high - $bus_width}]
-    set row [lindex $floorplan $r]
-    set side_a [string index [lindex $row [lsearch -glob $row a*]] 1]
-    set side_b [string index [lindex $row [lsearch -glob $row b*]] 1]
+    set bus_low [expr {$y + $top_half + $bus_space}]
+    set bus_high [expr {$bus_low + $bus_width}]
+    set group [string range [lindex $floorplan $r 0] 0 1]
     for {set c 0} {$c < $columns} {incr c} {
         set x [centre_x $c]
-        set x1 [expr {$x - $stub_width / 2.0}]
-        set x2 [expr {$x + $stub_width / 2.0}]
-        if {[string index [lindex $row $c] 0] eq "a"} {
-            rect metal6 $x1 [expr {$y + $top_half - 0.2}] $x2 $bus_a_high
-        } else {
-            rect metal6 $x1 $bus_b_low $x2 [expr {$y - $top_half + 0.2}]
+        rect metal6 [expr {$x - $stub_width / 2.0}] [expr {$y + $top_half - 0.2}] [expr {$x + $stub_width / 2.0}] $bus_high
+    }
+    set left [expr {[centre_x 0] - $stub_width / 2.0}]
+    set right [expr {[centre_x [expr {$columns - 1}]] + $stub_width / 2.0}]
+    set via_y [expr {($bus_low + $bus_high) / 2.0}]
+    switch $group {
+        ap {
+            set left $trunk_a_metal5
+            set via_x [expr {$trunk_a_metal5 + $trunk_width / 2.0}]
+            rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
         }
+        an {set left [expr {$trunk_a_top - $trunk_width}]}
+        bp {
+            set right $trunk_b_metal5
+            set via_x [expr {$trunk_b_metal5 - $trunk_width / 2.0}]
+            rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
+        }
+        bn {set right [expr {$trunk_b_top + $trunk_width}]}
     }
-
-    # channel a's bus to the left trunks, channel b's to the right ones; the p side lands on the
-    # Metal5 trunk through TopVia1, the n side runs on to the TopMetal1 trunk beyond it
-    if {$side_a eq "p"} {
-        set end_a $trunk_a_metal5
-        set via_x [expr {$trunk_a_metal5 + $trunk_width / 2.0}]
-        set via_y [expr {($bus_a_low + $bus_a_high) / 2.0}]
-        rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
-    } else {
-        set end_a [expr {$trunk_a_top - $trunk_width}]
-    }
-    rect metal6 $end_a $bus_a_low [expr {[centre_x [expr {$columns - 1}]] + $stub_width / 2.0}] $bus_a_high
-    if {$side_b eq "p"} {
-        set end_b $trunk_b_metal5
-        set via_x [expr {$trunk_b_metal5 - $trunk_width / 2.0}]
-        set via_y [expr {($bus_b_low + $bus_b_high) / 2.0}]
-        rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
-    } else {
-        set end_b [expr {$trunk_b_top + $trunk_width}]
-    }
-    rect metal6 [expr {[centre_x 0] - $stub_width / 2.0}] $bus_b_low $end_b $bus_b_high
+    rect metal6 $left $bus_low $right $bus_high
 }
 
 # A vss line down the middle of every channel keeps the two channels' top plates apart. It lands on
@@ -279,6 +267,21 @@ rect metal6 [expr {$trunk_a_top - $trunk_width}] $trunk_low $trunk_a_top $trunk_
 rect metal5 [expr {$trunk_b_metal5 - $trunk_width}] $trunk_low $trunk_b_metal5 $trunk_high
 rect metal6 $trunk_b_top $trunk_low [expr {$trunk_b_top + $trunk_width}] $trunk_high
 
+# Metal5 at vss over the Metal4 bottom-plate lines in every column gap, from one dummy row to the
+# other. A line runs down past the units and buses of every row below its own, and with the lines open
+# each top plate coupled up to 1 fF into the bottom plates of the other rows. The cover also ties to
+# every channel's vss line through TopVia1.
+for {set c 0} {$c < $columns} {incr c} {
+    set left [expr {[centre_x $c] + $plate_half + $tab_reach + 0.35}]
+    set right [expr {[centre_x [expr {$c + 1}]] - $plate_half - 0.65}]
+    rect metal5 $left [centre_y $rows] $right [centre_y -1]
+    set x [expr {($left + $right) / 2.0}]
+    for {set r 0} {$r < $rows} {incr r} {
+        set shield_y [expr {[centre_y $r] + $top_half + 2 * $bus_space + $bus_width + $shield_width / 2.0}]
+        rect via5 [expr {$x - 0.7}] [expr {$shield_y - 0.7}] [expr {$x + 0.7}] [expr {$shield_y + 0.7}]
+    }
+}
+
 # Horizontal lines below the array: every wire that reaches one is recorded first, and the line is
 # drawn afterwards over the span of its wires
 proc line {name layer y width {label ""}} {
@@ -297,8 +300,9 @@ proc via {type x y {size 0.3}} {
     rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# Bottom plates: a Metal5 tab from each unit into the gap on its right, down to a Metal4 line of its
-# own, and down the gap to a Metal3 line for each net below the array
+# Bottom plates: a short Metal5 tab from each unit into the gap on its right, a Metal3 jog under the
+# other rows' lines to a Metal4 line of its own, and down the gap to a Metal3 line for each net below
+# the array
 set lines [dict create]
 set groups {ap an bp bn}
 set nets {}
@@ -315,11 +319,17 @@ for {set r 0} {$r < $rows} {incr r} {
     for {set c 0} {$c < $columns} {incr c} {
         set tag [lindex $floorplan $r $c]
         set x [centre_x $c]
-        set line_x [expr {$x + $plate_half + 0.45 + $r * $line_pitch}]
-        rect metal5 [expr {$x + $plate_half - 0.1}] [expr {$y - 0.25}] [expr {$line_x + 0.25}] [expr {$y + 0.25}]
-        rect via4 [expr {$line_x - 0.15}] [expr {$y - 0.25}] [expr {$line_x + 0.15}] [expr {$y + 0.25}]
+        set edge [expr {$x + $plate_half}]
+        set line_x [expr {$edge + $line_start + $r * $line_pitch}]
+        set via_x [expr {$edge + 0.25}]
+        rect metal5 [expr {$edge - 0.1}] [expr {$y - 0.25}] [expr {$edge + $tab_reach}] [expr {$y + 0.25}]
+        via via4 $via_x $y
+        rect metal4 [expr {$via_x - 0.25}] [expr {$y - 0.25}] [expr {$via_x + 0.25}] [expr {$y + 0.25}]
+        via via3 $via_x $y
+        rect metal3 [expr {$via_x - 0.25}] [expr {$y - 0.25}] [expr {$line_x + 0.25}] [expr {$y + 0.25}]
+        via via3 $line_x $y
         set bottom [expr {[line_y $tag] - $line_width / 2.0}]
-        rect metal4 [expr {$line_x - $line_width / 2.0}] $bottom [expr {$line_x + $line_width / 2.0}] [expr {$y + 0.25}]
+        rect metal4 [expr {$line_x - $line_width / 2.0}] $bottom [expr {$line_x + $line_width / 2.0}] [expr {$y + 0.15}]
         via via3 $line_x [line_y $tag] 0.3
         touch $tag $line_x
     }
@@ -329,12 +339,14 @@ set crossbar_bottom [expr {[line_y [lindex $nets end]] - $line_width / 2.0}]
 # Switch rows under the crossbar, from the top: the top-plate lines of the end regions, the vrefp
 # rail, the PMOS row hanging from the vdd rail, the NMOS row hanging from the vss rail, the gate
 # lines in Metal1 and the source rails in Metal4
-line top_ap metal3 [expr {$crossbar_bottom - 0.8}] 0.5 top_ap
-line top_an metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_an
-line top_bp metal3 [expr {$crossbar_bottom - 0.8}] 0.5 top_bp
-line top_bn metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_bn
-line vrefp metal3 [expr {$crossbar_bottom - 2.6}] 1.0 vrefp
-set pmos_rail [expr {$crossbar_bottom - 4.8}]
+# a vss line keeps the top-plate lines from the lowest bottom-plate and feedback lines of the crossbar
+line crossbar_shield metal3 [expr {$crossbar_bottom - 0.8}] 0.3
+line top_ap metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_ap
+line top_an metal3 [expr {$crossbar_bottom - 2.4}] 0.5 top_an
+line top_bp metal3 [expr {$crossbar_bottom - 1.6}] 0.5 top_bp
+line top_bn metal3 [expr {$crossbar_bottom - 2.4}] 0.5 top_bn
+line vrefp metal3 [expr {$crossbar_bottom - 3.4}] 1.0 vrefp
+set pmos_rail [expr {$crossbar_bottom - 5.6}]
 line vdd metal1 [expr {$pmos_rail + 0.25}] 0.5 vdd
 set tallest_pmos 0
 foreach kind {MRP MPF} {
@@ -353,8 +365,9 @@ foreach name {a_connect a_reset a_feedback_p b_connect b_reset b_feedback_p} \
 }
 set rail_top [expr {$gate_top - 2.8}]
 # the residue rails are kept two rails away from the summing nodes, which they coupled 12 fF into
-# when side by side
-foreach name {res_p res_n vrefn vcmi sum_p sum_n} number {0 1 2 3 4 5} {
+# when side by side. vrefn lies next to sum_p, because vcmi there coupled 12 fF into sum_p against
+# 1.4 fF into sum_n, and vcmi is kicked by every top-plate reset.
+foreach name {res_p res_n vcmi vrefn sum_p sum_n} number {0 1 2 3 4 5} {
     line $name metal4 [expr {$rail_top - $number * 1.2}] [expr {$name eq "vrefn" ? 0.8 : 0.6}] $name
 }
 
@@ -608,8 +621,11 @@ set riser_y [expr {$crossbar_top + 1.2}]
 set landing [expr {[centre_x [expr {$columns / 2}]] - 2.5}]
 rect metal2 [expr {$riser_x - 0.15}] [expr {[line_y vss_rail] - 0.15}] [expr {$riser_x + 0.15}] [expr {$riser_y + 0.15}]
 via via1 $riser_x [line_y vss_rail] 0.3
+via via2 $riser_x [line_y crossbar_shield] 0.3
+touch crossbar_shield [expr {$trunk_a_top - $trunk_width}]
+touch crossbar_shield [expr {$trunk_b_top + $trunk_width}]
 via via2 $riser_x $riser_y 0.3
-rect metal3 [expr {$riser_x - 0.15}] [expr {$riser_y - 0.15}] [expr {$landing + 0.15}] [expr {$riser_y + 0.15}]
+rect metal3 [expr {min($riser_x, $landing) - 0.15}] [expr {$riser_y - 0.15}] [expr {max($riser_x, $landing) + 0.15}] [expr {$riser_y + 0.15}]
 via via3 $landing $riser_y 0.6
 via via4 $landing $riser_y 0.6
 rect metal5 [expr {$landing - 0.3}] [expr {$riser_y - 0.3}] [expr {$landing + 0.3}] $ring_bottom
