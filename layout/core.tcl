@@ -282,6 +282,15 @@ for {set c 0} {$c < $columns} {incr c} {
     }
 }
 
+# Each channel between rows is covered in Metal5 from one dummy column to the other, because where a
+# bus crossed the lines over a cover only as wide as the gap, the extraction still found up to 0.05 fF
+# at each crossing
+for {set r 0} {$r < $rows} {incr r} {
+    set low [expr {[centre_y $r] + $plate_half + 0.65}]
+    set high [expr {[centre_y [expr {$r - 1}]] - $plate_half - 0.65}]
+    rect metal5 $ring_left $low $ring_right $high
+}
+
 # Horizontal lines below the array: every wire that reaches one is recorded first, and the line is
 # drawn afterwards over the span of its wires
 proc line {name layer y width {label ""}} {
