@@ -87,9 +87,6 @@ set tab_reach 0.55          ;# bottom-plate tab beyond the plate edge
 set trunk_width 2.0
 set slot_pitch 4.6          ;# one segment's PMOS and NMOS switch
 set device_gap 1.0          ;# between guard rings
-# neutralising rails: how far short of the middle each one ends (um), tuned on the extraction
-set neutral_length(p) 20.0
-set neutral_length(n) 4.0
 
 # Floorplan of the active units, top row first. apN is a unit of channel a, positive side, whose bottom
 # plate is bot_ap[N]; apf is one of its feedback units. Each row holds one side of one channel, so that a
@@ -379,19 +376,8 @@ set rail_top [expr {$gate_top - 2.8}]
 # the residue rails are kept two rails away from the summing nodes, which they coupled 12 fF into
 # when side by side. vrefn lies next to sum_p, because vcmi there coupled 12 fF into sum_p against
 # 1.4 fF into sum_n, and vcmi is kicked by every top-plate reset.
-foreach name {res_p res_n vcmi vrefn sum_p sum_n} number {0 1 2 3 5 6} {
+foreach name {res_p res_n vcmi vrefn sum_p sum_n} number {0 1 2 3 4 5} {
     line $name metal4 [expr {$rail_top - $number * 1.2}] [expr {$name eq "vrefn" ? 0.8 : 0.6}] $name
-}
-# Each connect switch couples its top plate into its own summing node through its drain and source
-# metal (4.8 fF for the four fingers), and a channel's top plates jump from the old summing-node level
-# to vcmi just after the next channel has connected. After an overload that jump differs by about
-# 85 mV between the sides, which left 0.8 mV in the next residue. Each top plate therefore gets the
-# same coupling into the other side's summing node, from a rail of its own beside it: channel a's on
-# the left half and channel b's on the right half, above sum_p for the n side and below sum_n for the
-# p side.
-foreach channel {a b} {
-    line neutral_${channel}n metal4 [expr {$rail_top - 4 * 1.2}] 0.6
-    line neutral_${channel}p metal4 [expr {$rail_top - 7 * 1.2}] 0.6
 }
 
 # MOS devices from the kit's generator with a guard ring and gate contacts at both ends.
@@ -617,26 +603,6 @@ foreach channel {a b} sign {-1 1} connect {f2 f1} {
           }
         }
     }
-    set outer($channel) $cursor
-}
-
-# The neutralising rails reach their top-plate lines through Metal2 beside the outermost switches,
-# and run towards the middle for neutral_length
-foreach channel {a b} sign {-1 1} {
-    foreach side {p n} step {1.5 3.0} {
-        set x [expr {$outer($channel) + $sign * $step}]
-        set name neutral_$channel$side
-        set low [line_y $name]
-        set high [line_y top_$channel$side]
-        rect metal2 [expr {$x - 0.15}] [expr {$low - 0.15}] [expr {$x + 0.15}] [expr {$high + 0.15}]
-        via via2 $x $high
-        touch top_$channel$side $x
-        via via2 $x $low
-        via via3 $x $low
-        rect metal3 [expr {$x - 0.15}] [expr {$low - 0.35}] [expr {$x + 0.15}] [expr {$low + 0.15}]
-        touch $name $x
-        touch $name [expr {$middle + $sign * ($middle_gap / 2.0 + $neutral_length($side))}]
-    }
 }
 
 # Top-plate trunks down to their lines
@@ -695,7 +661,7 @@ set ota_pitch 1.8
 # Switched-capacitor CMFB under the switch rows: transmission gates as in the segment slots, the
 # caps' plates on Metal4 rails below them and the caps under those. The gate lines reach the end
 # regions' lines of the same phases through the gaps between the end switches.
-set cmfb_top [expr {[line_y neutral_ap] - 2.0}]
+set cmfb_top [expr {[line_y sum_n] - 2.0}]
 foreach name {sensep sensen vcm cmfb_control cmfb_reference} number {0 1 2 3 4} {
     line $name metal3 [expr {$cmfb_top - $number * 0.6}] 0.3 [expr {$number < 3 ? $name : ""}]
 }
