@@ -41,24 +41,24 @@ symbols:
 	done
 	rm -rf xschem/simulations
 
-sim: netlists layout
+sim: netlists
 	@test -n "$(BENCH)" || { echo "give BENCH=name, one of the benches in $(CONFIG)"; exit 1; }
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
-ramp convert settle loop thresholds: netlists layout
+ramp convert settle loop thresholds: netlists
 	signoff sim $(CONFIG) $@ --corner $(CORNER) $(if $(TEMP),--at temp=$(TEMP))
 
 # convert with the clock's high half 0.1 ns long, which is 0.1 ns of skew between the channels
-duty-cycle: netlists layout
+duty-cycle: netlists
 	signoff sim $(CONFIG) convert --corner typical --at duty_error=0.1n
 
-noise: netlists layout
+noise: netlists
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=$(if $(TEMP),$(TEMP),85)
 
 test:
 	python3 -m pytest -q tests
 
-signoff: netlists layout
+signoff: netlists
 	signoff run $(CONFIG)
 
 ci: netlists layout test

@@ -294,13 +294,16 @@ loop has two integrators, only the sign of its gain at the peak is checked now. 
 
 Drawing the core in Magic
 -------------------------
-``layout/core.tcl`` draws the core with the kit's generators and straight wires. The 60 capacitor units sit in six
-rows of ten inside a ring of 36 dummies. Channel b is the left-right mirror of channel a and the negative side the
-top-bottom mirror of the positive side, so every side's centroid lies within 0.5/15 of a column of the array's
-centre. Each side's three feedback units share the centroid of its twelve sampling units to within 0.13 of a
-column. Channel a's top plates reach the TopMetal1 bus above their row and channel b's the bus below, so that both
-channels see the same bus lengths, and a vss line runs between the two buses of each channel. The bottom plates drop in Metal4 to a Metal3 line for each net under the array,
-where the segment switches hang from the supply rails. Channel a's top-plate and feedback switches sit at the left
+``layout/core.tcl`` draws the core with the kit's generators and straight wires. The 60 capacitor units sit in four
+rows of fifteen inside a ring of 42 dummies, and each row holds one side of one channel, from the top: channel a's
+p side, channel b's p side, channel b's n side and channel a's n side. In every row the six segments and the three
+feedback units are placed symmetrically about the middle column, so a gradient along the rows leaves each side's
+ratios alone, and a gradient across them scales a side's sampling and feedback units alike. Every unit reaches the
+TopMetal1 bus above its row, and a vss line runs above each bus. Channel a's buses run to trunks on the left and
+channel b's to trunks on the right. The bottom plates drop through a short Metal5 tab and a Metal3 jog to a Metal4
+line of their own, which runs down a column gap to a Metal3 line for each net under the array. Metal5 at vss covers
+every column gap and every channel between rows, so no top plate sees another row's bottom-plate lines. The segment
+switches hang from the supply rails under the array. Channel a's top-plate and feedback switches sit at the left
 end and channel b's at the right, in the same order outwards.
 
 Under the switches are the OTA's devices at the second-cut sizes. First come the switched-capacitor CMFB's
@@ -319,7 +322,7 @@ each the sum of the net's extracted coupling and ground capacitance. The top-pla
 45 fF that the schematic estimates for the top-plate wiring, and the first-stage outputs carry three to four times
 the 30 fF estimated, with 16 fF more on the p side, whose lane runs to more blocks.
 
-========================= ========= ========= ========= ==
+========================= ========= ========= ========= =========
 Net                       ap        an        bp        bn
 ========================= ========= ========= ========= =========
 top plate (fF)            144.7     148.2     148.0     149.6
@@ -841,9 +844,86 @@ The convert bench on the same extraction meets its rows at typical: fit error 0.
 sampling skew -8.4 ps, with no bubbles and no capture mismatches (scratch run of commit 46c3176, 1171 s). It was not
 run with the schematic core for comparison.
 
-Until the cause is found, the stage's sign-off configuration lists the core's schematic again, so its benches run
-on the schematic with its estimated wire loads. The drawn core is judged on its own by DRC, LVS and the planted
-layout fault in ``signoff/core.toml``, and the pending item ``layout-core`` holds the extracted figures above.
+The stage's sign-off configuration lists the core's schematic again, so its benches run on the schematic with
+its estimated wire loads. The drawn core is judged on its own by DRC, LVS and the planted layout fault in
+``signoff/core.toml``. Most of the cause was found since, in the couplings into the held channel (next section),
+but the overload error on the extracted core still misses its row.
+
+Couplings into the held channel
+-------------------------------
+A channel's top plates float from its sampling instant until its residue has been read, and during that time the
+other channel does everything a channel does. Its bottom plates leave their DAC levels for the input and follow
+it, its feedback plates are reset to vcmi, and its top plates jump from the old summing-node level to vcmi just
+after the held channel has been connected. Any coupling from those nets into a floating top plate or into the
+summing node moves charge that ends up on Cf (about 0.38 pF). So 1 fF of difference between the p and the n side,
+with 0.5 V of swing, is 1.3 mV at the output. The schematic has no such couplings, and its estimated wire loads all
+go to vss.
+
+The first drawn array held units of both channels in every row, so each top-plate bus ran 1.7 um beside the
+other channel's units of the same side and crossed the Metal4 lines of the rows above it. In the extraction of
+commit 10ffb20, ``top_ap`` coupled 4.2 fF into channel b's p-side bottom plates against 0.9 fF into its n side,
+and over both sides the difference came to 5.4 fF for channel a and 7.3 fF for channel b. We found this by moving
+groups of extracted couplings to vss and rerunning settle at typical (scratch runs of that extraction):
+
+=========================================== ============== ========== ============ ==============
+Couplings moved to vss                      residue_delta  memory     overload     analysis (s)
+=========================================== ============== ========== ============ ==============
+none (commit 46c3176, from above)           3.42           4.96       0.839        883
+between the two channels                    0.021          0.033      0.199        927
+between the channels, except top to top     0.020          0.039      0.205        970
+every coupling between two signal nets      0.0096         0.0100     0.0104       883
+=========================================== ============== ========== ============ ==============
+
+Figures are in mV, input-referred except the residue change. The couplings between the channels made the memory,
+the change with the doubled amplify phase and most of the channel offsets (channel b read -1.4 mV at zero input
+once they were gone, from 2.8 fF between ``fb_bn`` and ``top_bp``, where the lowest crossbar line ran beside the
+top-plate line). The top plates' 23.7 fF to each other did little, because both channels' top plates move alike
+on the two sides. Moving the OTA's own couplings to vss, or those of the summing nodes to anything but their own
+top plates, left the overload error at 0.2 mV.
+
+The array is now drawn as in the section on drawing the core: one side of one channel per row, so a bus passes
+its own units only, and Metal5 at vss over every column gap and every channel between rows. Metal5 over the gaps
+alone was not enough (0.209 mV, 0.235 mV and 0.206 mV at typical, scratch run of commit 85ab8da). Where a bus crossed a bottom-plate line, the extraction still found up to 0.05 fF through a
+cover as wide as the gap, and only a cover across the whole channel removed it. The extraction of commit f9cf596
+leaves at most 0.02 fF between a top plate and any net of the other channel, and none between the channels' top
+plates. A vss line now runs between the crossbar and the top-plate lines (``top_bp`` to ``fb_bn`` 0.39 fF), and
+vrefn lies between vcmi and ``sum_p``, because vcmi coupled 12.0 fF into ``sum_p`` against 1.4 fF into ``sum_n`` and
+is kicked by every top-plate reset. The top plates carry 120 to 124 fF of wiring, against 145 to 150 fF in the
+first array.
+
+The overload error comes from the connect switches. Each of them couples its top plate into its own summing node
+through its drain and source metal, 4.8 fF for the four 4 um fingers (1.13 fF for one finger of the kit's
+generator, extracted on its own). After a +2 dBFS sample the old channel's summing nodes are about 85 mV apart.
+The equaliser then moves the summing nodes while the new channel's top plates already float, and the old top plates
+jump to vcmi when f1e or f2e rises, just after the new channel has been connected. Both moves reach the new channel
+through that coupling. With it moved to vss, settle gave 0.017 mV memory and 0.025 mV overload error (scratch run
+of the extraction of commit f9cf596, against 0.086 mV and 0.239 mV with it).
+
+We tried to cancel it with a Metal4 rail for each top plate beside the other side's summing-node rail, tuned on
+the extraction to 4.84 fF into either summing node for ``top_ap`` and 5.37 and 5.41 fF for ``top_an`` (commit
+697f8fc). Settle then gave 0.035 mV, 0.229 mV and 0.187 mV at typical and 0.027 mV, 0.185 mV and 0.203 mV at slow
+(scratch runs), worse than without the rails. The rails of the n side, between vrefn and ``sum_p``, also coupled
+0.49 fF into ``res_n`` and another 1.0 fF into vcmi, and ``res_n`` moves by half the old residue while the new
+channel's top plates float. The rails were taken out again, and the coupling through the connect switches is
+open. A cancelling coupling has to be drawn with nothing else near it, or the old top plates have to reach vcmi
+while the equaliser is still closed, which is a change of clock_gen's f1e and f2e.
+
+The settle bench on the extraction of the current script (commit f9cf596, scratch runs):
+
+=============================== ============ ============ ============ ============ =========
+Figure                          typical      slow         fast         schematic    limit
+=============================== ============ ============ ============ ============ =========
+residue_delta_mv                0.015        SLOWRD       FASTRD       0.0008-0.008 0.5
+memory_mv                       0.086        SLOWME       FASTME       0.010-0.016  0.1
+overload_error_mv               0.239        SLOWOV       FASTOV       0.006-0.012  0.1
+cm_error_after_overload_mv      28.1         SLOWCM       FASTCM       3.1-13.9     10
+analysis time (s)               1054         SLOWT        FASTT
+=============================== ============ ============ ============ ============ =========
+
+The schematic's ranges are from the sign-off run in CI of commit 021ae8d (README). Both channels now read +1.8 to
++2.2 mV at zero input, the same offset in both, where the first drawn array gave -3.4 mV and -10.6 mV. The common
+mode after the overload is off by the output sources' finger width (section on finger widths) and by the slow
+common-mode loop.
 
 Loop and noise benches slowed by the common-mode anchor
 -------------------------------------------------------

@@ -22,9 +22,9 @@ never idles, so its power buys about 1 pF of sampling capacitance per side, whic
 From the bench folders of the sign-off run in `.ci/run` on a clean clone of commit 021ae8d (21 December 2026),
 read while the run was still going: every bench had finished except `startup`, so the run's own table and verdict
 are not given here. Every figure is from the schematic. The core is drawn and matches its schematic
-(`signoff/core.toml`), but on its extracted netlist the settle bench misses its rows, so the stage's benches still
-simulate the core's schematic, and the rows that must hold on the extracted core are not yet met there (pending
-item `layout-core`).
+(`signoff/core.toml`), but on its extracted netlist the settle bench still misses `overload_recovery`, so the
+stage's benches still simulate the core's schematic, and the rows that must hold on the extracted core are not yet
+met there (pending item `layout-core`).
 
 | Row | Limit | Worst (corner) | Range over the corners |
 |---|---|---|---|
@@ -74,8 +74,7 @@ Other targets are `make noise TEMP=85`, `make sim BENCH=settle CORNER=fast`, `ma
 signoff's DRC and LVS through `signoff/core.toml` (`make drc-core` runs the DRC alone). LVS compares the whole
 core, the OTA with its two reset switches and both capacitor arrays, with the netlists of their schematics,
 less the estimated wire loads. The stage benches in `signoff/mdac.toml` still simulate the core's schematic,
-because on the extracted core the settle bench misses its rows and the cause is not found yet (pending item
-`layout-core`). `make crossings` runs each cell's own bench at the crossing corners of `signoff/crossings.toml`
+because on the extracted core the settle bench still misses `overload_recovery` (pending item `layout-core`). `make crossings` runs each cell's own bench at the crossing corners of `signoff/crossings.toml`
 (slow_cold, fast transistors hot at 1.08 V, and slow or fast transistors with the other side's passives) and
 writes [doc/crossings.md](doc/crossings.md). `make model-check` and `make logic` stop with a message, because those
 parts are not built yet. `make symbols` makes a symbol only for a cell that has none, because xschem's make_symbol
