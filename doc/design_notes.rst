@@ -908,19 +908,21 @@ channel's top plates float. The rails were taken out again, and the coupling thr
 open. A cancelling coupling has to be drawn with nothing else near it, or the old top plates have to reach vcmi
 while the equaliser is still closed, which is a change of clock_gen's f1e and f2e.
 
-The settle bench on the extraction of the current script (commit f9cf596, scratch runs):
+The settle bench on the extraction of the current script, which equals that of commit f9cf596 (scratch runs):
 
 =============================== ============ ============ ============ ============ =========
 Figure                          typical      slow         fast         schematic    limit
 =============================== ============ ============ ============ ============ =========
-residue_delta_mv                0.015        SLOWRD       FASTRD       0.0008-0.008 0.5
-memory_mv                       0.086        SLOWME       FASTME       0.010-0.016  0.1
-overload_error_mv               0.239        SLOWOV       FASTOV       0.006-0.012  0.1
-cm_error_after_overload_mv      28.1         SLOWCM       FASTCM       3.1-13.9     10
-analysis time (s)               1054         SLOWT        FASTT
+residue_delta_mv                0.015        0.010        0.022        0.0008-0.008 0.5
+memory_mv                       0.086        0.166        0.080        0.010-0.016  0.1
+overload_error_mv               0.239        0.240        0.257        0.006-0.012  0.1
+cm_error_after_overload_mv      28.1         40.3         26.7         3.1-13.9     10
+analysis time (s)               1054         890          893
 =============================== ============ ============ ============ ============ =========
 
-The schematic's ranges are from the sign-off run in CI of commit 021ae8d (README). Both channels now read +1.8 to
+The schematic's ranges are from the sign-off run in CI of commit 021ae8d (README). At slow the memory misses its
+row as well. Slow was not run with the connect switches' coupling moved to vss, so whether that coupling explains
+it there is not known. Both channels now read +1.8 to
 +2.2 mV at zero input, the same offset in both, where the first drawn array gave -3.4 mV and -10.6 mV. The common
 mode after the overload is off by the output sources' finger width (section on finger widths) and by the slow
 common-mode loop.

@@ -152,8 +152,8 @@ pending list.
        ``ota`` and ``mdac_array`` with the OTA's inputs, outputs and sense pins apart from the summing nodes and
        the arrays' outputs, and the stage joins each pair by net name. The core is drawn with these pins on metal
        and matches its schematic in ``signoff/core.toml``.
-     - ``loop`` at every corner on the schematic. Not yet on the extracted core, on which the settle bench misses
-       its rows (pending ``layout-core``).
+     - ``loop`` at every corner on the schematic. Not yet on the extracted core in sign-off, on which the settle
+       bench still misses ``overload_recovery`` (pending ``layout-core``).
    * - C5
      - The CPU budget does not close: about 240 CPU minutes a signoff run.
      - Serious
