@@ -78,7 +78,7 @@ set gate_reach(Mrelease) 0.23
 set column_gap 4.6          ;# between the bottom plates, holds the Metal4 bottom-plate lines
 set bus_width 1.8           ;# TopMetal1 top-plate buses
 set bus_space 1.7           ;# TopMetal1 spacing, rule 1.64
-set shield_width 1.7        ;# TopMetal1 vss line between the two channels' buses
+set shield_width 1.7        ;# TopMetal1 vss line above each bus
 set stub_width 2.0          ;# top plate to its bus
 set line_width 0.3          ;# Metal4 and Metal3 bottom-plate lines
 set line_pitch 0.6
@@ -249,8 +249,7 @@ for {set r 0} {$r < $rows} {incr r} {
     rect metal6 $left $bus_low $right $bus_high
 }
 
-# A vss line down the middle of every channel keeps the two channels' top plates apart. It lands on
-# the dummy ring's Metal5 at both ends.
+# A vss line above every bus keeps it from the row above. It lands on the dummy ring's Metal5 at both ends.
 for {set r 0} {$r <= $rows} {incr r} {
     set low [expr {[centre_y $r] + $top_half + 2 * $bus_space + $bus_width}]
     set high [expr {$low + $shield_width}]
