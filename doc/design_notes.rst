@@ -927,6 +927,12 @@ it there is not known. Both channels now read +1.8 to
 mode after the overload is off by the output sources' finger width (section on finger widths) and by the slow
 common-mode loop.
 
+The loop bench does not run on the extracted core as it stands. Its amplify configuration holds the feedback and
+CMFB capacitors through the schematic's hierarchical names (``xdut.xcore.xarray.top_ap``,
+``xdut.xcore.xota.cm1_bottom_p`` and the like), which the flat extraction spells ``xdut.xcore.xarray_top_ap`` and
+``xdut.xcore.xota_cm1_bottom_p``. The holds then sit on new, unconnected nodes, and the operating point failed
+with a singular matrix at those nodes (scratch run at typical). The noise bench shares the configuration.
+
 Loop and noise benches slowed by the common-mode anchor
 -------------------------------------------------------
 After the arrays were scaled, the loop and noise benches ran into their 60 minute limit at fast without a figure.
