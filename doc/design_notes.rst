@@ -1189,3 +1189,9 @@ and moves less than 0.15 mV over the last 15 ns of the phase, so the post takes 
 
 The ``startup`` bench has no figure with these sizes yet: runs at slow_cold and fast were stopped unfinished after
 61 minutes each on a loaded machine.
+
+The drawing follows the faster common-mode loop's sizes (load mirrors 30 um in 3 fingers a half, common-mode loads
+20 um in 4, output sources 200 um in 8 fingers a half, control devices 48 um by 0.5 um in 16, replica 12.57 um in 3
+and 3 um by 0.5 um), with DRC at 0 errors and LVS matching (``make lvs``). The extracted settle figures above are
+from the drawing before that change. With the new sizes the start-up bench gave 3.58 mV at slow_cold and 5.24 mV at
+fast on the schematic (scratch runs).

@@ -19,20 +19,20 @@ set parallel(MC) 4
 # OTA first stage (ota, second cut). Each device is split in two halves placed in common centroid.
 set mos(Minp) {pmos 150.0 0.3 15}        ;# Minp, Minn: input pair
 set mos(Mloadcasc) {nmos 75.0 0.5 5}     ;# Mloadcascp, Mloadcascn: load cascodes
-set mos(Mloadfix) {nmos 50.0 1.0 5}      ;# Mloadfixp, Mloadfixn: load mirrors
-set mos(Mloadcm) {nmos 10.0 0.3 2}       ;# Mloadcmp, Mloadcmn: common-mode loads
+set mos(Mloadfix) {nmos 30.0 1.0 3}      ;# Mloadfixp, Mloadfixn: load mirrors
+set mos(Mloadcm) {nmos 20.0 0.3 4}       ;# Mloadcmp, Mloadcmn: common-mode loads
 # Second stage and tail (ota, second cut), halves again, the p side left and the n side right
 set mos(Mtail) {pmos 150.0 1.0 10}          ;# Mtail
-set mos(Msource) {pmos 280.0 3.0 8}         ;# Msourcep, Msourcen: output current sources
-set mos(Mcontrol) {pmos 32.0 0.6 16}        ;# Mcontrolp, Mcontroln: CMFB control of the sources
+set mos(Msource) {pmos 200.0 3.0 8}         ;# Msourcep, Msourcen: output current sources
+set mos(Mcontrol) {pmos 48.0 0.5 16}        ;# Mcontrolp, Mcontroln: CMFB control of the sources
 set mos(Mdrivecasc) {nmos 160.0 0.5 16}     ;# Mdrivecascp, Mdrivecascn: output cascodes
 set mos(Mdrive) {nmos 64.0 0.3 8}           ;# Mdrivep, Mdriven: second-stage drivers
 foreach kind {Minp Mloadcasc Mloadfix Mtail Msource Mdrivecasc Mdrive} {set parallel($kind) 2}
 # Bias network and CMFB reference replica (ota, second cut), whole devices
 set mos(Mbias) {pmos 10.0 1.0 2}            ;# Mbias: diode of the bias input
 set mos(Mfeed) {pmos 5.0 1.0 1}             ;# Mcascodefeed, Mloadfeed
-set mos(Mreplicafixed) {pmos 17.6 3.0 4}    ;# Mreplicafixed
-set mos(Mreplicacontrol) {pmos 2.0 0.6 1}   ;# Mreplicacontrol
+set mos(Mreplicafixed) {pmos 12.57 3.0 3}    ;# Mreplicafixed
+set mos(Mreplicacontrol) {pmos 3.0 0.5 1}   ;# Mreplicacontrol
 set mos(Mcascodediode) {nmos 5.0 0.5 1}     ;# Mcascodediode, Mloadreplicacasc
 set mos(Mloadreplica) {nmos 5.0 1.0 1}      ;# Mloadreplica
 set mos(Mreplicacasc) {nmos 10.0 0.5 2}     ;# Mreplicacasc
