@@ -160,9 +160,11 @@ pending list.
      - Trapezoidal integration with KLU and a 1 ns largest step (T1), the load copy's bias and clock on its own
        supply, and cheaper logic (clock phases from one delay line, transmission-gate decision latches, 1,069
        transistors with the load copy against 1,257).
-     - The run-time table and the CI wall time in the README. The target is missed: the second cut's OTA reset and
-       larger arrays made every stage run slower, and the sign-off run in CI of commit 021ae8d had not ended after
-       78 minutes on 8 cores (its startup runs each took more than 35 minutes). The run on 2 cores is not made.
+     - The run-time table and the CI wall time in the README. The target is missed. The second cut costs about
+       210 CPU seconds a microsecond of stage time, and in the sign-off run in CI of commit 021ae8d the startup runs
+       stalled at 25 Newton iterations a time point, which the load copy's summing nodes caused (design notes). With
+       those tied to VCMI through 1 kohm each, startup takes about 600 s, and the sign-off run in CI of commit
+       COMMIT took WALL on 8 cores. The run on 2 cores is not made.
    * - T1
      - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
        'timestep too small' at ``ibias``.
