@@ -3,10 +3,6 @@
 .include harness.spice
 xdut vdd 0 inp inn clk vrefp vrefn vcm ibias outp outn d5 d4 d3 d2 d1 d0 phase capture stage
 
-* 10 pF on the bias pin in all, as a decoupled bias line would have. With the harness's 1 pF this deck stopped at
-* fast with 'timestep too small' at ibias 5 ns after a falling clock edge (design notes, settle stopped at fast).
-cbiasdecouple ibias 0 9p
-
 * Sample k is taken 0.3 ns after clock edge k+1 (channel a on falling edges, k even) and read 100 ns later.
 * Clock pulse 12 ends channel a's sample 24, whose amplify phase stretch_a doubles; pulse 14 stays high for
 * stretch_b longer, which doubles channel b's amplify phase for sample 27.

@@ -1196,14 +1196,14 @@ and 3 um by 0.5 um), with DRC at 0 errors and LVS matching (``make lvs``). The e
 from the drawing before that change. With the new sizes the start-up bench gave 3.58 mV at slow_cold and 5.24 mV at
 fast on the schematic (scratch runs).
 
-Settle stopped at fast
-----------------------
-In the CI run of commit 8f5d8e1 the settle bench stopped at fast with 'timestep too small' at ``ibias``, 1.905 us
-in and 5 ns after a falling clock edge, and gave no figure, so that run ended SIGNOFF FAIL. The same deck ran through
-with 10 pF on the bias pin in place of the harness's 1 pF, with xmu 0.4, or with the load copy's summing nodes tied
-straight to VCMI again (scratch copies of the stopped run, each past the point where it stopped). Tying them
-straight again brings back the start-up stall, and a new xmu would need its own check against a tight-tolerance
-run, so the settle deck now adds 9 pF to the bias pin, as a decoupled bias line would have. It is added in that
-deck alone because every other bench had run through in that CI run, and a change to the harness moves the steps
-of every run. The same stop has now been met three times at this pin, and it should be moved into the harness once
-a whole CI run can check that.
+Bias pin decoupling
+-------------------
+In the CI run of commit 8f5d8e1 four runs stopped with 'timestep too small' at ``ibias`` and gave no figure:
+settle at fast (1.905 us), convert at slow (3.210 us), and gain_match at slow and typical (2.207 us at typical),
+each a few ns after a clock edge, so that run ended SIGNOFF FAIL. Every other run went through. The stopped settle
+run went past its stop with 10 pF on the bias pin in place of the harness's 1 pF, with xmu 0.4, or with the load
+copy's summing nodes tied straight to VCMI again (scratch copies, each past the point where it had stopped). The
+pin is a PMOS mirror's gate line, and the vcmi generator's drain, which takes the arrays' charge at every edge,
+kicks it through the mirror's gate-drain capacitance. The harness now gives the pin 10 pF of decoupling, as a
+bias line would have, for the stage and the load copy alike. Tying the summing nodes straight again brings back
+the start-up stall, and a new xmu would need its own check against a tight-tolerance run.

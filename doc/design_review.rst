@@ -124,9 +124,9 @@ pending list.
      - The sense caps drive ``Mcontrol``, part of each output source (one inversion, one dominant pole). The first
        stage's loads set its common mode themselves, through two 400 kohm resistors across its outputs, and a 1/16
        replica of an output branch gives the control reference.
-     - ``startup`` and ``loop`` at every corner: common-mode margin 94.4 to 98.0 degrees (sign-off run in CI of
-       commit 021ae8d), 87.9 degrees at slow and 88.8 at fast with the faster loop (scratch runs of commit
-       28d806a). ``cm_step`` at typical: 73.6 degrees from a 0.14 % overshoot (scratch run of commit 28d806a).
+     - ``startup`` and ``loop`` at every corner: with the faster loop the common-mode margin is 82.1 to 89.8
+       degrees and the start-up common-mode error 1.55 to 5.24 mV, and ``cm_step`` at typical gives 73.5 degrees
+       from its overshoot (sign-off run in CI of commit 8f5d8e1).
    * - C2
      - A summing-node short held until the connect switches close discharges the new channel's sampled charge,
        2 % of the residue for each 10 ps of overlap.
@@ -164,13 +164,14 @@ pending list.
        210 CPU seconds a microsecond of stage time, and in the sign-off run in CI of commit 021ae8d the startup runs
        stalled at 25 Newton iterations a time point, which the load copy's summing nodes caused (design notes). With
        those tied to VCMI through 1 kohm each, startup takes about 600 s, and the sign-off run in CI of commit
-       COMMIT took WALL on 8 cores. The run on 2 cores is not made.
+       8f5d8e1 took 71 minutes (4290 s) on 8 cores. The run on 2 cores is not made.
    * - T1
      - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
        'timestep too small' at ``ibias``.
      - Serious
-     - The bench's bias sink is a plain current source with 1 pF of pin capacitance (design notes, step-size
-       collapse traced to the bias sink). The options sit in the harness and keep the residues within 11 uV of a
+     - The bench's bias sink is a plain current source with 10 pF of pin decoupling (design notes, step-size
+       collapse traced to the bias sink, and bias pin decoupling: with 1 pF four runs of the CI run of commit
+       8f5d8e1 stopped at the pin). The options sit in the harness and keep the residues within 11 uV of a
        tight-tolerance run at typical.
      - The ``sequence`` bench at every corner (row ``sequence_error``).
    * - F1
