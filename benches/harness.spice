@@ -25,15 +25,14 @@ vdd vdd 0 dc {vdd} pwl(0 {supply_start*vdd} {tramp} {vdd})
 vrefp vrefp 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp_level})
 vrefn vrefn 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
 vcm vcm 0 dc {vcm_level} pwl(0 {supply_start*vcm_level} {tramp} {vcm_level})
-* 10 uA bias sink with the pin's 10 pF of decoupling. It turns on after the supply ramp, because an ideal sink
-* would pull the pin far negative while the supply rises. With 1 pF the vcmi generator's kicks through its
-* mirror's gate stopped settle, convert and gain_match runs with 'timestep too small' at this pin (design notes,
-* bias pin decoupling). A behavioural sink with a soft compliance stopped the transients
+* 10 uA bias sink with its pin capacitance. It turns on after the supply ramp, because an ideal sink would pull
+* the pin far negative while the supply rises. A behavioural sink with a soft compliance stopped the transients
 * with 'timestep too small' at this pin (design notes, step-size collapse), so only the operating-point benches
-* (supply_start 1) keep it: the transient operating point method ramps every source from zero at once.
+* (supply_start 1) keep it: the transient operating point method ramps every source from zero at once. Four stage
+* runs still stop at this pin, and the cause is not found (design notes, bias pin decoupling).
 ibias ibias 0 pwl(0 0 {tramp} 0 {2*tramp} {(1-supply_start)*10u})
 bibias ibias 0 i={supply_start*10u}*tanh(v(ibias)/0.05)
-cibias ibias 0 10p
+cibias ibias 0 1p
 
 * each deck drives clock_source: 5 MHz, 100 ps edges, high is f1
 rclock clock_source clk 50
@@ -60,7 +59,7 @@ vrefpl vrefpl 0 dc {vrefp_level} pwl(0 {supply_start*vrefp_level} {tramp} {vrefp
 vrefnl vrefnl 0 dc {vrefn_level} pwl(0 {supply_start*vrefn_level} {tramp} {vrefn_level})
 ibiasl ibiasl 0 pwl(0 0 {tramp} 0 {2*tramp} {(1-supply_start)*10u})
 bibiasl ibiasl 0 i={supply_start*10u}*tanh(v(ibiasl)/0.05)
-cibiasl ibiasl 0 10p
+cibiasl ibiasl 0 1p
 eclockl load_clock_source 0 vddl clock_source 1
 rclockl load_clock_source load_clk 50
 * Its reset outputs carry no OTA, so they get the gate load of the stage's two boosted reset switches, to keep the

@@ -104,43 +104,46 @@ convert bench measures the skew between the two channels' sampling instants on t
 Performance
 -----------
 
-The table is copied from ``spec/table.md`` of the sign-off run in CI of commit 2311264 (21 December 2026), on the
-first cut's schematic. The second cut's figures, from the CI run of commit 021ae8d, are in the README until that
-run's own table is copied here.
+The table is copied from ``spec/table.md`` of the sign-off run in CI of commit 8f5d8e1 (21 December 2026), on the
+schematic. Rows that are not met stand in the project's pending list.
 
 ::
 
    | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
    |---|---|---|---|---|---|---|---|
-   | Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.39383 | mV | fast | 0.23092 | 0.39383 | met on the schematic |
-   | Residue change with the amplify phase doubled, worst step between channels | at most 0.5 | 0.016046 | mV | slow | 0.0036424 | 0.016046 | met on the schematic |
-   | Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 183.19 | uV | fast temp=85 | 168.31 | 183.19 | missed on the schematic |
+   | Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.52424 | mV | slow | 0.29991 | 0.52424 | met on the schematic |
+   | Residue change with the amplify phase doubled, worst step between channels | at most 0.5 |  | mV |  |  |  | not measured |
+   | Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 156.14 | uV | fast temp=85 | 137.11 | 156.14 | met on the schematic |
    | Threshold error, comparator offset plus ladder, untrimmed, 20 seeds | at most 45 | 12.656 | mV | typical sample 16 | 5.1562 | 12.656 | met on the schematic |
-   | Amplify-loop phase margin | at least 55 | 73.805 | deg | slow | 73.805 | 74.368 | met on the schematic |
-   | Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.55089 | mW | typical | 0.55089 | 0.55089 | met on the schematic |
+   | Amplify-loop phase margin | at least 55 | 68.381 | deg | fast | 68.381 | 70.558 | met on the schematic |
+   | Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.69537 | mW | typical | 0.69537 | 0.69537 | met on the schematic |
    | SNDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 57 |  | dB |  |  |  | not measured |
    | Model residue against the transistors, rms | at most 1 |  | mV |  |  |  | not measured |
    | SFDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
-   | Gain mismatch between channels A and B, extracted core | at most 0.06 | 0.095155 | % | fast | 0.0010408 | 0.095155 | missed on the schematic (stretch) |
-   | Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.24044 | mV | typical | 0.24044 | 0.24044 | met on the schematic |
-   | Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 | 0.40278 | mV | fast | 0.16006 | 0.40278 | met on the schematic |
-   | Common-mode feedback loop phase margin in the amplify configuration | at least 45 | 51.856 | deg | fast | 51.856 | 64.321 | met on the schematic |
-   | Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 9.6471 | mV | fast | 4.0583 | 9.6471 | met on the schematic |
+   | Gain mismatch between channels A and B, extracted core | at most 0.06 |  | % |  |  |  | not measured (stretch) |
+   | Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.14103 | mV | typical | 0.14103 | 0.14103 | met on the schematic |
+   | Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 |  | mV |  |  |  | not measured |
+   | Common-mode feedback loop phase margin in the amplify configuration | at least 45 | 82.139 | deg | slow_cold | 82.139 | 89.837 | met on the schematic |
+   | Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 5.2371 | mV | fast | 1.5476 | 5.2371 | met on the schematic |
    | Failed checks of the self-checking logic bench around the stage model | at most 0 |  |  |  |  |  | not measured |
    | Unknown logic outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
    | Routing violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
    | Worst setup slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
    | Worst hold slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-   | Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 | -12.635 | ps | slow | -12.635 | -4.0183 | met on the schematic |
-   | Samples whose decision or channel tag differs at the capture edge from the read | at most 0 | 0 |  | typical | 0 | 0 | met on the schematic |
-   | Reconstructed input error of the in-range samples of a seeded sequence with overloads, mean offset removed | at most 1.5 | 2.6721 | mV | slow_cold | 1.0831 | 2.6721 | missed on the schematic |
-   | Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 | 1.3499 | mV | fast | 0.25516 | 1.3499 | missed on the schematic |
-   | Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 | 8.8574 | mV | slow_cold | 2.1952 | 8.8574 | missed on the schematic |
-   | OTA DC gain in the stage with each output 0.25 V from the common mode, the lower of the two signs | at least 66 | 69.457 | dB | slow | 69.457 | 78.711 | met on the schematic |
-   | OTA DC gain in the stage at mid-swing | at least 72 | 77.608 | dB | typical | 77.608 | 77.608 | met on the schematic |
-   | Common-mode phase margin implied by the overshoot after a common-mode current step in a stage transient | at least 45 | 66.227 | deg | typical | 66.227 | 66.227 | met on the schematic |
-   | Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.26164 | V | slow_cold | 0.26164 | 0.65338 | met on the schematic |
-   | Phase margin of the OTA alone in the amplify network, design target | at least 60 | 72.169 | deg | fast | 72.169 | 74.06 | met on the schematic |
+   | Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 |  | ps |  |  |  | not measured |
+   | Samples whose decision or channel tag differs at the capture edge from the read | at most 0 |  |  |  |  |  | not measured |
+   | Reconstructed input error of the in-range samples of a seeded sequence with overloads, mean offset removed | at most 1.5 | 0.39602 | mV | slow | 0.26081 | 0.39602 | met on the schematic |
+   | Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 |  | mV |  |  |  | not measured |
+   | Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 |  | mV |  |  |  | not measured |
+   | Output common-mode error at the read after a +2 dBFS sample in the other channel | at most 10 |  | mV |  |  |  | not measured |
+   | OTA DC gain in the stage with each output 0.25 V from the common mode, the lower of the two signs | at least 66 | 69.196 | dB | slow | 69.196 | 76.859 | met on the schematic |
+   | OTA DC gain in the stage at mid-swing | at least 72 | 75.911 | dB | typical | 75.911 | 75.911 | met on the schematic |
+   | Common-mode phase margin implied by the overshoot after a common-mode current step in a stage transient | at least 45 | 73.541 | deg | typical | 73.541 | 73.541 | met on the schematic |
+   | Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.25969 | V | slow_cold | 0.25969 | 0.64611 | met on the schematic |
+   | Phase margin of the OTA alone in the amplify network, design target | at least 60 | 65.294 | deg | fast | 65.294 | 66.546 | met on the schematic |
+   | Largest voltage between two terminals of a bootstrapped device other than its bulk, edges included | at most 1.65 | 1.4552 | V | fast | 1.2207 | 1.4552 | met on the schematic |
+   | Worst input-referred error of a DAC segment's step in either channel's array, kit mismatch | at most 0.3 | 0.1617 | mV | typical sample 16 | 0.061551 | 0.1617 | met on the schematic |
+   | Residue gain difference between the two channels' arrays, kit mismatch | at most 0.24 | 0.1245 | % | typical sample 12 | 0.0017511 | 0.1245 | met on the schematic |
 
 
 Plots
@@ -151,7 +154,7 @@ Plots
 .. image:: convert_fit.png
 
 Both plots are generated: ``python3 doc/plots.py RUN_FOLDER`` drew them from the bench folders of the sign-off run
-in CI of commit 021ae8d.
+in CI of commit 8f5d8e1.
 
 .. image:: core_layout.png
 

@@ -1199,11 +1199,12 @@ fast on the schematic (scratch runs).
 Bias pin decoupling
 -------------------
 In the CI run of commit 8f5d8e1 four runs stopped with 'timestep too small' at ``ibias`` and gave no figure:
-settle at fast (1.905 us), convert at slow (3.210 us), and gain_match at slow and typical (2.207 us at typical),
-each a few ns after a clock edge, so that run ended SIGNOFF FAIL. Every other run went through. The stopped settle
-run went past its stop with 10 pF on the bias pin in place of the harness's 1 pF, with xmu 0.4, or with the load
-copy's summing nodes tied straight to VCMI again (scratch copies, each past the point where it had stopped). The
-pin is a PMOS mirror's gate line, and the vcmi generator's drain, which takes the arrays' charge at every edge,
-kicks it through the mirror's gate-drain capacitance. The harness now gives the pin 10 pF of decoupling, as a
-bias line would have, for the stage and the load copy alike. Tying the summing nodes straight again brings back
-the start-up stall, and a new xmu would need its own check against a tight-tolerance run.
+settle at fast (1.905 us, 5 ns after a falling clock edge), convert at slow (3.210 us, 9.7 ns after a rising
+edge), and gain_match at slow and typical (2.207 us at typical), so that run ended SIGNOFF FAIL. Every other run
+went through. The stopped settle run went past its stop with 10 pF on the bias pin in place of the harness's 1 pF,
+with xmu 0.4, or with the load copy's summing nodes tied straight to VCMI again (scratch copies, each past the point
+where it had stopped). With 10 pF on both bias pins in the harness, settle at fast, gain_match at slow and typical,
+settle at slow, sequence at fast and startup at slow ran through (scratch runs of commit f16a12a), but convert at
+slow stopped at exactly the same instant, so that stop is not set by the pin's own dynamics, and its cause is not
+found. The 10 pF was not checked on the other twenty runs, so the harness keeps 1 pF, and the rows of the two
+stopped benches at their corners stand in the pending list with the figures of the scratch runs.

@@ -169,9 +169,9 @@ pending list.
      - A seeded sequence with full-scale steps between the channels and overloads stopped at 2.2 us with
        'timestep too small' at ``ibias``.
      - Serious
-     - The bench's bias sink is a plain current source with 10 pF of pin decoupling (design notes, step-size
-       collapse traced to the bias sink, and bias pin decoupling: with 1 pF four runs of the CI run of commit
-       8f5d8e1 stopped at the pin). The options sit in the harness and keep the residues within 11 uV of a
+     - The bench's bias sink is a plain current source with 1 pF of pin capacitance (design notes, step-size
+       collapse traced to the bias sink). Four runs of the CI run of commit 8f5d8e1 still stopped at the pin, and
+       their rows stand in the pending list (design notes, bias pin decoupling). The options sit in the harness and keep the residues within 11 uV of a
        tight-tolerance run at typical.
      - The ``sequence`` bench at every corner (row ``sequence_error``).
    * - F1

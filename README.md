@@ -19,35 +19,60 @@ never idles, so its power buys about 1 pF of sampling capacitance per side, whic
 
 ## Results
 
-From the bench folders of the sign-off run in `.ci/run` on a clean clone of commit 021ae8d (21 December 2026),
-read while the run was still going: every bench had finished except `startup`, so the run's own table and verdict
-are not given here. Every figure is from the schematic. The core is drawn and matches its schematic
-(`signoff/core.toml`), but on its extracted netlist the settle bench still misses `overload_recovery`, so the
-stage's benches still simulate the core's schematic, and the rows that must hold on the extracted core are not yet
-met there (pending item `layout-core`).
+From `spec/table.md` of the sign-off run in `.ci/run` on a clean clone of commit 8f5d8e1 (21 December 2026), which
+ended SIGNOFF FAIL: four runs stopped with 'timestep too small' at the bias pin and gave no figure (settle at fast,
+convert at slow, gain_match at slow and typical), and their rows stand in `signoff/pending` (design notes, bias pin
+decoupling). The run has not been repeated on the later commits, which change only documents, comments and the
+pending list. Every figure is from the schematic, as the last column says. The core is drawn and matches its
+schematic (`signoff/core.toml`), but on its extracted netlist the settle bench still misses `overload_recovery`, so
+the stage's benches simulate the core's schematic, and the rows that must hold on the extracted core are not yet met
+there (pending item `layout-core`, with the extracted figures). The sndr, model_agreement and logic rows have no
+bench yet.
 
-| Row | Limit | Worst (corner) | Range over the corners |
-|---|---|---|---|
-| reconstruction_error (ramp) | 1.5 mV | 0.477 mV (slow) | 0.265 to 0.477 mV |
-| residue_settling (settle) | 0.5 mV | 0.0080 mV (fast) | 0.0008 to 0.0080 mV |
-| input_noise (noise, 85 C) | 180 uV | 155.9 uV (fast) | from the bench's three terms |
-| phase_margin (loop) | 55 deg | 69.0 deg (fast) | 69.0 to 70.6 deg |
-| cm_phase_margin (loop) | 45 deg | 94.4 deg (slow_cold) | 94.4 to 98.0 deg |
-| power (convert, typical) | 1.5 mW | 0.715 mW | |
-| function (convert) | 1.5 mV | 0.172 mV (slow) | 0.108 to 0.172 mV |
-| sampling_skew (convert) | +-20 ps | -12.5 ps (slow) | -12.5 to -4.4 ps |
-| capture_tags (convert) | 0 | 0 | |
-| channel_memory (settle) | 0.1 mV | 0.016 mV (fast) | 0.010 to 0.016 mV |
-| overload_recovery (settle) | 0.1 mV | 0.012 mV (fast) | 0.006 to 0.012 mV |
-| overload_common_mode (settle) | 10 mV | 13.9 mV (slow), missed | 3.1 to 13.9 mV |
-| sequence_error (sequence) | 1.5 mV | 0.345 mV (slow) | 0.206 to 0.345 mV |
-| channel_gain_mismatch, stretch (gain_match) | 0.06 % | 0.0033 % (fast) | 0.0004 to 0.0033 % |
-| segment_weight (mismatch_array, 20 seeds) | 0.3 mV | 0.162 mV | |
-| cm_step_margin (cm_step, typical) | 45 deg | no figure: the one-pole loop has not settled at the end of the phase | |
-| boost_terminal_voltage (bootstrap_track) | 1.65 V | 1.455 V (fast) | |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Reconstructed input error (code weight plus residue/4) over a ramp, mean offset removed | at most 1.5 | 0.52424 | mV | slow | 0.29991 | 0.52424 | met on the schematic |
+| Residue change with the amplify phase doubled, worst step between channels | at most 0.5 |  | mV |  |  |  | not measured |
+| Input-referred noise at 85 C, .noise and kT/C estimate | at most 180 | 156.14 | uV | fast temp=85 | 137.11 | 156.14 | met on the schematic |
+| Threshold error, comparator offset plus ladder, untrimmed, 20 seeds | at most 45 | 12.656 | mV | typical sample 16 | 5.1562 | 12.656 | met on the schematic |
+| Amplify-loop phase margin | at least 55 | 68.381 | deg | fast | 68.381 | 70.558 | met on the schematic |
+| Power at 1.2 V, 27 C and 10 MS/s | at most 1.5 | 0.69537 | mW | typical | 0.69537 | 0.69537 | met on the schematic |
+| SNDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 57 |  | dB |  |  |  | not measured |
+| Model residue against the transistors, rms | at most 1 |  | mV |  |  |  | not measured |
+| SFDR with an ideal 8-bit back end, -1 dBFS near Nyquist (model) | at least 70 |  | dB |  |  |  | not measured (stretch) |
+| Gain mismatch between channels A and B, extracted core | at most 0.06 |  | % |  |  |  | not measured (stretch) |
+| Whole stage, -1 dBFS sine near Nyquist through both channels: largest deviation of the reconstructed samples from a sine fit | at most 1.5 | 0.14103 | mV | typical | 0.14103 | 0.14103 | met on the schematic |
+| Whole stage, -1 dBFS sine near Nyquist through both channels, every corner | at most 1.5 |  | mV |  |  |  | not measured |
+| Common-mode feedback loop phase margin in the amplify configuration | at least 45 | 82.139 | deg | slow_cold | 82.139 | 89.837 | met on the schematic |
+| Output common-mode error 12 clock cycles after the supply ramp | at most 20 | 5.2371 | mV | fast | 1.5476 | 5.2371 | met on the schematic |
+| Failed checks of the self-checking logic bench around the stage model | at most 0 |  |  |  |  |  | not measured |
+| Unknown logic outputs after reset, Icarus | at most 0 |  |  |  |  |  | not measured |
+| Routing violations of the logic after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
+| Worst setup slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst hold slack of the logic at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
+| Time between the two channels' sampling instants less the clock's half period | at least -20, at most 20 |  | ps |  |  |  | not measured |
+| Samples whose decision or channel tag differs at the capture edge from the read | at most 0 |  |  |  |  |  | not measured |
+| Reconstructed input error of the in-range samples of a seeded sequence with overloads, mean offset removed | at most 1.5 | 0.39602 | mV | slow | 0.26081 | 0.39602 | met on the schematic |
+| Input-referred change of one channel's sample after a full-scale against a small step in the other | at most 0.1 |  | mV |  |  |  | not measured |
+| Input-referred error of an in-range sample after a +2 dBFS sample in the other channel | at most 0.1 |  | mV |  |  |  | not measured |
+| Output common-mode error at the read after a +2 dBFS sample in the other channel | at most 10 |  | mV |  |  |  | not measured |
+| OTA DC gain in the stage with each output 0.25 V from the common mode, the lower of the two signs | at least 66 | 69.196 | dB | slow | 69.196 | 76.859 | met on the schematic |
+| OTA DC gain in the stage at mid-swing | at least 72 | 75.911 | dB | typical | 75.911 | 75.911 | met on the schematic |
+| Common-mode phase margin implied by the overshoot after a common-mode current step in a stage transient | at least 45 | 73.541 | deg | typical | 73.541 | 73.541 | met on the schematic |
+| Voltage across the OTA's tail current source in the amplify configuration | at least 0.15 | 0.25969 | V | slow_cold | 0.25969 | 0.64611 | met on the schematic |
+| Phase margin of the OTA alone in the amplify network, design target | at least 60 | 65.294 | deg | fast | 65.294 | 66.546 | met on the schematic |
+| Largest voltage between two terminals of a bootstrapped device other than its bulk, edges included | at most 1.65 | 1.4552 | V | fast | 1.2207 | 1.4552 | met on the schematic |
+| Worst input-referred error of a DAC segment's step in either channel's array, kit mismatch | at most 0.3 | 0.1617 | mV | typical sample 16 | 0.061551 | 0.1617 | met on the schematic |
+| Residue gain difference between the two channels' arrays, kit mismatch | at most 0.24 | 0.1245 | % | typical sample 12 | 0.0017511 | 0.1245 | met on the schematic |
 
-The threshold, gain and headroom rows were met as in the previous run. The sndr, model_agreement and logic rows
-have no bench yet.
+The four stopped runs again with 10 pF on the bias pins, a change that was not kept (scratch runs of commit f16a12a):
+
+| Run | Figures |
+|---|---|
+| settle, fast | residue change 0.0022 mV, memory 0.016 mV, overload error 0.012 mV, common-mode error after the overload 0.65 mV |
+| gain_match, slow | 0.0023 % |
+| gain_match, typical | 0.0027 % |
+| convert, slow | stopped again at 3.210 us with 'timestep too small' |
 
 ## Clock duty cycle
 
@@ -87,30 +112,37 @@ failed is listed in `signoff/pending`.
 
 ## Run time
 
-Time of one run of each bench on one thread, as ngspice reports it at the end of the run (`rusage time`, its
-'Total analysis time'), in the CI run of commit 2311264 (the first cut), where each run shared the 8 cores with up to seven
-others. The slow corner is shown. The thresholds bench runs at typical only, once for each of its 20 seeds, and
-the cm_step bench at typical only. The loop and noise benches reset the circuit after their first transient, and
-ngspice's count may start again there. No figure is from an extracted netlist yet.
+Wall time of one run of each bench in the CI run named under Results, from its log's creation to its last write,
+with ngspice's own 'Total analysis time' beside it. Each run had one thread and shared the 8 cores with up to seven
+others. The slow corner is shown; the thresholds and mismatch_array benches run at typical only, once for each of
+their 20 seeds, and the cm_step bench at typical only. The loop and noise benches reset the circuit after their
+level-finding transient, and ngspice's count starts again there, so their wall time is the one to read.
 
-| Bench | Run | Analysis time (s) |
-|---|---|---|
-| `ramp` | slow | 1306 |
-| `convert` | slow | 755 |
-| `sequence` | slow | 641 |
-| `settle` | slow | 583 |
-| `startup` | slow | 410 |
-| `gain_match` | slow | 462 |
-| `loop` | slow | 318 |
-| `noise` | slow_temp_85 | 126 |
-| `cm_step` | typical | 313 |
-| `thresholds` | typical_sample_1 | 73 |
-| `ota_loop` | slow | 2 |
+| Bench | Run | Wall time (s) | Analysis time (s) |
+|---|---|---|---|
+| `ramp` | slow | 1624 | 1620 |
+| `convert` | slow, stopped at 3.21 us | 701 | 697 |
+| `sequence` | slow | 985 | 980 |
+| `settle` | slow | 714 | 709 |
+| `startup` | slow | 549 | 542 |
+| `gain_match` | slow, stopped | 262 | 257 |
+| `loop` | slow | 817 | 370 |
+| `noise` | slow_temp_85 | 513 | 107 |
+| `cm_step` | typical | 520 | 513 |
+| `thresholds` | typical_sample_1 | 87 | 87 |
+| `mismatch_array` | typical_sample_1 | 48 | 47 |
+| `bootstrap_track` | slow | 22 | |
+| `ota_loop` | slow | 11 | 2 |
 
-The table above is from the CI run of commit 2311264, on the first cut. `.ci/run` took 58 minutes (3454 s) of wall
-time there on the 8 cores. The CI run of commit 021ae8d, on the second cut, had been going for 78 minutes when
-this was written, with its four `startup` runs each past 35 minutes, so the 30 minute target is missed by far. The
-run on 2 cores (`taskset -c 0,1`, budget 100 minutes) has not been made.
+No bench runs on the extracted core in sign-off yet. In scratch runs on the extraction the settle bench took 890 s
+of analysis time at slow (1054 s at typical), and the loop bench, with its holds renamed to the flat netlist's
+names, 554 s at typical.
+
+`.ci/run` took 71 minutes (4290 s) of wall time on the 8 cores, including the drawn core's configuration, against
+the 30 minutes that CI should take, so that target is missed. In its last 15 minutes up to four scratch runs shared
+the cores with it. The whole-stage benches cost about 210 CPU seconds a microsecond of stage time, and meeting the
+target needs that halved (design notes, run time of the second cut). The run on 2 cores (`taskset -c 0,1`, budget
+100 minutes) has not been made: at this rate it would take more than three hours.
 
 ## Contents
 
