@@ -1207,4 +1207,7 @@ where it had stopped). With 10 pF on both bias pins in the harness, settle at fa
 settle at slow, sequence at fast and startup at slow ran through (scratch runs of commit f16a12a), but convert at
 slow stopped at exactly the same instant, so that stop is not set by the pin's own dynamics, and its cause is not
 found. The 10 pF was not checked on the other twenty runs, so the harness keeps 1 pF, and the rows of the two
-stopped benches at their corners stand in the pending list with the figures of the scratch runs.
+stopped benches at their corners stand in the pending list with the figures of the scratch runs. With 10 pF and
+xmu 0.4 (or 0.35) the convert run at slow went through, with a fit error of 0.192 mV (0.182 mV) and a skew of
+-12.5 ps (scratch copies of the stopped run). That pair is the next candidate for the harness, once a
+tight-tolerance comparison and a whole CI run can check it.
