@@ -105,6 +105,11 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc via {type x y {size 0.3}} {
+    set h [expr {$size / 2.0}]
+    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
 proc pin {name layer x1 y1 x2 y2} {
     box ${x1}um ${y1}um ${x2}um ${y2}um
     label $name c $layer
@@ -195,7 +200,7 @@ for {set r -1} {$r <= $rows} {incr r} {
             rect metal5 [expr {$x - 1.0}] [expr {min($y2, $y + $sign * $plate_half)}] \
                 [expr {$x + 1.0}] [expr {max($y2, $y + $sign * $plate_half)}]
             set yv [expr {$y + $sign * ($plate_half + $tab - 1.0)}]
-            rect via5 [expr {$x - 0.7}] [expr {$yv - 0.7}] [expr {$x + 0.7}] [expr {$yv + 0.7}]
+            via via5 $x $yv 1.4
         } elseif {$c == -1 || $c == $columns} {
             set sign [expr {$c == -1 ? -1 : 1}]
             set x1 [expr {$x + $sign * $top_half}]
@@ -204,7 +209,7 @@ for {set r -1} {$r <= $rows} {incr r} {
             set x3 [expr {$x + $sign * $plate_half}]
             rect metal5 [expr {min($x3, $x2)}] [expr {$y - 1.0}] [expr {max($x3, $x2)}] [expr {$y + 1.0}]
             set xv [expr {$x + $sign * ($plate_half + $tab - 1.0)}]
-            rect via5 [expr {$xv - 0.7}] [expr {$y - 0.7}] [expr {$xv + 0.7}] [expr {$y + 0.7}]
+            via via5 $xv $y 1.4
         }
     }
 }
@@ -236,13 +241,13 @@ for {set r 0} {$r < $rows} {incr r} {
         ap {
             set left $trunk_a_metal5
             set via_x [expr {$trunk_a_metal5 + $trunk_width / 2.0}]
-            rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
+            via via5 $via_x $via_y 1.4
         }
         an {set left [expr {$trunk_a_top - $trunk_width}]}
         bp {
             set right $trunk_b_metal5
             set via_x [expr {$trunk_b_metal5 - $trunk_width / 2.0}]
-            rect via5 [expr {$via_x - 0.7}] [expr {$via_y - 0.7}] [expr {$via_x + 0.7}] [expr {$via_y + 0.7}]
+            via via5 $via_x $via_y 1.4
         }
         bn {set right [expr {$trunk_b_top + $trunk_width}]}
     }
@@ -257,7 +262,7 @@ for {set r 0} {$r <= $rows} {incr r} {
     rect metal6 [expr {[centre_x -1] - 1.0}] $low [expr {[centre_x $columns] + 1.0}] $high
     foreach c [list -1 $columns] {
         set x [centre_x $c]
-        rect via5 [expr {$x - 0.7}] [expr {$middle_y - 0.7}] [expr {$x + 0.7}] [expr {$middle_y + 0.7}]
+        via via5 $x $middle_y 1.4
     }
 }
 
@@ -277,7 +282,7 @@ for {set c 0} {$c < $columns} {incr c} {
     set x [expr {($left + $right) / 2.0}]
     for {set r 0} {$r < $rows} {incr r} {
         set shield_y [expr {[centre_y $r] + $top_half + 2 * $bus_space + $bus_width + $shield_width / 2.0}]
-        rect via5 [expr {$x - 0.7}] [expr {$shield_y - 0.7}] [expr {$x + 0.7}] [expr {$shield_y + 0.7}]
+        via via5 $x $shield_y 1.4
     }
 }
 
@@ -302,11 +307,6 @@ proc touch {name x} {
     dict set lines $name hi [expr {max([dict get $lines $name hi], $x + 0.3)}]
 }
 proc line_y {name} {global lines; return [dict get $lines $name y]}
-
-proc via {type x y {size 0.3}} {
-    set h [expr {$size / 2.0}]
-    rect $type [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
 
 # Bottom plates: a short Metal5 tab from each unit into the gap on its right, a Metal3 jog under the
 # other rows' lines to a Metal4 line of its own, and down the gap to a Metal3 line for each net below
