@@ -134,9 +134,9 @@ level-finding transient, and ngspice's count starts again there, so their wall t
 | `bootstrap_track` | slow | 22 | |
 | `ota_loop` | slow | 11 | 2 |
 
-No bench runs on the extracted core in sign-off yet. In scratch runs on the extraction the settle bench took 890 s
-of analysis time at slow (1054 s at typical), and the loop bench, with its holds renamed to the flat netlist's
-names, 554 s at typical.
+No bench runs on the extracted core in sign-off yet. In scratch runs on the extraction of the drawing of commit
+d8ada34 the settle bench took 890 s of analysis time at slow (1054 s at typical), and the loop bench, with its
+holds renamed to the flat netlist's names, 554 s at typical.
 
 `.ci/run` took 71 minutes (4290 s) of wall time on the 8 cores, including the drawn core's configuration, against
 the 30 minutes that CI should take, so that target is missed. In its last 15 minutes up to four scratch runs shared
