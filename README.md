@@ -65,6 +65,11 @@ bench yet.
 | Worst input-referred error of a DAC segment's step in either channel's array, kit mismatch | at most 0.3 | 0.1617 | mV | typical sample 16 | 0.061551 | 0.1617 | met on the schematic |
 | Residue gain difference between the two channels' arrays, kit mismatch | at most 0.24 | 0.1245 | % | typical sample 12 | 0.0017511 | 0.1245 | met on the schematic |
 
+The input-noise row integrates the `.noise` output of channel a's held amplify configuration from 10 kHz to
+10 GHz, refers it to the input by the gain of 4, and adds the sampled kT/C of this stage and that of the next
+stage, taken equal to this stage's, over 16. Below 10 kHz the held circuit shows leakage noise that the stage's
+reset removes in operation.
+
 The four stopped runs again with 10 pF on the bias pins, a change that was not kept (scratch runs of commit f16a12a):
 
 | Run | Figures |
